@@ -1,0 +1,45 @@
+# Binmod: netlists, benches and checks
+
+CORNER ?= tt_1v20_27
+SEEDS ?= 20
+PYTHON ?= python3
+CONFIG := signoff/binmod.toml
+
+LEAVES := binmod_core binmod_dac binmod_clkbuf binmod_lf
+NETLISTS := $(LEAVES:%=build/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+.PHONY: all netlist tran offset test check clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem, and runs that start
+# within one second of each other need the in-memory undo buffer
+build/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+tran: netlist
+	signoff sim $(CONFIG) density --corner $(CORNER)
+
+offset: netlist
+	signoff sim $(CONFIG) comp_offset --corner tt_1v20_27 --samples $(SEEDS)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlist test
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Pending items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build
