@@ -30,8 +30,11 @@ tran: netlist
 offset: netlist
 	signoff sim $(CONFIG) comp_offset --corner tt_1v20_27 --samples $(SEEDS)
 
+# pytest exits 5 when it collected no test, which must fail
 test:
-	$(PYTHON) -m pytest -q tests
+	@$(PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; \
+	exit $$status
 
 check: netlist test
 	@status=0; for config in signoff/*.toml; do \

@@ -1,0 +1,50 @@
+* Binmod power from VDD and VREF at 0 V input
+
+.include spice/binmod.spice
+
+.param vcm=0.6
+.param lf_cm=0.30
+
+* supplies
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+vref_src vref_in 0 {vref}
+rref vref_in vref 10
+
+* 0 V differential input, 1 kohm per side
+vsigp inp_src 0 {vcm}
+rip inp_src vinp 1k
+vsign inn_src 0 {vcm}
+rin inn_src vinn 1k
+
+* 2 MHz clock, 1 ns edges, 100 ohm
+vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
+rclk clk_src clk 100
+
+xmod vinp vinn clk bs vdd vref 0 binmod
+cbs bs 0 20f
+
+.ic v(xmod.xlf.x1p)={lf_cm} v(xmod.xlf.x1n)={lf_cm}
+.ic v(xmod.xlf.x2p)={lf_cm} v(xmod.xlf.x2n)={lf_cm}
+.ic v(xmod.xlf.zp)={lf_cm} v(xmod.xlf.zn)={lf_cm}
+
+* Supply power includes the 1 ohm and 10 ohm source resistors, which take
+* well under a nanowatt at these currents.
+bpower power 0 v = -(v(vdd_src)*i(vsup) + v(vref_in)*i(vref_src))
+
+.save v(power) v(clk)
+
+.control
+tran 1n 160.5u
+
+* window of the 256 cycles after the first 64
+meas tran power_avg avg v(power) from=32.1u to=160.1u
+if power_avg > 0
+  let power_uw = power_avg*1e6
+  echo "power_uw = $&power_uw"
+else
+  echo "power measure failed"
+end
+.endc
+
+.end

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it
+at the worst corner. A second reading of the plan and the specification added
+four cases (R1 to R4 below). Each finding is kept here with its fix and the
+test or run that covers it. A finding whose part is not built yet is marked so,
+and its part stands on the pending list in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Comparator inputs at 0.55 V and VDD = 1.08 V leave the input NMOS and
+       PMOS both near threshold. The losing OAI output settles mid-rail, the
+       latch can sit with both outputs high when sampled, and BS sticks at 1.
+     - blocks the specification
+     - rppd legs rsh from x1p and x1n to VSS put the comparator inputs near
+       0.30 V, where the input PMOS decides and the input NMOS is off.
+     - comp_delay at every corner prints no delay unless LP and LN are
+       complementary and valid at every sampling edge. Also run at 1.32 V.
+   * - DR2
+     - cap_cmim with its bottom plate on VSS makes c1 and c2 grounded
+       capacitors, which costs four times the area for the same loop gain and
+       leaves 57 to 61 dB of peak SNDR within 40 pF.
+     - blocks the specification
+     - c1 and c2 are floating capacitors between p and n, each split into two
+       halves with the plates swapped.
+     - Loop-filter schematic. The model bench at every corner is not built
+       yet.
+   * - DR3
+     - A configuration of kind models runs no DRC, LVS or extraction, so the
+       drawn core would go unchecked.
+     - blocks the specification
+     - binmod_core is one leaf. Once drawn it gets its layout key and a
+       configuration of kind analog.
+     - Not built yet (the core is not drawn).
+   * - DR4
+     - A planted input-pair fault at L = 0.13 µm leaves the pair's sigma under
+       8 mV, so the fault would not be caught.
+     - blocks CI
+     - The planted fault leaves the input PMOS at the symbol's default size,
+       and comp_offset ramps across ±150 mV so every faulted seed still finds
+       its threshold.
+     - comp_offset ramps across ±150 mV. The fault itself is not built yet.
+   * - DR5
+     - The offset budget counted only the input pair. The cross-coupled NMOS
+       conducts while the inputs decide and adds about 9.5 mV at equal size.
+     - blocks the specification
+     - Offset budgeted device by device, with a long and narrow cross-coupled
+       NMOS.
+     - comp_offset, 20 seeds at tt_1v20_27.
+   * - DR6
+     - A density deck that starts from .op holds (Vin ± VREF)/2 across the
+       filter, so the window opens on a transient.
+     - blocks the specification
+     - Every modulator deck that starts at full supply sets .ic on the c1 and
+       c2 nodes at their common mode with no differential charge. The
+       measurement fails when BS has not toggled by cycle 32.
+     - density, density_shift and power at every corner they run. pytest case
+       with a bitstream that never toggles.
+   * - DR7
+     - The swapped-edge guard saw BS cross mid-rail at a clock rise during the
+       supply ramp of the startup bench.
+     - blocks the specification
+     - The edge check applies inside the weighted window only. Short-file and
+       early-end checks cover the whole run.
+     - startup at every corner. pytest cases for an edge before the window and
+       a swapped edge inside it.
+   * - DR8
+     - The model bench held the agreement runs, and the planted c2 fault reruns
+       it at every corner, which made 57 modulator transients.
+     - costs CI time
+     - agreement is a bench of its own and the model bench runs no transistor
+       transient.
+     - Not built yet (model and agreement).
+   * - DR9
+     - The quantisation noise line held only at typical, and the resistor line
+       left out r2.
+     - costs margin
+     - Each noise line is set at its worst corner. The resistor line holds
+       rin, rfb, rsh and r2.
+     - lf_noise at every corner. The model at every corner is not built yet.
+   * - R1
+     - The SNDR tone at 976.6 Hz puts its third harmonic at 2.93 kHz, outside
+       the band, so odd-order distortion never enters the SNDR sum.
+     - blocks the specification
+     - The model's sweep uses bin 19 (579.8 Hz, third harmonic at 1739 Hz)
+       and counts every harmonic up to 2.5 kHz.
+     - Not built yet (model). The rule stands with the model's pending entry.
+   * - R2
+     - comp_delay timed the latch output that changes. On the clock edge one
+       latch output can move at once whatever the input, so the bench could
+       report 0.3 ns while the other output settles at 7 ns.
+     - blocks the specification
+     - delay_ns runs from CLK 50 % to the last time that either LP or LN
+       enters its final level, for both polarities.
+     - comp_delay at every corner.
+   * - R3
+     - The decimator marked its first two codes after reset valid while the
+       sinc3 kernel was still filling, so a first read after reset gives a
+       false value.
+     - blocks the specification
+     - valid stays low after reset until the whole kernel and the pipeline
+       hold real input bits. The decimator bench requires the first valid code
+       for constant ones to be 64,000,000.
+     - Not built yet (decimator). The rule stands with its pending entry.
+   * - R4
+     - The comparator benches drove the inputs at 0.6 V, where the input NMOS
+       also conducts, so delay, offset and noise came from the wrong operating
+       point.
+     - blocks the specification
+     - The comparator benches drive the core at 0.30 V, the loop filter's
+       output common mode. The 0.6 V rule holds for modulator inputs only.
+     - comp_delay, comp_offset and comp_noise.
