@@ -28,7 +28,7 @@ cbs bs 0 20f
 * The filter starts balanced at its common mode. From an .op start with a
 * static DAC it would hold (vin +- vref)/2 and still be recovering in the window.
 .ic v(xmod.xlf.x1p)={lf_cm} v(xmod.xlf.x1n)={lf_cm}
-.ic v(xmod.xlf.x2p)={lf_cm} v(xmod.xlf.x2n)={lf_cm}
+.ic v(xmod.outp)={lf_cm} v(xmod.outn)={lf_cm}
 .ic v(xmod.xlf.zp)={lf_cm} v(xmod.xlf.zn)={lf_cm}
 
 .save v(clk) v(bs) v(vdd)

@@ -28,7 +28,7 @@ xmod vinp vinn clk bs vdd vref 0 binmod
 cbs bs 0 20f
 
 .ic v(xmod.xlf.x1p)={lf_cm} v(xmod.xlf.x1n)={lf_cm}
-.ic v(xmod.xlf.x2p)={lf_cm} v(xmod.xlf.x2n)={lf_cm}
+.ic v(xmod.outp)={lf_cm} v(xmod.outn)={lf_cm}
 .ic v(xmod.xlf.zp)={lf_cm} v(xmod.xlf.zn)={lf_cm}
 
 .save v(clk) v(bs) v(vdd)
