@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {Clock buffer. CKE follows CLK for the comparator, CKL is its inverse for the flip-flop.} -300 -380 0 0 0.4 0.4 {}
-C {iopin.sym} -300 -280 0 1 {name=p1 lab=VDD}
-C {iopin.sym} -300 -250 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -300 -200 0 0 {name=p3 lab=CLK}
 C {opin.sym} 700 -200 0 0 {name=p4 lab=CKE}
 C {opin.sym} 700 -170 0 0 {name=p5 lab=CKL}
+C {iopin.sym} -300 -280 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -300 -250 0 1 {name=p2 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -40 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 -40 0 0 {name=l1 lab=CLK}
 C {lab_pin.sym} -80 -70 0 1 {name=l2 lab=VDD}
