@@ -36,19 +36,19 @@ cbs bs 0 20f
 .control
 alterparam vin=-0.4
 reset
-tran 1n 160.5u
+tran 20n 160.5u
 write density_m400.raw v(clk) v(bs) v(vdd)
 destroy all
 
 alterparam vin=0
 reset
-tran 1n 160.5u
+tran 20n 160.5u
 write density_0.raw v(clk) v(bs) v(vdd)
 destroy all
 
 alterparam vin=0.4
 reset
-tran 1n 160.5u
+tran 20n 160.5u
 write density_p400.raw v(clk) v(bs) v(vdd)
 .endc
 

@@ -28,23 +28,26 @@ cbs bs 0 20f
 .ic v(xmod.outp)={lf_cm} v(xmod.outn)={lf_cm}
 .ic v(xmod.xlf.zp)={lf_cm} v(xmod.xlf.zn)={lf_cm}
 
-* Supply power includes the 1 ohm and 10 ohm source resistors, which take
-* well under a nanowatt at these currents.
-bpower power 0 v = -(v(vdd_src)*i(vsup) + v(vref_in)*i(vref_src))
-
-.save v(power) v(clk)
+.save v(vdd_src) v(vref_in) i(vsup) i(vref_src)
 
 .control
-tran 1n 160.5u
+tran 20n 160.5u
+
+* a run that stops early still leaves vectors for meas
+let tend = time[length(time) - 1]
+if tend < 160.4e-6
+  echo "power: transient ended early"
+  quit 1
+end
+
+* Supply power includes the 1 ohm and 10 ohm source resistors, which take
+* well under a nanowatt at these currents.
+let power = -(v(vdd_src)*i(vsup) + v(vref_in)*i(vref_src))
 
 * window of the 256 cycles after the first 64
-meas tran power_avg avg v(power) from=32.1u to=160.1u
-if power_avg > 0
-  let power_uw = power_avg*1e6
-  echo "power_uw = $&power_uw"
-else
-  echo "power measure failed"
-end
+meas tran power_avg avg power from=32.1u to=160.1u
+let power_uw = power_avg*1e6
+echo "power_uw = $&power_uw"
 .endc
 
 .end

@@ -3,13 +3,13 @@
 .subckt binmod VINP VINN CLK BS VDD VREF VSS
 
 * clock phases
-xclk VDD VSS CLK cke ckl binmod_clkbuf
+xclk CLK cke ckl VDD VSS binmod_clkbuf
 
 * comparator and retiming flip-flop, BS is the flip-flop's Q
 xcore outp outn cke ckl lp ln BS qb VDD VSS binmod_core
 
 * feedback DAC on the reference
-xdac VREF VSS BS qb dacp dacn binmod_dac
+xdac BS qb dacp dacn VREF VSS binmod_dac
 
 * passive loop filter
 xlf VINP VINN dacp dacn outp outn VSS binmod_lf
