@@ -16,11 +16,12 @@ all: netlist
 netlist: $(NETLISTS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem, and runs that start
-# within one second of each other need the in-memory undo buffer
+# within one second of each other need the in-memory undo buffer. The core's
+# sub-schematics are found through the library path.
 build/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 

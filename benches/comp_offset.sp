@@ -1,0 +1,62 @@
+* Binmod comparator core input offset, by a slow differential ramp
+
+* supply and clock
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
+rclk clk_src clk 100
+xclk clk cke ckl vdd 0 binmod_clkbuf
+
+* Inputs at the loop filter's output common mode through rz. The coarse ramp
+* crosses +-150 mV in 3 mV steps, so a core far off still finds its threshold.
+* The fine ramp goes up and back down across +-6 mV of the coarse threshold in
+* 0.2 mV steps, and the mean of the two crossings cancels the hysteresis.
+.param cm=0.30
+.param center=0 span=0.15 tramp=50u
+vdiff diff 0 pwl(0 '{center - span}' {tramp} '{center + span}' '{2*tramp}' '{center - span}')
+einp inp_src 0 vol='cm + v(diff)/2'
+einn inn_src 0 vol='cm - v(diff)/2'
+rinp inp_src inp 30k
+rinn inn_src inn 30k
+cinp inp 0 10f
+cinn inn 0 10f
+
+xcore inp inn cke ckl lp ln q qb vdd 0 binmod_core
+cq q 0 25f
+cqb qb 0 5f
+
+vref_dd ref_dd 0 {vdd}
+
+.save v(lp) v(diff) v(ref_dd)
+
+.control
+* The operating point leaves the NAND latch balanced, and it falls either way
+* in the first clock low phase, so crossings are looked for after 1 us.
+
+* coarse, upward only
+tran 2n 50.1u 0 4n
+let half = 0.5 * v(ref_dd)[0]
+meas tran t_coarse when v(lp)=$&half rise=1 from=1u
+meas tran v_coarse find v(diff) at=t_coarse
+let center_new = v_coarse - 1.5m
+print center_new
+set center_value = $&center_new
+destroy all
+
+* fine, up and down
+alterparam center = $center_value
+alterparam span = 6m
+alterparam tramp = 30u
+reset
+tran 2n 60.1u 0 4n
+let half = 0.5 * v(ref_dd)[0]
+meas tran t_up when v(lp)=$&half rise=1 from=1u
+meas tran v_up find v(diff) at=t_up
+meas tran t_down when v(lp)=$&half fall=1 from=30u
+meas tran v_down find v(diff) at=t_down
+let offset_mv = 1e3 * (v_up + v_down) / 2
+let hysteresis_mv = 1e3 * (v_up - v_down)
+print offset_mv hysteresis_mv
+.endc
+
+.end
