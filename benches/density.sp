@@ -34,21 +34,23 @@ cbs bs 0 20f
 .save v(clk) v(bs) v(vdd)
 
 .control
+* A 5 ns step limit: with 20 ns steps the step after a clock-edge breakpoint
+* collapsed now and then (timestep too small) at a corner of the clock pulse.
 alterparam vin=-0.4
 reset
-tran 20n 160.5u
+tran 20n 160.5u 0 5n
 write density_m400.raw v(clk) v(bs) v(vdd)
 destroy all
 
 alterparam vin=0
 reset
-tran 20n 160.5u
+tran 20n 160.5u 0 5n
 write density_0.raw v(clk) v(bs) v(vdd)
 destroy all
 
 alterparam vin=0.4
 reset
-tran 20n 160.5u
+tran 20n 160.5u 0 5n
 write density_p400.raw v(clk) v(bs) v(vdd)
 .endc
 

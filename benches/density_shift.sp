@@ -36,13 +36,13 @@ cbs bs 0 20f
 .control
 alterparam high=0
 reset
-tran 20n 160.5u
+tran 20n 160.5u 0 5n
 write shift_low.raw v(clk) v(bs) v(vdd)
 destroy all
 
 alterparam high=1
 reset
-tran 20n 160.5u
+tran 20n 160.5u 0 5n
 write shift_high.raw v(clk) v(bs) v(vdd)
 .endc
 

@@ -31,7 +31,7 @@ cbs bs 0 20f
 .save v(vdd_src) v(vref_in) i(vsup) i(vref_src)
 
 .control
-tran 20n 160.5u
+tran 20n 160.5u 0 5n
 
 * a run that stops early still leaves vectors for meas
 let tend = time[length(time) - 1]

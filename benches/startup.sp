@@ -29,7 +29,7 @@ cbs bs 0 20f
 .save v(clk) v(bs) v(vdd)
 
 .control
-tran 20n 160.5u
+tran 20n 160.5u 0 5n
 write startup.raw v(clk) v(bs) v(vdd)
 .endc
 

@@ -82,13 +82,13 @@ C {lab_pin.sym} 720 150 0 1 {name=l46 lab=outn}
 C {lab_pin.sym} 720 180 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 720 210 0 1 {name=l48 lab=sn}
 T {Buffers. The latch loads its inputs differently in its two states, which fed back into outp and outn as 30 mV of hysteresis, so two inverters keep it off the OAI outputs.} -100 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M13 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l49 lab=outp}
 C {lab_pin.sym} 20 370 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 20 400 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 20 430 0 1 {name=l52 lab=outp_b}
-T {minimum load on outp} 40 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Weak PMOS, strong NMOS: the threshold sits well below the 0.55 to 0.75 V where the pair balances, so the buffer stays put until the pair has decided} 40 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=l53 lab=outp}
 C {lab_pin.sym} 20 470 0 1 {name=l54 lab=outp_b}
 C {lab_pin.sym} 20 500 0 1 {name=l55 lab=VSS}
@@ -103,12 +103,12 @@ C {lab_pin.sym} 180 500 0 0 {name=l61 lab=outp_b}
 C {lab_pin.sym} 220 470 0 1 {name=l62 lab=setn}
 C {lab_pin.sym} 220 500 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 220 530 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M17 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 400 0 0 {name=l65 lab=outn}
 C {lab_pin.sym} 620 370 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 620 400 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 620 430 0 1 {name=l68 lab=outn_b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 500 0 0 {name=l69 lab=outn}
 C {lab_pin.sym} 620 470 0 1 {name=l70 lab=outn_b}
 C {lab_pin.sym} 620 500 0 1 {name=l71 lab=VSS}

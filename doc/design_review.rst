@@ -22,9 +22,12 @@ and its part stands on the pending list in signoff/pending.
        latch can sit with both outputs high when sampled, and BS sticks at 1.
      - blocks the specification
      - rppd legs rsh from x1p and x1n to VSS put the comparator inputs near
-       0.30 V, where the input PMOS decides and the input NMOS is off.
+       0.30 V. There the input PMOS is well on and the input NMOS works in
+       subthreshold, and both pull the decision the same way (see the
+       comparator notes).
      - comp_delay at every corner prints no delay unless LP and LN are
-       complementary and valid at every sampling edge. Also run at 1.32 V.
+       complementary and valid at every sampling edge. Run with --at vdd=1.32
+       at ss_1v08_m40 and tt_1v20_27 (2.01 and 1.34 ns, valid levels).
    * - DR2
      - cap_cmim with its bottom plate on VSS makes c1 and c2 grounded
        capacitors, which costs four times the area for the same loop gain and
@@ -54,8 +57,9 @@ and its part stands on the pending list in signoff/pending.
        conducts while the inputs decide and adds about 9.5 mV at equal size.
      - blocks the specification
      - Offset budgeted device by device, with a long and narrow cross-coupled
-       NMOS.
-     - comp_offset, 20 seeds at tt_1v20_27.
+       NMOS (W/L a sixtieth of the input PMOS's, 1.25 µm²) and a wide, long
+       input NMOS that carries most of the gain at 0.30 V.
+     - comp_offset, 20 seeds at tt_1v20_27: sigma 2.61 mV on the schematic.
    * - DR6
      - A density deck that starts from .op holds (Vin ± VREF)/2 across the
        filter, so the window opens on a transient.
