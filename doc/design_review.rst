@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it
-at the worst corner. A second reading of the plan and the specification added
-four cases (R1 to R4 below). Each finding is kept here with its fix and the
+The Binmod architecture was reviewed before design work by working concrete
+cases through it at the worst corner. A second reading of the architecture and
+the specification added four cases (R1 to R4 below). Each finding is kept here with its fix and the
 test or run that covers it. A finding whose part is not built yet is marked so,
 and its part stands on the pending list in signoff/pending.
 
@@ -27,7 +27,7 @@ and its part stands on the pending list in signoff/pending.
        comparator notes).
      - comp_delay at every corner prints no delay unless LP and LN are
        complementary and valid at every sampling edge. Run with --at vdd=1.32
-       at ss_1v08_m40 and tt_1v20_27 (2.01 and 1.34 ns, valid levels).
+       at ss_1v08_m40 and tt_1v20_27 (2.40 and 1.78 ns, valid levels).
    * - DR2
      - cap_cmim with its bottom plate on VSS makes c1 and c2 grounded
        capacitors, which costs four times the area for the same loop gain and
@@ -59,7 +59,7 @@ and its part stands on the pending list in signoff/pending.
      - Offset budgeted device by device, with a long and narrow cross-coupled
        NMOS (W/L a sixtieth of the input PMOS's, 1.25 µm²) and a wide, long
        input NMOS that carries most of the gain at 0.30 V.
-     - comp_offset, 20 seeds at tt_1v20_27: sigma 2.61 mV on the schematic.
+     - comp_offset, 20 seeds at tt_1v20_27: sigma 2.58 mV on the schematic.
    * - DR6
      - A density deck that starts from .op holds (Vin ± VREF)/2 across the
        filter, so the window opens on a transient.

@@ -20,7 +20,7 @@ modulator clock, 250 ns after the decision.
 | Input NMOS M4, M10 | 8 / 1, ng 2 | carries most of the input gain at typical (below) |
 | Cross-coupled NMOS M5, M11 | 0.5 / 2.5 | W/L a sixtieth of M1's, 1.25 µm² |
 | Evaluate NMOS M6, M12 | 2 / 0.13 | between the output and the pair (below) |
-| First buffer M13/M14, M17/M18 | 0.3 / 0.15 | minimum load on the OAI outputs |
+| First buffer M13/M14, M17/M18 | PMOS 0.15 / 0.4, NMOS 0.5 / 0.13 | threshold well below the level where the pair balances |
 | Second buffer, NAND latch | 0.6 / 0.3, 0.3 / 0.6 | |
 
 The flip-flop is a transmission-gate master-slave with local clock inverters
@@ -41,29 +41,43 @@ binmod_clkbuf from a 1 ns-edge source through 100 Ω.
 
 | Corner | delay_ns at ±5 mV, worst polarity | LP, LN after -5 mV (V) | LP, LN after +5 mV (V) |
 |---|---|---|---|
-| tt_1v20_27 | 1.389 | 0.002, 1.200 | 1.201, 0.000 |
-| ss_1v08_125 | 1.743 | 0.002, 1.080 | 1.081, 0.000 |
-| ss_1v08_m40 | 3.233 | 0.003, 1.080 | 1.082, 0.000 |
-| ff_1v32_m40 | 1.046 | 0.002, 1.320 | 1.321, 0.000 |
-| ss_1v08_m40 at VDD 1.32 V | 2.012 | 0.003, 1.320 | 1.322, 0.000 |
-| tt_1v20_27 at VDD 1.32 V | 1.337 | 0.002, 1.320 | 1.321, 0.000 |
+| tt_1v20_27 | 1.926 | 0.002, 1.200 | 1.201, 0.000 |
+| ss_1v08_125 | 2.586 | 0.002, 1.080 | 1.082, 0.000 |
+| ss_1v08_m40 | 3.682 | 0.003, 1.080 | 1.082, 0.000 |
+| ff_1v32_m40 | 1.341 | 0.002, 1.320 | 1.321, 0.000 |
+| ss_1v08_m40 at VDD 1.32 V | 2.393 | 0.003, 1.320 | 1.322, 0.000 |
+| tt_1v20_27 at VDD 1.32 V | 1.778 | 0.002, 1.320 | 1.321, 0.000 |
 
 The levels are read at the flip-flop's sampling edge. The delay runs from
 CLK at 50 % to the last moment that either LP or LN enters its final level
 (below 10 % or above 90 % of VDD). The two polarities differ by under 20 ps.
 
-Offset, 20 mismatch samples at tt_1v20_27 (`make offset`): sigma 2.61 mV,
-samples from -4.99 to +4.21 mV, hysteresis between the up and down ramps
-0.08 to 0.28 mV.
+Offset, 20 mismatch samples at tt_1v20_27 (comp_offset in `signoff run`):
+sigma 2.58 mV. In the earlier run with the first buffer at 0.3/0.15 µm the
+sigma was 2.61 mV, the samples ran from -4.99 to +4.21 mV, and the
+hysteresis between the up and down ramps was 0.08 to 0.28 mV.
 
-Noise, a .noise estimate at tt_1v20_27: 20.8 nV/√Hz at 10 MHz referred to
-the input, 350 µV rms over 1/(2·t_int) with t_int = 1.42 ns. A dynamic
-comparator is not linear, so this is an estimate for the model, not a
-measurement.
+Noise, from comp_noise (`signoff sim signoff/binmod.toml comp_noise --corner C`).
+The pair is held at its balance point with the clock high, and the
+input-referred density is integrated up to 1/(2·t_int), where t_int is the
+time from the clock edge until the OAI outputs part by VDD/2 at 5 mV. A
+dynamic comparator is not linear, so these are estimates for the model, not
+measurements.
+
+| Corner | Balance point (V) | Density at 10 MHz (nV/√Hz) | t_int (ns) | noise_uv (µV rms) |
+|---|---|---|---|---|
+| tt_1v20_27 | 0.613 | 20.8 | 1.44 | 350 |
+| ss_1v08_125 | 0.492 | 24.8 | 1.96 | 380 |
+| ss_1v08_m40 | 0.550 | 49.4 | 2.72 | 644 |
+| ff_1v32_m40 | 0.712 | 16.4 | 1.00 | 331 |
+
+At ss_1v08_m40 the estimate is 1.6 times the 0.4 mV a decision of the noise budget,
+because the input devices are weakest there. The model's SNDR row will carry
+it at that corner.
 
 ## How the comparator works at 0.30 V
 
-The plan expected the input PMOS to decide and the input NMOS to stay off.
+The architecture (section Comparator) expects the input PMOS to decide and the input NMOS to stay off.
 At 0.30 V and 1.2 V the input PMOS has 0.9 V of gate drive, and at the
 moment of decision it sits in deep triode under the cross-coupled PMOS, so it
 passes little of the input. We measured the gain of each device by putting a
@@ -86,6 +100,12 @@ ss_1v08_m40, where the NMOS is weakest, the delay is still 3.2 ns.
   NAND's input NMOS at the bottom of each stack did not remove it. Two
   inverters a side now isolate the latch, and the ramp shows ±0.9 mV of
   hysteresis (hand run); comp_offset reads 0.08 to 0.28 mV.
+- With a symmetric first buffer (0.3 µm PMOS, 0.15 µm NMOS) the buffer's
+  threshold sat near the 0.55 to 0.75 V where the OAI pair balances, so both
+  buffers switched part way during the decision, and a modulator transient
+  stopped there (timestep too small). The first buffer now has a weak, long
+  PMOS and a strong NMOS and stays low until the pair has decided. It costs
+  0.4 to 0.5 ns of delay (3.23 to 3.68 ns at ss_1v08_m40).
 - With a 0.5/0.5 µm input NMOS the offset sigma was 27 mV (8 seeds, hand
   runs), because the input PMOS in triode carries little gain (above).
   Lengthening the input PMOS to 1.5/2 µm gave 18 mV and cost 0.7 ns at

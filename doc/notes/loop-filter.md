@@ -75,7 +75,7 @@ A hand AC run of binmod_lf with the static DAC gave a gain from the input to x1 
 
 ## DAC and clock buffer
 
-benches/dac_clk.sp measures the DAC driver's on-resistance by AC at DACP and DACN of two static DACs (Q high and Q low) on a stiff reference, each loaded by a loop filter. It also times a third DAC, driven by Q and QB edges of 100 ps through 200 Ω, and the clock buffer, driven by a 2 MHz clock with 1 ns edges through 100 Ω, with 10 fF on CKE and on CKL. The bench has no entry in the sign-off configuration yet, so the figures below are from hand ngspice runs of it with each corner's model sections, on the schematic.
+benches/dac_clk.sp measures the DAC driver's on-resistance by AC at DACP and DACN of two static DACs (Q high and Q low) on a stiff reference, each loaded by a loop filter. It also times a third DAC, driven by Q and QB edges of 100 ps through 200 Ω, and the clock buffer, driven by a 2 MHz clock with 1 ns edges through 100 Ω, with 10 fF on CKE and on CKL. The figures below are from `signoff sim signoff/binmod.toml dac_clk --corner C` on the schematic.
 
 | Corner | NMOS on (Ω) | PMOS on (Ω) | Worst, share of 600 kΩ | DAC delay (ns) | Rise-fall skew (ps) |
 |---|---|---|---|---|---|
@@ -95,9 +95,9 @@ The driver is now 4 µm NMOS (ng 2) against 11 µm PMOS (ng 4). The P and N side
 
 The clock buffer's edges are under 140 ps into its loads at every corner, so its sizes are unchanged. CKL rises 30 to 70 ps after CKE falls, which is harmless because the NAND latch holds through reset.
 
-## Not run
+## Not run here
 
-No modulator transient, comparator, flip-flop or mismatch run was made here, and nothing was laid out or extracted. The noise and SNDR figures above are from the behavioural script with an ideal comparator, and the loop-filter figures from the schematic. Passive-loop nonlinearity on the rppd and the comparator input, and kickback into x2, are left for the modulator benches.
+The noise and SNDR figures above are from the behavioural script with an ideal comparator, and the loop-filter figures from the schematic. Nothing was laid out or extracted. The modulator and comparator runs are described in the notes on the modulator and the comparator core.
 
 ## Design failures met
 

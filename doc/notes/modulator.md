@@ -1,0 +1,94 @@
+# Modulator on transistors
+
+spice/binmod.spice joins the four leaf cells into the modulator. The benches
+in benches/ drive it as the specification's test conditions describe: inputs
+through 1 kΩ a side at a 0.6 V common mode, the clock from a 1 ns-edge source
+through 100 Ω, VREF through 10 Ω, VDD through 1 Ω and 20 fF on BS. Every deck
+that starts at full supply sets .ic on x1p, x1n, zp, zn, outp and outn at
+0.30 V, so the filter starts balanced. The ones-density is taken by
+binmod_meas from BS at each CLK rise, with a triangular weight over the 256
+cycles after the first 64.
+
+## Results on the schematic
+
+From `signoff run signoff/binmod.toml` on the schematic of every block, with
+the comparator core's estimated wire loads. Densities are ones-densities;
+the error is against 0.5 + Vin/2 V in % of full scale.
+
+| Corner | d at -400 mV | d at 0 V | d at +400 mV | density error | startup error |
+|---|---|---|---|---|---|
+| tt_1v20_27 | 0.300751 | 0.500061 | 0.699007 | 0.099 | 0.042 |
+| ss_1v08_125 | 0.300690 | 0.500061 | 0.699249 | 0.075 | 0.000 |
+| ss_1v08_m40 | 0.300751 | 0.500061 | 0.699128 | 0.087 | 0.012 |
+| ff_1v32_m40 | 0.301235 | 0.500061 | 0.698704 | 0.130 | 0.000 |
+
+| Corner, temperature | d at 1.08 V | d at 1.32 V | shift (% FS) |
+|---|---|---|---|
+| tt_1v20_27, -40 C | 0.699128 | 0.699067 | 0.006 |
+| tt_1v20_27, 125 C | 0.699249 | 0.699007 | 0.024 |
+| ss_1v08_125, -40 C | 0.699128 | 0.699188 | 0.006 |
+| ss_1v08_125, 125 C | 0.699249 | 0.699188 | 0.006 |
+| ff_1v32_m40, -40 C | 0.698765 | 0.698704 | 0.006 |
+| ff_1v32_m40, 125 C | 0.698946 | 0.698946 | 0.000 |
+
+Power from VDD and VREF at 0 V input, tt_1v20_27: 8.41 µW.
+
+The gain error is small and of one sign: the density runs about 0.1 % FS
+short of the ideal at ±400 mV. Part of it is the 1 kΩ source resistance
+(0.03 % FS) and the DAC's on-resistance (under 0.05 %), and the rest is the
+passive loop's own error, which the behavioural script puts at up to 0.11 %
+FS. The triangular window resolves about 0.006 % FS, so the shift figures
+are a bit or two in the window.
+
+## Simulator settings
+
+The configuration runs every deck with `method=gear reltol=1e-4
+abstol=1e-10 trtol=3 rshunt=1e12`, one thread a run, and the modulator
+transients with a 5 ns step limit (`tran 20n 160.5u 0 5n`).
+
+One 320-cycle transient (the density deck at 0 V, tt_1v20_27, one thread,
+nothing else running) takes 127 s of CPU with these settings, against a
+budget of 90 s. The budget is not met. On the way:
+
+| Settings | CPU for one transient | Outcome |
+|---|---|---|
+| 20 ns steps, abstol 1 pA | 75 s | the first density runs at tt_1v20_27 stalled after clock edges |
+| 5 ns step limit | 103 s | fewer stalls, three to five of 29 transients in a full run |
+| 5 ns step limit, trtol 3, abstol 100 pA | 127 s | no stall in 29 transients and 48 stress runs |
+
+Saving only CLK, BS and VDD keeps the output small. The time goes into the
+comparator's decisions and the clock edges, where the steps fall to a few
+ps. The full configuration runs 29 modulator transients, about 12 minutes of
+wall time on eight cores.
+
+## Design failures met
+
+- Modulator transients stopped now and then with "Timestep too small ...
+  trouble with node vdd", always within 5 ns after the start of a clock
+  edge, mostly while the comparator was deciding a tiny input. A failing run
+  repeats exactly, and almost any change to the deck moves the failure to
+  another edge or removes it. Full runs of the configuration lost five, two,
+  three and three of the 29 modulator transients with these settings in turn:
+  rshunt of 1 TΩ and a 5 ns step limit; then abstol raised from 1 pA to
+  100 pA; then KLU in the modulator decks; then gmin of 10 pS. Reruns of the
+  failing decks showed that a looser truncation-error test (trtol 1000)
+  removed the failure and a looser one than the default (trtol 15) made it
+  more frequent. So short stress runs were made: 40 µs of a density deck at
+  ff_1v32_m40 and of the start-up deck at ss_1v08_m40, each with 8 or 16
+  step limits from 4.5 to 12 ns. With trtol 7 (the default) 4 of 64 and about
+  1 in 8 stopped. With trtol 3 none of 48 stopped, and the full run then
+  completed all 29 transients. trtol 3, abstol 100 pA, rshunt and the 5 ns
+  step limit stay, and KLU and gmin were taken out again. abstol lets through
+  at most 1e-4 of the 1.67 µA that the DAC drives into x1. The cause inside
+  the simulator was not found.
+- The first power deck computed the supply power with a B-source and a 1 ns
+  step. It stopped with "timestep too small" at 120 µs after 136 s. The
+  power is now formed from the saved source currents after the run.
+- A meas on a transient that had stopped early still printed a value over
+  what was simulated. The power deck now checks that the run reached
+  160.4 µs and exits with an error otherwise, and binmod_meas fails on an
+  early end for the decks it reads.
+- The first top-level netlist instantiated the DAC and clock buffer in the
+  port order of the architecture while xschem had netlisted them in pin-instance order,
+  which left DACP and DACN floating. The cells' pins were reordered to the
+  architecture's order (loop-filter notes).
