@@ -31,6 +31,7 @@ print outp_op outn_op
 noise v(xcore.x1.outp, xcore.x1.outn) vdm dec 20 1k 100g
 setplot noise1
 let in_density_nv = 1e9 * inoise_spectrum
+* point 80 of 20 a decade from 1 kHz is 10 MHz
 let in_density_10meg_nv = in_density_nv[80]
 print in_density_10meg_nv
 

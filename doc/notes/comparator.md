@@ -34,19 +34,22 @@ comparator's outp and outn carry 2 fF each. They go when the core is drawn.
 
 ## Results on the schematic
 
-All figures are from `signoff sim signoff/binmod.toml BENCH --corner C` runs
-of the schematic. The comparator benches drive the core at a 0.30 V common
-mode through 30 kΩ a side (rz) with 10 fF, and clock it through
-binmod_clkbuf from a 1 ns-edge source through 100 Ω.
+The delays and levels at the four corners are from `signoff run
+signoff/binmod.toml`, and those at 1.32 V from `signoff sim
+signoff/binmod.toml comp_delay --corner C --at vdd=1.32`, both on the
+schematic with the configuration's final simulator options. The comparator
+benches drive the core at a 0.30 V common mode through 30 kΩ a side (rz)
+with 10 fF, and clock it through binmod_clkbuf from a 1 ns-edge source
+through 100 Ω.
 
 | Corner | delay_ns at ±5 mV, worst polarity | LP, LN after -5 mV (V) | LP, LN after +5 mV (V) |
 |---|---|---|---|
-| tt_1v20_27 | 1.926 | 0.002, 1.200 | 1.201, 0.000 |
-| ss_1v08_125 | 2.586 | 0.002, 1.080 | 1.082, 0.000 |
-| ss_1v08_m40 | 3.682 | 0.003, 1.080 | 1.082, 0.000 |
-| ff_1v32_m40 | 1.341 | 0.002, 1.320 | 1.321, 0.000 |
-| ss_1v08_m40 at VDD 1.32 V | 2.393 | 0.003, 1.320 | 1.322, 0.000 |
-| tt_1v20_27 at VDD 1.32 V | 1.778 | 0.002, 1.320 | 1.321, 0.000 |
+| tt_1v20_27 | 1.936 | 0.003, 1.200 | 1.202, 0.000 |
+| ss_1v08_125 | 2.590 | 0.003, 1.080 | 1.082, 0.000 |
+| ss_1v08_m40 | 3.679 | 0.003, 1.080 | 1.082, 0.000 |
+| ff_1v32_m40 | 1.350 | 0.003, 1.320 | 1.321, 0.000 |
+| ss_1v08_m40 at VDD 1.32 V | 2.402 | 0.003, 1.320 | 1.322, 0.000 |
+| tt_1v20_27 at VDD 1.32 V | 1.784 | 0.003, 1.320 | 1.321, 0.000 |
 
 The levels are read at the flip-flop's sampling edge. The delay runs from
 CLK at 50 % to the last moment that either LP or LN enters its final level
@@ -82,15 +85,21 @@ At 0.30 V and 1.2 V the input PMOS has 0.9 V of gate drive, and at the
 moment of decision it sits in deep triode under the cross-coupled PMOS, so it
 passes little of the input. We measured the gain of each device by putting a
 10 mV source in series with its gate on one side and finding the threshold
-again with a ramp (first cut, 0.5/0.5 µm input NMOS, tt_1v20_27): the input
+again with a ramp (hand ngspice runs of the first-cut schematic netlist with a
+0.5/0.5 µm input NMOS, tt_1v20_27): the input
 PMOS moved the threshold by 1 mV, the input NMOS by 9 mV, the cross-coupled
 NMOS by 6 mV and the cross-coupled PMOS by more than 20 mV. The input NMOS is
 in subthreshold at 0.30 V, where its gm/I is high, and it pulls the higher
 input's output down, which is the same direction as the PMOS. So it was made
 wide for gain and long for matching. Both input devices work together, and at
-ss_1v08_m40, where the NMOS is weakest, the delay is still 3.2 ns.
+ss_1v08_m40, where the NMOS is weakest, the delay is still 3.7 ns (signoff
+run above).
 
 ## Design failures met
+
+Every figure here is from the schematic. Those marked hand runs come from
+ngspice runs of the same netlists in a scratch folder, which were not kept;
+the others are from `signoff sim` runs of the benches at the time.
 
 - The first cut put the NAND latch straight on the OAI outputs. A slow ramp
   (±30 mV over 80 cycles, ss_1v08_m40, hand run) toggled on every cycle: the
@@ -105,20 +114,23 @@ ss_1v08_m40, where the NMOS is weakest, the delay is still 3.2 ns.
   buffers switched part way during the decision, and a modulator transient
   stopped there (timestep too small). The first buffer now has a weak, long
   PMOS and a strong NMOS and stays low until the pair has decided. It costs
-  0.4 to 0.5 ns of delay (3.23 to 3.68 ns at ss_1v08_m40).
+  0.4 to 0.5 ns of delay (3.23 to 3.68 ns at ss_1v08_m40, signoff sim runs
+  before and after the change).
 - With a 0.5/0.5 µm input NMOS the offset sigma was 27 mV (8 seeds, hand
   runs), because the input PMOS in triode carries little gain (above).
   Lengthening the input PMOS to 1.5/2 µm gave 18 mV and cost 0.7 ns at
-  ss_1v08_m40. An 8/1 µm input NMOS gave 4.8 to 5.4 mV, and it was kept.
+  ss_1v08_m40. An 8/1 µm input NMOS gave 4.8 to 5.4 mV (8 seeds, hand runs),
+  and it was kept.
 - With the evaluate NMOS at the bottom of each stack, the node between it and
   the pair is reset during the low phase only through the long cross-coupled
   NMOS, in subthreshold, so it never settles. At ss_1v08_m40 and 1.32 V it
   kept 9 mV between sp and sn from the last decision, and comp_delay decided
   -5 mV after +50 mV the wrong way (measures found no crossing). At 1.08 V
-  the same circuit gave 5.04 ns. The evaluate NMOS now sits between the output
+  the same circuit gave 5.04 ns (comp_delay). The evaluate NMOS now sits between the output
   and the pair, whose node the cross-coupled NMOS holds at VSS through the
   whole reset phase whatever the input. This is still the OAI21 function. The
-  delay at ss_1v08_m40 fell to 3.23 ns and the offset sigma to 2.6 mV.
+  delay at ss_1v08_m40 fell to 3.23 ns (comp_delay) and the offset sigma to
+  2.6 mV (comp_offset, 20 seeds).
 - The operating point leaves the NAND latch balanced at about 0.55 V, and it
   falls either way in the first low phase. One offset sample took that fall
   for its threshold crossing. comp_offset now looks for crossings after 1 µs.

@@ -48,12 +48,13 @@ transients with a 5 ns step limit (`tran 20n 160.5u 0 5n`).
 
 One 320-cycle transient (the density deck at 0 V, tt_1v20_27, one thread,
 nothing else running) takes 127 s of CPU with these settings, against a
-budget of 90 s. The budget is not met. On the way:
+budget of 90 s. The budget is not met. The CPU figures below are from hand
+ngspice runs of the deck that signoff wrote, on the schematic. On the way:
 
 | Settings | CPU for one transient | Outcome |
 |---|---|---|
 | 20 ns steps, abstol 1 pA | 75 s | the first density runs at tt_1v20_27 stalled after clock edges |
-| 5 ns step limit | 103 s | fewer stalls, three to five of 29 transients in a full run |
+| 5 ns step limit, rshunt 1 TΩ | 103 s | five of 29 transients stalled in the first full signoff run |
 | 5 ns step limit, trtol 3, abstol 100 pA | 127 s | no stall in 29 transients and 48 stress runs |
 
 Saving only CLK, BS and VDD keeps the output small. The time goes into the
@@ -70,13 +71,14 @@ wall time on eight cores.
   another edge or removes it. Full runs of the configuration lost five, two,
   three and three of the 29 modulator transients with these settings in turn:
   rshunt of 1 TΩ and a 5 ns step limit; then abstol raised from 1 pA to
-  100 pA; then KLU in the modulator decks; then gmin of 10 pS. Reruns of the
-  failing decks showed that a looser truncation-error test (trtol 1000)
-  removed the failure and a looser one than the default (trtol 15) made it
-  more frequent. So short stress runs were made: 40 µs of a density deck at
+  100 pA; then KLU in the modulator decks; then gmin of 10 pS. One failing
+  deck ran through with trtol 1000, which all but removes the truncation-error
+  test, so the step control was suspected. Short stress runs (hand runs) were
+  then made: 40 µs of a density deck at
   ff_1v32_m40 and of the start-up deck at ss_1v08_m40, each with 8 or 16
-  step limits from 4.5 to 12 ns. With trtol 7 (the default) 4 of 64 and about
-  1 in 8 stopped. With trtol 3 none of 48 stopped, and the full run then
+  step limits from 4.5 to 12 ns. With trtol 7 (the default) 4 of 64 density
+  runs and about 1 in 8 start-up runs stopped, with trtol 15 2 of 16 density
+  runs, and with trtol 3 none of 48. The full run then
   completed all 29 transients. trtol 3, abstol 100 pA, rshunt and the 5 ns
   step limit stay, and KLU and gmin were taken out again. abstol lets through
   at most 1e-4 of the 1.67 µA that the DAC drives into x1. The cause inside
@@ -89,6 +91,6 @@ wall time on eight cores.
   160.4 µs and exits with an error otherwise, and binmod_meas fails on an
   early end for the decks it reads.
 - The first top-level netlist instantiated the DAC and clock buffer in the
-  port order of the architecture while xschem had netlisted them in pin-instance order,
-  which left DACP and DACN floating. The cells' pins were reordered to the
-  architecture's order (loop-filter notes).
+  architecture's port order while xschem had netlisted them in pin-instance
+  order, which left DACP and DACN floating. The cells' pins were reordered to
+  the architecture's order (loop-filter notes).
