@@ -13,7 +13,7 @@ RON = 225.0
 DAC_DELAY = 3e-9
 FULL_SCALE = 1.0
 BAND = 2.5e3
-COMPARATOR_NOISE = 0.4e-3
+CANDIDATE_NOISE = 0.4e-3
 K_BOLTZMANN = 1.380649e-23
 SEED = 1
 
@@ -27,22 +27,33 @@ CANDIDATES = [
     ("c1 up for the legs", dict(rin=200e3, rfb=200e3, rsh=120e3, c1=42e-12, c2=18e-12, r2=600e3, rz=30e3)),
     ("r2 up", dict(rin=200e3, rfb=200e3, rsh=120e3, c1=30e-12, c2=30e-12, r2=900e3, rz=30e3)),
     ("rin and rsh up", dict(rin=400e3, rfb=400e3, rsh=240e3, c1=30e-12, c2=30e-12, r2=600e3, rz=30e3)),
-    ("chosen", dict(rin=600e3, rfb=600e3, rsh=360e3, c1=30e-12, c2=30e-12, r2=600e3, rz=30e3)),
-    ("twice the cap", dict(rin=600e3, rfb=600e3, rsh=360e3, c1=60e-12, c2=60e-12, r2=600e3, rz=30e3)),
+    ("600k, 30 pF", dict(rin=600e3, rfb=600e3, rsh=360e3, c1=30e-12, c2=30e-12, r2=600e3, rz=30e3)),
+    ("600k, 60 pF, rz 15k", dict(rin=600e3, rfb=600e3, rsh=360e3, c1=60e-12, c2=60e-12, r2=600e3, rz=15e3)),
+    ("chosen", dict(rin=600e3, rfb=600e3, rsh=360e3, c1=60e-12, c2=60e-12, r2=600e3, rz=30e3)),
 ]
-CHOSEN = dict(CANDIDATES[4][1])
+CHOSEN = dict(CANDIDATES[-1][1])
 
 # R and C scale and temperature of the kit's passive corners
 CORNERS = {
     "ff_1v32_m40": (0.9, -40.0),
     "tt_1v20_27": (1.0, 27.0),
     "ss_1v08_125": (1.1, 125.0),
+    "ss_1v08_m40": (1.1, -40.0),
 }
 
-# spectrum as the model bench takes it: 2^16 cycles after 4096, tone at bin 32
+# comparator noise a decision at each corner, comp_noise on the schematic
+CORNER_NOISE = {
+    "ff_1v32_m40": 200e-6,
+    "tt_1v20_27": 200e-6,
+    "ss_1v08_125": 200e-6,
+    "ss_1v08_m40": 200e-6,
+}
+
+# Spectrum as the model bench takes it: 2^16 cycles after 4096, tone at bin 19
+# (579.8 Hz), so that harmonics 2 to 4 fall in band and stay in the noise sum.
 SETTLE = 4096
 POINTS = 65536
-TONE_BIN = 32
+TONE_BIN = 19
 SEEDS_PER_FIGURE = 6
 
 # dither well below the comparator's own noise, to break up idle patterns
@@ -257,6 +268,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--set", nargs="*", default=[], metavar="NAME=VALUE",
                         help="override a chosen value, e.g. r2=700e3")
+    parser.add_argument("--noise", nargs="*", default=[], metavar="CORNER=VOLTS",
+                        help="override a corner's comparator noise, e.g. ss_1v08_m40=250e-6")
     args = parser.parse_args()
     values = dict(CHOSEN)
     for item in args.set:
@@ -264,6 +277,12 @@ def main():
         if name not in values or not number:
             parser.error(f"cannot read {item!r}")
         values[name] = float(number)
+    noise_at = dict(CORNER_NOISE)
+    for item in args.noise:
+        corner, _, number = item.partition("=")
+        if corner not in noise_at or not number:
+            parser.error(f"cannot read {item!r}")
+        noise_at[corner] = float(number)
     rng = np.random.default_rng(SEED)
     minus3 = FULL_SCALE * 10 ** (-3 / 20)
 
@@ -275,7 +294,7 @@ def main():
         product, product_legs, cap, res = budgets(candidate)
         ff = at_corner(candidate, "ff_1v32_m40")
         quant = sine_noise(ff, minus3, DITHER, rng)[0]
-        with_comparator = sine_noise(ff, minus3, COMPARATOR_NOISE, rng)[0]
+        with_comparator = sine_noise(ff, minus3, CANDIDATE_NOISE, rng)[0]
         thermal = total_noise(resistor_noise(candidate, "ss_1v08_125"))
         print(f"{label:20s} {product:8.2e} {product_legs:8.2e} {cap * 1e12:5.0f} {res / 1e6:5.2f}"
               f" {common_mode(candidate):6.3f} {quant * 1e6:6.0f} {with_comparator * 1e6:6.0f}"
@@ -300,19 +319,19 @@ def main():
               f" tone {tone:.3f} V rms, x1 peak {x1_peak * 1e3:.0f} mV, x2 peak {x2_peak * 1e3:.1f} mV")
 
     print()
-    print(f"with {COMPARATOR_NOISE * 1e3:.1f} mV rms comparator noise a decision: in-band noise (uV) and SNDR (dB)")
+    print("with each corner's comparator noise a decision: in-band noise (uV) and SNDR (dB)")
     levels = (-20.0, -12.0, -6.0, -4.0, -3.0, -2.0)
-    print(f"{'corner':12s} " + " ".join(f"{level:>11.0f}" for level in levels) + "   peak")
+    print(f"{'corner':12s} {'noise':>6s} " + " ".join(f"{level:>11.0f}" for level in levels) + "   peak")
     for corner in CORNERS:
         corner_values = at_corner(values, corner)
         cells, peak = [], -1.0
         for level in levels:
             amplitude = FULL_SCALE * 10 ** (level / 20)
-            noise = sine_noise(corner_values, amplitude, COMPARATOR_NOISE, rng, runs=4)[0]
+            noise = sine_noise(corner_values, amplitude, noise_at[corner], rng, runs=4)[0]
             sndr = 20 * np.log10(amplitude / np.sqrt(2) / noise)
             peak = max(peak, sndr)
             cells.append(f"{noise * 1e6:5.0f}/{sndr:5.1f}")
-        print(f"{corner:12s} " + " ".join(cells) + f"   {peak:.1f}")
+        print(f"{corner:12s} {noise_at[corner] * 1e6:6.0f} " + " ".join(cells) + f"   {peak:.1f}")
 
     print()
     print("DC transfer, ones-density against 0.5 + Vin/2 (error in % FS), longest run of equal bits")
