@@ -9,7 +9,7 @@ LEAVES := binmod_core binmod_dac binmod_clkbuf binmod_lf
 NETLISTS := $(LEAVES:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist tran offset test check clean
+.PHONY: all netlist tran offset mismatch test check clean
 
 all: netlist
 
@@ -30,6 +30,16 @@ tran: netlist
 
 offset: netlist
 	signoff sim $(CONFIG) comp_offset --corner tt_1v20_27 --samples $(SEEDS)
+
+# density at typical with fixed mismatch seeds, each seed's error printed
+MISMATCH_SEEDS ?= 5
+MISMATCH_OUT := build/signoff/mismatch
+mismatch: netlist
+	signoff sim studies/binmod_mismatch.toml density --corner tt_1v20_27 \
+	  --samples $(MISMATCH_SEEDS) --out $(MISMATCH_OUT)
+	@for run in $(MISMATCH_OUT)/spec/density/tt_1v20_27_sample_*; do \
+	  printf 'seed %s: ' $${run##*_}; grep -h '^error_pct = ' $$run/*.log || { echo "no error_pct"; exit 1; }; \
+	done
 
 # pytest exits 5 when it collected no test, which must fail
 test:
