@@ -4,12 +4,13 @@ CORNER ?= tt_1v20_27
 SEEDS ?= 20
 PYTHON ?= python3
 CONFIG := signoff/binmod.toml
+GDS := build/binmod_core.gds
 
 LEAVES := binmod_core binmod_dac binmod_clkbuf binmod_lf
 NETLISTS := $(LEAVES:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist tran offset test check clean
+.PHONY: all netlist tran offset test rules check clean
 
 all: netlist
 
@@ -37,7 +38,11 @@ test:
 	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; \
 	exit $$status
 
-check: netlist test
+# The layout target writes the GDS, and this target stops when it is missing.
+rules: $(GDS)
+	$(PYTHON) scripts/check_rules.py $(GDS)
+
+check: netlist test rules
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
