@@ -19,7 +19,7 @@ rinn inn_src inn 30k
 cinp inp 0 10f
 cinn inn 0 10f
 
-xcore inp inn cke ckl lp ln q qb vdd 0 binmod_core
+xcore inp inn cke ckl oaip oain lp ln q qb vdd 0 binmod_core
 
 * DAC pre-driver and BS pin on Q, pre-driver on QB
 cq q 0 25f

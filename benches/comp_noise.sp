@@ -1,10 +1,8 @@
 * Binmod comparator core input-referred noise, a small-signal estimate
 
 * The OAI pair is biased at its balance point with the clock held high and both
-* inputs at 0.30 V. .noise gives the input-referred density there, and the
-* estimate integrates it over 1/(2 t_int), where t_int is the time from the
-* clock edge to the OAI outputs parting by VDD/2 at 5 mV, taken from a transient.
-* A dynamic comparator is not linear, so this is an estimate, not a measurement.
+* inputs at 0.30 V. A dynamic comparator is not linear, so this is a .noise
+* estimate, not a measurement.
 
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
@@ -12,34 +10,40 @@ vref_dd ref_dd 0 {vdd}
 
 .param cm=0.30
 vdm dm 0 dc 0 ac 1
-einp inp 0 vol='cm + v(dm)/2'
-einn inn 0 vol='cm - v(dm)/2'
+einp inp_src 0 vol='cm + v(dm)/2'
+einn inn_src 0 vol='cm - v(dm)/2'
+
+* Each input sees the loop filter's output resistance, r2 from x1 and rz from
+* the c2 node, both at AC ground. Their noise sampled on the comparator's input
+* capacitance is part of the estimate.
+xr2p inp_src inp 0 rppd w=0.5e-6 l=58.37e-6 b=19
+xrzp inp_src inp 0 rppd w=0.5e-6 l=58.80e-6 b=0
+xr2n inn_src inn 0 rppd w=0.5e-6 l=58.37e-6 b=19
+xrzn inn_src inn 0 rppd w=0.5e-6 l=58.80e-6 b=0
 
 * clock: held high for .noise, stepped for the transient
 vcke cke 0 dc {vdd} pulse(0 {vdd} 10n 100p 100p 40n 100n)
 vckl ckl 0 dc 0
-xcore inp inn cke ckl lp ln q qb vdd 0 binmod_core
+xcore inp inn cke ckl oaip oain lp ln q qb vdd 0 binmod_core
 cq q 0 25f
 cqb qb 0 5f
 
 .control
-* balance point, then the input-referred density from 1 kHz to 100 GHz
+* balance point and the low-frequency gain to the OAI outputs
 op
-let outp_op = v(xcore.x1.outp)
-let outn_op = v(xcore.x1.outn)
-print outp_op outn_op
-noise v(xcore.x1.outp, xcore.x1.outn) vdm dec 20 1k 100g
-setplot noise1
-let in_density_nv = 1e9 * inoise_spectrum
-* point 80 of 20 a decade from 1 kHz is 10 MHz
-let in_density_10meg_nv = in_density_nv[80]
-print in_density_10meg_nv
+let oaip_op = v(oaip)
+let oain_op = v(oain)
+print oaip_op oain_op
+ac lin 1 1k 1k
+let gain_lf = mag(v(oaip) - v(oain))
+print gain_lf
+set gain_value = $&gain_lf
 
-* integration time at 5 mV
+* integration time: clock edge to the OAI outputs parting by VDD/2 at 5 mV
 alter vdm dc = 5m
 tran 5p 30n 0 20p
 let half = 0.5 * v(ref_dd)[0]
-let vdiff_out = v(xcore.x1.outn) - v(xcore.x1.outp)
+let vdiff_out = v(oain) - v(oaip)
 meas tran t_clk when v(cke)=$&half rise=1
 meas tran t_part when vdiff_out=$&half rise=1
 let t_int = t_part - t_clk
@@ -48,11 +52,13 @@ let t_int_ns = t_int * 1e9
 print t_int_ns
 set f_limit = $&f_enbw
 
+* Output noise integrated up to 1/(2 t_int), referred to the input with the
+* low-frequency gain. Referring it frequency by frequency would count the
+* resistors' noise above the input pole in full, which the comparator never sees.
 alter vdm dc = 0
-noise v(xcore.x1.outp, xcore.x1.outn) vdm dec 20 1k $f_limit
-let noise_uv = 1e6 * inoise_total
-echo "noise_uv is a .noise estimate over 1/(2 t_int), not a transient measurement"
-print noise_uv
+noise v(oaip, oain) vdm dec 20 1k $f_limit
+let noise_uv = 1e6 * onoise_total / $gain_value
+echo "noise_uv = $&noise_uv (uV rms a decision, a .noise estimate with the source resistance)"
 .endc
 
 .end

@@ -4,11 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {OAI21 comparator. OUTP = !((INP + OUTN) CLK), OUTN = !((INN + OUTP) CLK), NAND reset latch behind two buffers.} -300 -460 0 0 0.4 0.4 {}
+T {OAI21 comparator. OAIP = !((INP + OAIN) CLK), OAIN = !((INN + OAIP) CLK), NAND reset latch behind two buffers.} -300 -460 0 0 0.4 0.4 {}
 T {The higher input wins the low OAI output, so LP goes high when INP is above INN.} -300 -420 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -360 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 -330 0 0 {name=p2 lab=INN}
 C {ipin.sym} -300 -300 0 0 {name=p3 lab=CLK}
+C {opin.sym} 1300 -420 0 0 {name=p8 lab=OAIP}
+C {opin.sym} 1300 -390 0 0 {name=p9 lab=OAIN}
 C {opin.sym} 1300 -360 0 0 {name=p4 lab=LP}
 C {opin.sym} 1300 -330 0 0 {name=p5 lab=LN}
 C {iopin.sym} 1300 -300 0 0 {name=p6 lab=VDD}
@@ -21,16 +23,16 @@ C {lab_pin.sym} 20 -160 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -130 0 1 {name=l4 lab=mp}
 T {input PMOS, 3 um2 for the offset budget} 40 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M2 l=0.25u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -60 0 0 {name=l5 lab=outn}
+C {lab_pin.sym} -20 -60 0 0 {name=l5 lab=OAIN}
 C {lab_pin.sym} 20 -90 0 1 {name=l6 lab=mp}
 C {lab_pin.sym} 20 -60 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=outp}
+C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=OAIP}
 T {cross-coupled PMOS, sets the regeneration speed at ss and its offset share} 40 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -60 0 0 {name=l9 lab=CLK}
 C {lab_pin.sym} 220 -90 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 220 -60 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 220 -30 0 1 {name=l12 lab=outp}
+C {lab_pin.sym} 220 -30 0 1 {name=l12 lab=OAIP}
 T {precharge} 240 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M4 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 60 0 0 {name=l13 lab=INP}
@@ -39,14 +41,14 @@ C {lab_pin.sym} 20 60 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 90 0 1 {name=l16 lab=VSS}
 T {input NMOS. Subthreshold at 0.30 V but it carries most of the input gain at typical, so wide for gm and long for matching} 40 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=M5 l=2.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 60 0 0 {name=l17 lab=outn}
+C {lab_pin.sym} 180 60 0 0 {name=l17 lab=OAIN}
 C {lab_pin.sym} 220 30 0 1 {name=l18 lab=sp}
 C {lab_pin.sym} 220 60 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 220 90 0 1 {name=l20 lab=VSS}
 T {cross-coupled NMOS, long and narrow (W/L a sixtieth of M1's, 1.25 um2) so its mismatch stays small at the input} 240 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 180 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 180 0 0 {name=l21 lab=CLK}
-C {lab_pin.sym} 120 150 0 1 {name=l22 lab=outp}
+C {lab_pin.sym} 120 150 0 1 {name=l22 lab=OAIP}
 C {lab_pin.sym} 120 180 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 120 210 0 1 {name=l24 lab=sp}
 T {Evaluate switch, above the input and cross-coupled NMOS so that M5 holds sp at VSS through the reset phase. Below them, sp charged in subthreshold and kept 9 mV of the last decision.} 140 220 0 0 0.2 0.2 {}
@@ -57,39 +59,39 @@ C {lab_pin.sym} 620 -190 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 620 -160 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 620 -130 0 1 {name=l28 lab=mn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=M8 l=0.25u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -60 0 0 {name=l29 lab=outp}
+C {lab_pin.sym} 580 -60 0 0 {name=l29 lab=OAIP}
 C {lab_pin.sym} 620 -90 0 1 {name=l30 lab=mn}
 C {lab_pin.sym} 620 -60 0 1 {name=l31 lab=VDD}
-C {lab_pin.sym} 620 -30 0 1 {name=l32 lab=outn}
+C {lab_pin.sym} 620 -30 0 1 {name=l32 lab=OAIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -60 0 0 {name=l33 lab=CLK}
 C {lab_pin.sym} 820 -90 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 820 -60 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 820 -30 0 1 {name=l36 lab=outn}
+C {lab_pin.sym} 820 -30 0 1 {name=l36 lab=OAIN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M10 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 60 0 0 {name=l37 lab=INN}
 C {lab_pin.sym} 620 30 0 1 {name=l38 lab=sn}
 C {lab_pin.sym} 620 60 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 620 90 0 1 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M11 l=2.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 60 0 0 {name=l41 lab=outp}
+C {lab_pin.sym} 780 60 0 0 {name=l41 lab=OAIP}
 C {lab_pin.sym} 820 30 0 1 {name=l42 lab=sn}
 C {lab_pin.sym} 820 60 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 90 0 1 {name=l44 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 180 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 180 0 0 {name=l45 lab=CLK}
-C {lab_pin.sym} 720 150 0 1 {name=l46 lab=outn}
+C {lab_pin.sym} 720 150 0 1 {name=l46 lab=OAIN}
 C {lab_pin.sym} 720 180 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 720 210 0 1 {name=l48 lab=sn}
 T {Buffers. The latch loads its inputs differently in its two states, which fed back into outp and outn as 30 mV of hysteresis, so two inverters keep it off the OAI outputs.} -100 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M13 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 400 0 0 {name=l49 lab=outp}
+C {lab_pin.sym} -20 400 0 0 {name=l49 lab=OAIP}
 C {lab_pin.sym} 20 370 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 20 400 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 20 430 0 1 {name=l52 lab=outp_b}
 T {Weak PMOS, strong NMOS: the threshold sits well below the 0.55 to 0.75 V where the pair balances, so the buffer stays put until the pair has decided} 40 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 500 0 0 {name=l53 lab=outp}
+C {lab_pin.sym} -20 500 0 0 {name=l53 lab=OAIP}
 C {lab_pin.sym} 20 470 0 1 {name=l54 lab=outp_b}
 C {lab_pin.sym} 20 500 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 20 530 0 1 {name=l56 lab=VSS}
@@ -104,12 +106,12 @@ C {lab_pin.sym} 220 470 0 1 {name=l62 lab=setn}
 C {lab_pin.sym} 220 500 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 220 530 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M17 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 400 0 0 {name=l65 lab=outn}
+C {lab_pin.sym} 580 400 0 0 {name=l65 lab=OAIN}
 C {lab_pin.sym} 620 370 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 620 400 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 620 430 0 1 {name=l68 lab=outn_b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 500 0 0 {name=l69 lab=outn}
+C {lab_pin.sym} 580 500 0 0 {name=l69 lab=OAIN}
 C {lab_pin.sym} 620 470 0 1 {name=l70 lab=outn_b}
 C {lab_pin.sym} 620 500 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 620 530 0 1 {name=l72 lab=VSS}
@@ -164,11 +166,3 @@ C {lab_pin.sym} 680 940 0 0 {name=l109 lab=resetn}
 C {lab_pin.sym} 720 910 0 1 {name=l110 lab=latn}
 C {lab_pin.sym} 720 940 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 720 970 0 1 {name=l112 lab=VSS}
-T {estimated wire loads, to go when the core is drawn} 1000 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 -120 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 -150 0 0 {name=l113 lab=outp}
-C {lab_pin.sym} 1000 -90 0 0 {name=l114 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1120 -120 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1120 -150 0 0 {name=l115 lab=outn}
-C {lab_pin.sym} 1120 -90 0 0 {name=l116 lab=VSS}
-T {cross-coupled wires, matched} 1000 -60 0 0 0.2 0.2 {}

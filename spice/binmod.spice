@@ -6,7 +6,7 @@
 xclk CLK cke ckl VDD VSS binmod_clkbuf
 
 * comparator and retiming flip-flop, BS is the flip-flop's Q
-xcore outp outn cke ckl lp ln BS qb VDD VSS binmod_core
+xcore outp outn cke ckl oaip oain lp ln BS qb VDD VSS binmod_core
 
 * feedback DAC on the reference
 xdac BS qb dacp dacn VREF VSS binmod_dac
