@@ -5,12 +5,15 @@ SEEDS ?= 20
 PYTHON ?= python3
 CONFIG := signoff/binmod.toml
 GDS := build/binmod_core.gds
+CROSSINGS := crossings/binmod_crossings.toml
+CROSSING_CORNERS := ss_1v32_m40 ff_1v08_125 ss_rcfast_1v08_m40 ss_rcfast_1v32_m40 ff_rcslow_1v08_125 ff_rcslow_1v32_125
+JOBS ?= 2
 
 LEAVES := binmod_core binmod_dac binmod_clkbuf binmod_lf
 NETLISTS := $(LEAVES:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist tran offset test rules check clean
+.PHONY: all netlist tran offset crossings test rules check clean
 
 all: netlist
 
@@ -31,6 +34,17 @@ tran: netlist
 
 offset: netlist
 	signoff sim $(CONFIG) comp_offset --corner tt_1v20_27 --samples $(SEEDS)
+
+# signoff run skips a bench that no row uses, so lf_noise and dac_clk run
+# through signoff sim at each crossing
+crossings: netlist
+	@status=0; signoff run $(CROSSINGS) -j $(JOBS) || status=1; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in lf_noise dac_clk; do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 # pytest exits 5 when it collected no test, which must fail
 test:
