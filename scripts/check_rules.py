@@ -26,6 +26,7 @@ for number, layer in [(2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0))]:
         (f"M{number}.e", f"Metal{number}", layer, 0.39, 1.0, 0.24),
         (f"M{number}.f", f"Metal{number}", layer, 10.0, 10.0, 0.6),
     ]
+# TM2.bR is one of the kit's recommended rules, which its deck runs only on request.
 WIDE_METAL.append(("TM2.bR", "TopMetal2", (134, 0), 5.0, 50.0, 5.0))
 
 
@@ -130,14 +131,14 @@ def check_wide_metal(layout, top, layer_name, layer, width, run, space):
     if metal.is_empty():
         return None, f"no {layer_name} shapes"
 
+    # the kit leaves inductors out of the wide TopMetal2 lines
+    lines, scope = metal, ""
     if layer_name == "TopMetal2":
-        lines = metal - region(layout, top, IND)
-    else:
-        lines = metal
+        lines, scope = metal - region(layout, top, IND), " outside inductors"
     half = round(width / 2 / layout.dbu)
     wide = lines.sized(-half).sized(half)
     if wide.is_empty():
-        return True, f"pass (no {layer_name} line wider than {width:g} um)"
+        return True, f"pass (no {layer_name} line wider than {width:g} um{scope})"
 
     pairs = metal.separation_check(wide, round(space / layout.dbu), False, db.Metrics.Projection,
                                    None, round(run / layout.dbu) + 1, None)
