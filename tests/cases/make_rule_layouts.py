@@ -61,6 +61,17 @@ def nplus_on_both_sides(left, right):
     return sketch
 
 
+def nplus_in_tie_ring(hole):
+    sketch = Sketch()
+    outer = db.DBox(0, 0, hole + 4, hole + 4)
+    ring = db.Region(outer.to_itype(0.001)) - db.Region(outer.enlarged(-2, -2).to_itype(0.001))
+    sketch.top.shapes(sketch.layout.layer(*ACTIV)).insert(ring)
+    sketch.top.shapes(sketch.layout.layer(*PSD)).insert(ring.sized(200))
+    middle = outer.center()
+    sketch.nplus(middle.x - 1, middle.y - 1, middle.x + 1, middle.y + 1)
+    return sketch
+
+
 def long_nplus_bar():
     sketch = Sketch()
     sketch.tie(0, 0, 2, 2)
@@ -159,6 +170,8 @@ CASES = {
     "lu_left_worse": lambda: nplus_on_both_sides(30, 25),
     "lu_right_worse": lambda: nplus_on_both_sides(25, 30),
     "lu_long_bar": long_nplus_bar,
+    "lu_ring_30um": lambda: nplus_in_tie_ring(30),
+    "lu_ring_60um": lambda: nplus_in_tie_ring(60),
     "lu_nwell_far": nplus_in_nwell_far,
     "lu_pplus_in_nwell": pplus_in_nwell_only,
     "lu_no_psd": activ_without_psd,
