@@ -78,8 +78,18 @@ doc/design_review.rst.
 make tran                 # whole modulator on transistors, ones-density at -400, 0, +400 mV
 make tran CORNER=ss_1v08_125
 make offset SEEDS=20      # comparator mismatch bench
-make check                # the tests: pytest, then signoff run on each configuration
+make rules                # LU.b and wide-metal spacing on build/binmod_core.gds
+make crossings            # density and the short benches at the crossing corners, outside CI
+make check                # the tests: pytest, the layout rules, then signoff run on each configuration
 ```
+
+`make rules` runs scripts/check_rules.py, our own measurement of two of the
+kit's rules with KLayout's Python module: LU.b (every part of N+ Activ outside
+NWell within 20 µm of a substrate tie) and the wide-line spacing rules M1.e,
+M1.f, M2.e to M5.f and TM2.bR. It prints a line for each rule id and a verdict
+line, and exits 1 on a violation and 2 when the GDS can't be read. A layer
+with no shapes is reported by name. The crossing corners and their results
+are in doc/notes/crossings.md.
 
 The checks need `signoff`, the sign-off command installed on the design
 machines, besides ngspice 45, xschem and the IHP SG13G2 PDK under PDK_ROOT.
