@@ -102,6 +102,8 @@ def check_latchup(layout, top):
     if nplus.is_empty():
         return None, "no N+ Activ outside NWell"
 
+    # Every part of N+ is held to the distance, as the rule is worded. The kit's
+    # deck flags only N+ areas that no sized tie touches at all.
     reach = ties.minkowski_sum(disc(TIE_DISTANCE / layout.dbu)) if not ties.is_empty() else db.Region()
     far = nplus - reach
     far.merge()

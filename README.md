@@ -86,9 +86,13 @@ make check                # the tests: pytest, the layout rules, then signoff ru
 `make rules` runs scripts/check_rules.py, our own measurement of two of the
 kit's rules with KLayout's Python module: LU.b (every part of N+ Activ outside
 NWell within 20 µm of a substrate tie) and the wide-line spacing rules M1.e,
-M1.f, M2.e to M5.f and TM2.bR. It prints a line for each rule id and a verdict
-line, and exits 1 on a violation and 2 when the GDS can't be read. A layer
-with no shapes is reported by name. The crossing corners and their results
+M1.f, M2.e to M5.f and TM2.bR (SG13G2 Layout Rules, sections 5.16, 5.17, 5.25
+and 7.2). Layers and derived regions are those of the kit's KLayout deck. Note
+that the kit's deck flags an N+ area only when no tie is within 20 µm of any
+of it, while our script flags every part beyond 20 µm, as the rule is worded.
+It prints a line for each rule id and a verdict line, and exits 1 on a
+violation and 2 when the GDS can't be read. A layer with no shapes is
+reported by name. The crossing corners and their results
 are in doc/notes/crossings.md.
 
 The checks need `signoff`, the sign-off command installed on the design
