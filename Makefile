@@ -54,7 +54,7 @@ test:
 
 # The layout target writes the GDS, and this target stops when it is missing.
 rules: $(GDS)
-	$(PYTHON) scripts/check_rules.py $(GDS)
+	$(PYTHON) scripts/check_rules.py $(GDS) --top binmod_core
 
 check: netlist test rules
 	@status=0; for config in signoff/*.toml; do \
