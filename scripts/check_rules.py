@@ -89,6 +89,13 @@ def disc(radius, points=256):
     ])
 
 
+def farthest_corner(polygon, tie_edges):
+    if not tie_edges:
+        return math.inf, polygon.bbox().center()
+    return max((min(segment_distance(point, edge) for edge in tie_edges), point)
+               for point in polygon.each_point_hull())
+
+
 def check_latchup(layout, top):
     # N+ and ties as the kit's deck derives them
     activ = region(layout, top, ACTIV)
@@ -107,20 +114,13 @@ def check_latchup(layout, top):
     reach = ties.minkowski_sum(disc(TIE_DISTANCE / layout.dbu)) if not ties.is_empty() else db.Region()
     far = nplus - reach
     far.merge()
-    if far.is_empty():
-        return True, (f"pass ({nplus.count()} N+ areas outside NWell, {ties.count()} substrate ties, "
-                      f"every part within {TIE_DISTANCE:g} um)")
-
     tie_edges = list(ties.edges().each())
-    worst = []
-    for polygon in far.each():
-        points = list(polygon.each_point_hull())
-        if tie_edges:
-            distance, point = max((min(segment_distance(p, e) for e in tie_edges), p) for p in points)
-            worst.append((distance, point))
-        else:
-            worst.append((math.inf, polygon.bbox().center()))
-    worst.sort(key=lambda item: -item[0])
+    if far.is_empty():
+        corner = max(farthest_corner(polygon, tie_edges)[0] for polygon in nplus.each())
+        return True, (f"pass ({nplus.count()} N+ areas outside NWell, {ties.count()} substrate ties, "
+                      f"every part within {TIE_DISTANCE:g} um, farthest N+ corner {um(layout, corner):.2f} um)")
+
+    worst = sorted((farthest_corner(polygon, tie_edges) for polygon in far.each()), key=lambda item: -item[0])
     where = "; ".join(
         f"{point_text(layout, point)} " + ("with no tie in the layout" if math.isinf(distance)
                                            else f"{um(layout, distance):.2f} um from a tie")

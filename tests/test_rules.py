@@ -131,6 +131,18 @@ def test_layout_fails(layout, name, rule, count, worst):
     assert lines[-1].startswith(f"verdict: FAIL ({rule})")
 
 
+@pytest.mark.parametrize("name, corner", [
+    ("lu_tie_15um", 15.0),
+    ("lu_tie_19p9um", 19.9),
+    ("lu_diagonal_19p5um", 19.5),
+    ("lu_nwell_far", 17.0),
+    ("lu_ring_30um", 14.0),
+])
+def test_farthest_nplus_corner(layout, name, corner):
+    text = results(check(layout(name))[1])["LU.b"]
+    assert text.endswith(f"farthest N+ corner {corner:.2f} um)"), text
+
+
 def test_top_cell_is_chosen(layout):
     path = layout("two_tops")
     assert check(path)[0] == 2
