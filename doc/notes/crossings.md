@@ -83,12 +83,21 @@ fails at 0 and 27 C. The typical transistors pass at 85 C (2.34 ns) and 125 C
 (2.68 ns), and the four CI corners pass (2.16, 2.67, 3.16 and 1.82 ns at
 tt_1v20_27, ss_1v08_125, ss_1v08_m40 and ff_1v32_m40).
 
+Two more runs on copies of the deck at ff_1v08_125 point at the input's
+settling. With the 30 kΩ source resistors cut to 1 kΩ the bench passes
+(1.58 ns), and with each input step 90 ns earlier, 240 ns before the decision
+instead of 149 ns, it passes too (1.63 ns). The inputs therefore have not
+settled through 30 kΩ when the comparator decides, and what is left of the
+55 mV step is larger than the 5 mV overdrive. The filter's output resistance
+is close to 30 kΩ, so the bench's source is the one the comparator sees in
+the modulator.
+
 The comparator passed at ff_1v08_125 before its latest change. The same
 configuration on exported copies of earlier commits gave 1.50 ns at a296655
 (the first-cut core) and 1.40 ns at 34ca70e (OAI outputs as core ports, wire
-loads dropped). The failure came with the wider devices of 1a1323b. Its cause
-inside the comparator was not looked into here, and the comparator was not
-changed. The case stays listed in signoff/pending until it is mended and kept
+loads dropped). The failure came with the wider devices of 1a1323b, most likely
+through the larger input capacitance that they load the 30 kΩ source with.
+This was not measured, and the comparator was not changed. The case stays listed in signoff/pending until it is mended and kept
 as a row.
 
 The modulator still converts at these corners, with density errors of 0.033
