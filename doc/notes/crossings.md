@@ -59,8 +59,8 @@ At ff_1v08_125, ff_rcslow_1v08_125 and ff_rcslow_1v32_125 the comp_delay bench
 gives no delay. Its ±5 mV decisions, each after a 50 mV decision the other
 way, keep the previous decision: LP stays high for -5 mV and low for +5 mV,
 with both outputs at full levels at the sampling edge. The 50 mV decisions are
-right. The comparator therefore carries a memory of its last decision of
-about 5 mV at these corners.
+right, so something of about 5 mV from the previous decision remains at
+these corners.
 
 The same bench was run on a copy of the deck with the small steps made
 larger, with `signoff sim crossings/binmod_crossings.toml comp_delay --corner
@@ -97,8 +97,8 @@ configuration on exported copies of earlier commits gave 1.50 ns at a296655
 (the first-cut core) and 1.40 ns at 34ca70e (OAI outputs as core ports, wire
 loads dropped). The failure came with the wider devices of 1a1323b, most likely
 through the larger input capacitance that they load the 30 kΩ source with.
-This was not measured, and the comparator was not changed. The case stays listed in signoff/pending until it is mended and kept
-as a row.
+This was not measured, and the comparator was not changed. The case stays
+listed in signoff/pending until it is mended and kept as a row.
 
 The modulator still converts at these corners, with density errors of 0.033
 to 0.263 % FS. The largest error of all crossings is at ff_rcslow_1v32_125.
