@@ -4,12 +4,16 @@ CORNER ?= tt_1v20_27
 SEEDS ?= 20
 PYTHON ?= python3
 CONFIG := signoff/binmod.toml
+GDS := build/binmod_core.gds
+CROSSINGS := studies/binmod_crossings.toml
+CROSSING_CORNERS := ss_1v32_m40 ff_1v08_125 ss_rcfast_1v08_m40 ss_rcfast_1v32_m40 ff_rcslow_1v08_125 ff_rcslow_1v32_125
+JOBS ?= 2
 
 LEAVES := binmod_core binmod_dac binmod_clkbuf binmod_lf
 NETLISTS := $(LEAVES:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist tran offset mismatch test check clean
+.PHONY: all netlist tran offset mismatch crossings test rules check clean
 
 all: netlist
 
@@ -41,13 +45,28 @@ mismatch: netlist
 	  printf 'seed %s: ' $${run##*_}; grep -h '^error_pct = ' $$run/*.log || { echo "no error_pct"; exit 1; }; \
 	done
 
+# signoff run skips a bench that no row uses, so lf_noise and dac_clk run
+# through signoff sim at each crossing
+crossings: netlist
+	@status=0; signoff run $(CROSSINGS) -j $(JOBS) || status=1; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in lf_noise dac_clk; do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
 # pytest exits 5 when it collected no test, which must fail
 test:
 	@$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; \
 	exit $$status
 
-check: netlist test
+# The layout target writes the GDS, and this target stops when it is missing.
+rules: $(GDS)
+	$(PYTHON) scripts/check_rules.py $(GDS) --top binmod_core
+
+check: netlist test rules
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

@@ -3,7 +3,8 @@ Design review
 
 The Binmod architecture was reviewed before design work by working concrete
 cases through it at the worst corner. A second reading of the architecture and
-the specification added four cases (R1 to R4 below). Each finding is kept here with its fix and the
+the specification added four cases (R1 to R4 below), and a second round after
+the first modulator ran on transistors added DR10 to DR16. Each finding is kept here with its fix and the
 test or run that covers it. A finding whose part is not built yet is marked so,
 and its part stands on the pending list in signoff/pending.
 
@@ -123,3 +124,63 @@ and its part stands on the pending list in signoff/pending.
      - The comparator benches drive the core at 0.30 V, the loop filter's
        output common mode. The 0.6 V rule holds for modulator inputs only.
      - comp_delay, comp_offset and comp_noise.
+   * - DR10
+     - With the first-cut comparator's 644 µV of noise at ss_1v08_m40 and
+       60 pF of loop-filter capacitance, the behavioural loop (tone at bin 19,
+       every harmonic in band counted) gives 65.1 dB peak SNDR, under the
+       specification's 66 dB.
+     - blocks the specification
+     - Every device of the OAI pair, its buffers and the latch scaled by one
+       factor until comp_noise is at most 200 µV at every corner, and c1 and
+       c2 raised to 60 pF floating each.
+     - comp_noise at every corner (@@NOISE). scripts/choose_lf.py with each
+       corner's noise projects @@SNDR dB peak SNDR (behavioural loop). The
+       model bench (sndr_peak) is not built yet.
+   * - DR11
+     - A planted offset fault on the input PMOS is missed, because at 0.30 V
+       the input PMOS sits in triode and carries little of the gain.
+     - blocks CI
+     - The planted fault leaves the input NMOS, which carries the gain, at the
+       symbol's default size.
+     - The comp_input_default_size fault on comparator_offset (@@FAULT).
+   * - DR12
+     - Once the core is drawn, a schematic-only size fault leaves the drawn
+       device in place and the extracted core prints the clean sigma.
+     - blocks CI
+     - The layout script takes every device's w, l and ng from the core's
+       netlist, and the fault's build reruns the netlist and the layout.
+     - The same fault entry, whose build is make netlist layout, on the
+       extracted core (@@FAULT).
+   * - DR13
+     - The losing OAI side draws current through the whole 250 ns evaluate
+       phase, so a comparator scaled for noise would pass the 80 µW row.
+     - blocks the specification
+     - binmod_clkbuf gives the comparator a short evaluate pulse on each CLK
+       rise, and the NAND latch holds the decision until the next pulse.
+     - power at tt_1v20_27 (@@POWER) and comp_delay at every corner with the
+       pulse; the pulse width at every corner from dac_clk (@@PULSE).
+   * - DR14
+     - comp_noise drove the comparator from ideal sources, so the filter's
+       output resistance sampled on the comparator's input capacitance was in
+       no estimate.
+     - costs margin
+     - comp_noise feeds each input through rz in parallel with r2 (kit rppd
+       at the corner) and refers the integrated output noise to the input
+       with the low-frequency gain.
+     - comp_noise at every corner.
+   * - DR15
+     - signoff renames an extracted cell's inner nets only in plain decks, so
+       a command bench that probes xcore.x1.outp stops on the extracted core.
+     - blocks the specification
+     - The OAI outputs are core ports OAIP and OAIN, and every bench probes
+       ports.
+     - comp_noise and comp_delay probe OAIP, OAIN, LP and LN on the extracted
+       core in signoff run. The model's command bench is not built yet.
+   * - DR16
+     - The transfer and supply-shift budgets took a comparator offset at the
+       input as it is, but it reaches the input divided by the first pole's
+       gain of 0.273.
+     - costs margin
+     - The budget lines carry the factor (1.1 mV systematic, 0.55 mV shift).
+     - density and density_shift at every corner on the extracted core;
+       make mismatch at typical (@@MISMATCH).
