@@ -43,10 +43,10 @@ CORNERS = {
 
 # comparator noise a decision at each corner, comp_noise on the schematic
 CORNER_NOISE = {
-    "ff_1v32_m40": 200e-6,
-    "tt_1v20_27": 200e-6,
-    "ss_1v08_125": 200e-6,
-    "ss_1v08_m40": 200e-6,
+    "ff_1v32_m40": 97e-6,
+    "tt_1v20_27": 110e-6,
+    "ss_1v08_125": 118e-6,
+    "ss_1v08_m40": 175e-6,
 }
 
 # Spectrum as the model bench takes it: 2^16 cycles after 4096, tone at bin 19
