@@ -11,9 +11,11 @@ vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
 rclk clk_src clk 100
 xclk clk cke ckl vdd 0 binmod_clkbuf
 
-* comparator clock devices and flip-flop clock
-ccke cke 0 10f
-cckl ckl 0 10f
+* the comparator core loads CKE and CKL, inputs at the loop filter's 0.30 V
+vcore_in core_in 0 0.30
+xload core_in core_in cke ckl oaip oain lp ln q_core qb_core vdd 0 binmod_core
+cq_core q_core 0 25f
+cqb_core qb_core 0 5f
 
 * flip-flop outputs: Q toggles 2 ns after the CKL rises, 100 ps edges, 200 Ohm
 vq q_src 0 pwl(0 0 352n 0 352.1n {vdd} 852n {vdd} 852.1n 0)
@@ -95,7 +97,6 @@ print dac_delay_ns dacp_skew_ns dacn_skew_ns
 meas tran tclk_rise when v(clk)=$&hdd rise=2
 meas tran tclk_fall when v(clk)=$&hdd fall=2
 meas tran tcke_rise when v(cke)=$&hdd rise=2
-meas tran tcke_fall when v(cke)=$&hdd fall=2
 meas tran tckl_rise when v(ckl)=$&hdd rise=2
 meas tran tckl_fall when v(ckl)=$&hdd fall=2
 meas tran cke_rise_edge trig v(cke) val=$&lo_dd rise=2 targ v(cke) val=$&hi_dd rise=2
@@ -103,14 +104,18 @@ meas tran cke_fall_edge trig v(cke) val=$&hi_dd fall=2 targ v(cke) val=$&lo_dd f
 meas tran ckl_rise_edge trig v(ckl) val=$&lo_dd rise=2 targ v(ckl) val=$&hi_dd rise=2
 meas tran ckl_fall_edge trig v(ckl) val=$&hi_dd fall=2 targ v(ckl) val=$&lo_dd fall=2
 let cke_delay_ps = (tcke_rise - tclk_rise) * 1e12
-let cke_fall_delay_ps = (tcke_fall - tclk_fall) * 1e12
 let ckl_delay_ps = (tckl_rise - tclk_fall) * 1e12
 let cke_rise_ps = cke_rise_edge * 1e12
 let cke_fall_ps = cke_fall_edge * 1e12
 let ckl_rise_ps = ckl_rise_edge * 1e12
 let ckl_fall_ps = ckl_fall_edge * 1e12
-print cke_delay_ps cke_fall_delay_ps ckl_delay_ps
+print cke_delay_ps ckl_delay_ps
 print cke_rise_ps cke_fall_ps ckl_rise_ps ckl_fall_ps
+
+* evaluate pulse width at VDD/2
+meas tran cke_pulse trig v(cke) val=$&hdd rise=2 targ v(cke) val=$&hdd fall=2
+let cke_pulse_ns = cke_pulse * 1e9
+print cke_pulse_ns
 .endc
 
 .end
