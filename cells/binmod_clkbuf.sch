@@ -11,23 +11,23 @@ C {opin.sym} 1300 -170 0 0 {name=p5 lab=CKL}
 C {iopin.sym} -300 -280 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -300 -250 0 1 {name=p2 lab=VSS}
 T {input stage, light load on the clock pin} -120 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -40 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -40 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 -40 0 0 {name=l1 lab=CLK}
 C {lab_pin.sym} -80 -70 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -80 -40 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} -80 -10 0 1 {name=l4 lab=clkb}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 60 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 60 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -120 60 0 0 {name=l5 lab=CLK}
 C {lab_pin.sym} -80 30 0 1 {name=l6 lab=clkb}
 C {lab_pin.sym} -80 60 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -80 90 0 1 {name=l8 lab=VSS}
 T {buffered CLK for the NAND and CKL} 80 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -40 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -40 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -40 0 0 {name=l9 lab=clkb}
 C {lab_pin.sym} 120 -70 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 120 -40 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 120 -10 0 1 {name=l12 lab=clkd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 60 0 0 {name=l13 lab=clkb}
 C {lab_pin.sym} 120 30 0 1 {name=l14 lab=clkd}
 C {lab_pin.sym} 120 60 0 1 {name=l15 lab=VSS}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 320 370 0 1 {name=l42 lab=dlyb}
 C {lab_pin.sym} 320 400 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 320 430 0 1 {name=l44 lab=VSS}
 T {NAND of CLK and NOT(CLK delayed)} 480 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=M12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 300 0 0 {name=l45 lab=clkd}
 C {lab_pin.sym} 520 270 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 520 300 0 1 {name=l47 lab=VDD}
@@ -82,12 +82,12 @@ C {lab_pin.sym} 680 300 0 0 {name=l49 lab=dlyb}
 C {lab_pin.sym} 720 270 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 720 300 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 720 330 0 1 {name=l52 lab=ckeb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M14 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M14 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 400 0 0 {name=l53 lab=clkd}
 C {lab_pin.sym} 620 370 0 1 {name=l54 lab=ckeb}
 C {lab_pin.sym} 620 400 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 620 430 0 1 {name=l56 lab=nand_mid}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M15 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M15 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 500 0 0 {name=l57 lab=dlyb}
 C {lab_pin.sym} 620 470 0 1 {name=l58 lab=nand_mid}
 C {lab_pin.sym} 620 500 0 1 {name=l59 lab=VSS}
