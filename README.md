@@ -58,8 +58,8 @@ on this machine.
 | Block | Source | Ports |
 |---|---|---|
 | binmod | spice/binmod.spice | VINP VINN CLK BS VDD VREF VSS |
-| binmod_core | cells/binmod_core.sch | INP INN CKE CKL LP LN Q QB VDD VSS |
-| binmod_comp | cells/binmod_comp.sch | INP INN CLK LP LN VDD VSS |
+| binmod_core | cells/binmod_core.sch | INP INN CKE CKL OAIP OAIN LP LN Q QB VDD VSS |
+| binmod_comp | cells/binmod_comp.sch | INP INN CLK OAIP OAIN LP LN VDD VSS |
 | binmod_dff | cells/binmod_dff.sch | D CLK Q QB VDD VSS |
 | binmod_dac | cells/binmod_dac.sch | Q QB DACP DACN VREF VSS |
 | binmod_clkbuf | cells/binmod_clkbuf.sch | CLK CKE CKL VDD VSS |
