@@ -28,7 +28,7 @@ cqb qb 0 5f
 * the control block cannot read parameters
 vref_dd ref_dd 0 {vdd}
 
-.save v(clk) v(ckl) v(lp) v(ln) v(q) v(ref_dd) v(diff)
+.save v(clk) v(ckl) v(lp) v(ln) v(q) v(ref_dd) v(diff) v(inp) v(inn)
 
 .control
 tran 10p 2.2u 0 0.1n
@@ -60,6 +60,15 @@ let ln_minus5_v = ln2
 let lp_plus5_v = lp4
 let ln_plus5_v = ln4
 print lp_minus5_v ln_minus5_v lp_plus5_v ln_plus5_v
+
+* differential input that the comparator sees just before each 5 mV decision
+let t_in2 = t_rise2 - 1n
+let t_in4 = t_rise4 - 1n
+meas tran vin2 find v(inp,inn) at=$&t_in2
+meas tran vin4 find v(inp,inn) at=$&t_in4
+let vin_minus5_mv = vin2 * 1e3
+let vin_plus5_mv = vin4 * 1e3
+print vin_minus5_mv vin_plus5_mv
 
 * every decision must leave one output below 10 % and the other above 90 %,
 * with LP high exactly when the input was positive

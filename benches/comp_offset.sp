@@ -33,8 +33,11 @@ vref_dd ref_dd 0 {vdd}
 * The operating point leaves the NAND latch balanced, and it falls either way
 * in the first clock low phase, so crossings are looked for after 1 us.
 
+* A 2 ns step limit: with 4 ns one mismatch sample (tt_1v20_27, seed 15)
+* stopped on a clock edge with 'timestep too small'.
+
 * coarse, upward only
-tran 2n 50.1u 0 4n
+tran 2n 50.1u 0 2n
 let half = 0.5 * v(ref_dd)[0]
 meas tran t_coarse when v(lp)=$&half rise=1 from=1u
 meas tran v_coarse find v(diff) at=t_coarse
@@ -48,7 +51,7 @@ alterparam center = $center_value
 alterparam span = 6m
 alterparam tramp = 30u
 reset
-tran 2n 60.1u 0 4n
+tran 2n 60.1u 0 2n
 let half = 0.5 * v(ref_dd)[0]
 meas tran t_up when v(lp)=$&half rise=1 from=1u
 meas tran v_up find v(diff) at=t_up
