@@ -64,8 +64,9 @@ print lp_minus5_v ln_minus5_v lp_plus5_v ln_plus5_v
 * differential input that the comparator sees just before each 5 mV decision
 let t_in2 = t_rise2 - 1n
 let t_in4 = t_rise4 - 1n
-meas tran vin2 find v(inp,inn) at=$&t_in2
-meas tran vin4 find v(inp,inn) at=$&t_in4
+let vin_diff = v(inp) - v(inn)
+meas tran vin2 find vin_diff at=$&t_in2
+meas tran vin4 find vin_diff at=$&t_in4
 let vin_minus5_mv = vin2 * 1e3
 let vin_plus5_mv = vin4 * 1e3
 print vin_minus5_mv vin_plus5_mv

@@ -2,85 +2,164 @@
 
 binmod_core holds the comparator (binmod_comp) and the retiming flip-flop
 (binmod_dff). The comparator is a pair of cross-coupled OAI21 gates,
-OUTP = !((INP + OUTN)·CLK) and OUTN = !((INN + OUTP)·CLK), followed by two
-inverters a side and a NAND set-reset latch. While CLK is low both OAI outputs
-are precharged high and the latch holds. When CLK rises both outputs fall, the
-side with the lower input is pulled back up through its PMOS pair, and the
-higher input wins the low output. LP goes high when INP is above INN. The
-flip-flop takes LP on the rising edge of CKL, which is the falling edge of the
-modulator clock, 250 ns after the decision.
+OAIP = !((INP + OAIN)·CLK) and OAIN = !((INN + OAIP)·CLK), followed by two
+inverters a side and a NAND set-reset latch. The comparator's clock is CKE, a
+short evaluate pulse that binmod_clkbuf makes on every rise of the modulator
+clock. While CKE is low both OAI outputs are precharged high and the latch
+holds. When CKE rises both outputs fall, the side with the lower input is
+pulled back up through its PMOS pair, and the higher input wins the low
+output. LP goes high when INP is above INN. When the pulse ends the OAI pair
+precharges again, both latch inputs go high, and the latch keeps the decision
+until the next pulse. The flip-flop takes LP on the rising edge of CKL, which
+is the falling edge of the modulator clock, 250 ns after the decision.
+
+| Port | binmod_core | binmod_comp |
+|---|---|---|
+| INP, INN | comparator inputs, from the loop filter's x2 nodes | same |
+| CKE | evaluate pulse from binmod_clkbuf | CLK |
+| CKL | flip-flop clock from binmod_clkbuf | |
+| OAIP, OAIN | OAI outputs, for the noise and model benches | same |
+| LP, LN | latch outputs | same |
+| Q, QB | flip-flop outputs, to the DAC and BS | |
+| VDD, VSS | supplies | same |
+
+The OAI outputs are ports so that every bench probes them by the same name on
+the schematic and on the extracted core. The core carries no estimated wire
+loads, because its layout is extracted.
 
 ## Sizes
 
-| Device | Size (W/L, µm) | Why |
+The comparator is sized for noise. Every width of the OAI pair (M1 to M12),
+its buffers (M13 to M20) and the NAND latch (M21 to M28) is 18 times the
+first cut's, with the lengths unchanged, so every ratio and the delay stay
+close to the first cut's. The flip-flop is not scaled. Fingers are 2.7 to
+4.8 µm wide on a 10 nm grid, which the kit's device generators need, and the
+input pairs have an even finger count so that the layout can split each
+device into two halves for its common-centroid pattern.
+
+| Device | W / L (µm), fingers | Why |
 |---|---|---|
-| Input PMOS M1, M7 | 6 / 0.5 | 3 µm² each for the offset budget |
-| Cross-coupled PMOS M2, M8 | 3 / 0.25 | regeneration speed at ss_1v08_m40 |
-| Precharge PMOS M3, M9 | 1 / 0.13 | |
-| Input NMOS M4, M10 | 8 / 1, ng 2 | carries most of the input gain at typical (below) |
-| Cross-coupled NMOS M5, M11 | 0.5 / 2.5 | W/L a sixtieth of M1's, 1.25 µm² |
-| Evaluate NMOS M6, M12 | 2 / 0.13 | between the output and the pair (below) |
-| First buffer M13/M14, M17/M18 | PMOS 0.15 / 0.4, NMOS 0.5 / 0.13 | threshold well below the level where the pair balances |
-| Second buffer, NAND latch | 0.6 / 0.3, 0.3 / 0.6 | |
+| Input PMOS M1, M7 | 108 / 0.5, ng 24 | offset budget |
+| Cross-coupled PMOS M2, M8 | 54 / 0.25, ng 12 | regeneration speed at ss_1v08_m40 |
+| Precharge PMOS M3, M9 | 18 / 0.13, ng 4 | |
+| Input NMOS M4, M10 | 144 / 1, ng 30 | carries most of the input gain at 0.30 V (below) |
+| Cross-coupled NMOS M5, M11 | 9 / 2.5, ng 2 | W/L a sixtieth of M1's |
+| Evaluate NMOS M6, M12 | 36 / 0.13, ng 8 | between the output and the pair (below) |
+| First buffer PMOS M13, M17 | 2.7 / 0.4 | threshold well below the level where the pair balances |
+| First buffer NMOS M14, M18 | 9 / 0.13, ng 2 | |
+| Second buffer M15/M16, M19/M20 | PMOS 10.8 / 0.13 ng 3, NMOS 5.4 / 0.13 ng 2 | |
+| NAND latch PMOS M21, M22, M25, M26 | 5.4 / 0.13, ng 2 | |
+| NAND latch NMOS M23, M24, M27, M28 | 10.8 / 0.13, ng 3 | |
+
+The scale factor came from comp_noise at ss_1v08_m40, the worst corner
+(`signoff sim signoff/binmod.toml comp_noise --corner ss_1v08_m40`,
+schematic, core without wire loads):
+
+| Scale | noise_uv at ss_1v08_m40 (µV rms) | t_int (ns) |
+|---|---|---|
+| 1 | 687 | 2.34 |
+| 14 | 213 | 1.86 |
+| 16 | 200.0 | 1.85 |
+| 17 | 189 | 1.83 |
+| 18 | 175 | 1.79 |
+
+The noise falls more slowly than the square root of the scale, because the
+fixed wiring and the source resistance weigh less on the wider devices, so
+the pair regenerates faster and the noise band 1/(2·t_int) widens. Scale 18
+leaves 12 % of margin under the 200 µV budget at ss_1v08_m40.
 
 The flip-flop is a transmission-gate master-slave with local clock inverters
 and keepers. Q and QB have their own output inverters (1.2 µm PMOS, 0.6 µm
 NMOS) for the DAC pre-drivers and the BS pin. QB follows Q by one inverter
 delay, far inside the DAC's 1 ns skew budget.
 
-The core's nets carry estimated wire loads as cap_cpara (1 fF on INP and INN,
-5 fF on CKE, 3 fF on CKL, 2 fF on LP and LN, 3 fF on Q and QB) and the
-comparator's outp and outn carry 2 fF each. They go when the core is drawn.
+## Evaluate pulse
+
+The losing OAI output is held high by its PMOS pair against its own input
+NMOS, which conducts in subthreshold at 0.30 V. With CKE following the clock,
+that current flowed through the whole 250 ns high phase and took 6.7 of the
+first cut's 8.4 µW, and at eighteen times the widths it would scale to about
+120 µW. binmod_clkbuf therefore makes CKE = CLK AND NOT(CLK delayed):
+
+- M1/M2 buffer the clock pin into clkb, and M3/M4 make clkd, a buffered CLK.
+- M7 (0.3 / 6 µm PMOS) charges the node dly and the MOS capacitor M9
+  (2 / 2 µm) slowly after CLK rises, and M8 discharges it fast after CLK falls,
+  so the delay line is ready long before the next rise. M10/M11 square up the
+  slow edge into dlyb.
+- The NAND M12 to M15 of clkd and dlyb drives M16/M17 (16 µm PMOS, 8 µm NMOS),
+  sized for the 108 µm of precharge PMOS and evaluate NMOS gate on CKE.
+- CKL comes from clkd through M5/M6, so it still rises at the clock's fall
+  and no longer depends on CKE.
+
+The delay line is made of long devices so that the pulse tracks the
+comparator over the process corners. It is longest at ss_1v08_125 and
+shortest at ff_1v32_m40. At ss_1v08_m40, where the comparator is slowest, the
+pulse is 5.8 times the decision time.
 
 ## Results on the schematic
 
-The delays and levels at the four corners are from `signoff run
-signoff/binmod.toml`, and those at 1.32 V from `signoff sim
-signoff/binmod.toml comp_delay --corner C --at vdd=1.32`, both on the
-schematic with the configuration's final simulator options. The comparator
-benches drive the core at a 0.30 V common mode through 30 kΩ a side (rz)
-with 10 fF, and clock it through binmod_clkbuf from a 1 ns-edge source
-through 100 Ω.
+Each figure comes from `signoff sim signoff/binmod.toml BENCH --corner C` on
+the schematic of every block, with no wire loads on the core. The comparator
+benches drive the core at a 0.30 V common mode, comp_delay and comp_offset
+through 30 kΩ a side with 10 fF, comp_noise and comp_kickback through r2 and
+rz of binmod_lf as rppd devices. Every bench but comp_noise clocks the core
+through binmod_clkbuf from a 1 ns-edge source through 100 Ω.
 
-| Corner | delay_ns at ±5 mV, worst polarity | LP, LN after -5 mV (V) | LP, LN after +5 mV (V) |
-|---|---|---|---|
-| tt_1v20_27 | 1.936 | 0.003, 1.200 | 1.202, 0.000 |
-| ss_1v08_125 | 2.590 | 0.003, 1.080 | 1.082, 0.000 |
-| ss_1v08_m40 | 3.679 | 0.003, 1.080 | 1.082, 0.000 |
-| ff_1v32_m40 | 1.350 | 0.003, 1.320 | 1.321, 0.000 |
-| ss_1v08_m40 at VDD 1.32 V | 2.402 | 0.003, 1.320 | 1.322, 0.000 |
-| tt_1v20_27 at VDD 1.32 V | 1.784 | 0.003, 1.320 | 1.321, 0.000 |
+| Figure | Bench | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 |
+|---|---|---|---|---|---|
+| Delay at ±5 mV, worst polarity (ns) | comp_delay, delay_ns | 1.99 | 2.42 | 2.93 | 1.59 |
+| Noise, .noise estimate with the source term (µV rms) | comp_noise, noise_uv | 110 | 118 | 175 | 97 |
+| Evaluate pulse at VDD/2 (ns) | dac_clk, cke_pulse_ns | 15.9 | 25.5 | 17.0 | 11.4 |
+| CLK to CKE rise (ps) | dac_clk, cke_delay_ps | 376 | 516 | 565 | 282 |
+| Offset sigma, 20 seeds (mV) | comp_offset --samples 20 | OFFSET_TT | not run | OFFSET_SS | OFFSET_FF |
+| Peak differential kick at the inputs (mV) | comp_kickback, kickback_mv | 33.0 | 32.6 | 27.5 | 35.4 |
+| Peak common-mode kick (mV) | comp_kickback, kickback_cm_mv | 35.7 | 40.1 | 23.5 | 36.3 |
+| Kick left at the next decision (µV) | comp_kickback, kickback_residual_uv | 0.59 | 3.55 | 0.02 | 0.54 |
+| Power from VDD and VREF, whole modulator (µW) | power, power_uw | 18.2 | | | |
 
-The levels are read at the flip-flop's sampling edge. The delay runs from
-CLK at 50 % to the last moment that either LP or LN enters its final level
-(below 10 % or above 90 % of VDD). The two polarities differ by under 20 ps.
+The delay runs from CLK at 50 % to the last moment that either LP or LN
+enters its final level (below 10 % or above 90 % of VDD), and it includes the
+clock buffer's delay to CKE. The noise estimate is explained below. The kick
+is large while the pair regenerates, but it settles through the source
+resistance long before the next decision, and what is left at
+the next decision follows the last decision's sign, so it acts on the loop
+like a hysteresis of at most 7 µV. In the modulator the kick charge lands on
+c2 rather than on an ideal source, and the density rows hold that effect.
 
-Offset, 20 mismatch samples at tt_1v20_27 (comp_offset in `signoff run`):
-sigma 2.58 mV. In the earlier run with the first buffer at 0.3/0.15 µm the
-sigma was 2.61 mV, the samples ran from -4.99 to +4.21 mV, and the
-hysteresis between the up and down ramps was 0.08 to 0.28 mV.
+The modulator still works with the scaled core and the pulse: the density
+deck at tt_1v20_27 (`signoff sim signoff/binmod.toml density --corner
+tt_1v20_27`, schematic) gave ones-densities of 0.30105, 0.50006 and 0.69889
+at -400, 0 and +400 mV, an error of 0.111 % FS. Its three transients took
+9 min 1 s of user time on one thread, about 180 s each, against 127 s for the
+first cut. Other simulations were running on the machine at the time.
 
-Noise, from comp_noise (`signoff sim signoff/binmod.toml comp_noise --corner C`).
-The pair is held at its balance point with the clock high, and the
-input-referred density is integrated up to 1/(2·t_int), where t_int is the
-time from the clock edge until the OAI outputs part by VDD/2 at 5 mV. A
-dynamic comparator is not linear, so these are estimates for the model, not
-measurements.
+## Noise estimate
 
-| Corner | Balance point (V) | Density at 10 MHz (nV/√Hz) | t_int (ns) | noise_uv (µV rms) |
+ngspice has no periodic noise analysis, so comp_noise holds the OAI pair at
+its balance point with CKE high and both inputs at 0.30 V and runs .noise
+there. Each input is fed through the loop filter's output resistance (r2 in
+parallel with rz, about 29 kΩ), so the noise of that resistance sampled on
+the comparator's input capacitance is in the estimate. The bench integrates
+the differential output noise at OAIP and OAIN up to 1/(2·t_int), where t_int
+is the time from the CKE edge until the OAI outputs part by VDD/2 at 5 mV,
+and refers it to the input with the gain at 1 kHz. Referring it frequency by
+frequency would count the resistors' noise above the input pole in full,
+although the comparator never sees it. A dynamic comparator is not linear, so
+this is an estimate for the model, not a measurement.
+
+| Corner | Balance point (V) | Gain at 1 kHz | t_int (ns) | noise_uv (µV rms) |
 |---|---|---|---|---|
-| tt_1v20_27 | 0.613 | 20.8 | 1.44 | 350 |
-| ss_1v08_125 | 0.492 | 24.8 | 1.96 | 380 |
-| ss_1v08_m40 | 0.550 | 49.4 | 2.72 | 644 |
-| ff_1v32_m40 | 0.712 | 16.4 | 1.00 | 331 |
+| tt_1v20_27 | 0.603 | 1.37 | 1.04 | 110 |
+| ss_1v08_125 | 0.482 | 1.74 | 1.43 | 118 |
+| ss_1v08_m40 | 0.538 | 0.51 | 1.79 | 175 |
+| ff_1v32_m40 | 0.702 | 1.24 | 0.73 | 97 |
 
-At ss_1v08_m40 the estimate is 1.6 times the 0.4 mV a decision of the noise budget,
-because the input devices are weakest there. The model's SNDR row will carry
-it at that corner.
+On the first-cut widths without wire loads the same bench gives 422 µV at
+tt_1v20_27 and 687 µV at ss_1v08_m40.
 
 ## How the comparator works at 0.30 V
 
-The architecture (section Comparator) expects the input PMOS to decide and the input NMOS to stay off.
+At 0.30 V the input NMOS, not the input PMOS, carries most of the gain.
 At 0.30 V and 1.2 V the input PMOS has 0.9 V of gate drive, and at the
 moment of decision it sits in deep triode under the cross-coupled PMOS, so it
 passes little of the input. We measured the gain of each device by putting a
@@ -91,9 +170,8 @@ PMOS moved the threshold by 1 mV, the input NMOS by 9 mV, the cross-coupled
 NMOS by 6 mV and the cross-coupled PMOS by more than 20 mV. The input NMOS is
 in subthreshold at 0.30 V, where its gm/I is high, and it pulls the higher
 input's output down, which is the same direction as the PMOS. So it was made
-wide for gain and long for matching. Both input devices work together, and at
-ss_1v08_m40, where the NMOS is weakest, the delay is still 3.7 ns (signoff
-run above).
+wide for gain and long for matching. Both input devices work together, and
+ss_1v08_m40, where the NMOS is weakest, is the slowest and noisiest corner.
 
 ## Design failures met
 
@@ -137,3 +215,14 @@ the others are from `signoff sim` runs of the benches at the time.
 - Scratch sweeps first ran eight ngspice processes with the default thread
   count and took 11 minutes each instead of 8 s. Every run here sets
   num_threads to 1.
+- The noise budget first assumed that the noise falls as the square root of
+  the scale, which put the factor at 12 to 14. Scale 14 gave 213 µV at
+  ss_1v08_m40 (comp_noise), because the noise band widened as the pair got
+  faster (table above). Scale 18 was kept.
+- The first evaluate pulse (M7 at 0.3 / 4 µm) was 10.2 ns at tt_1v20_27 and
+  10.9 ns at ss_1v08_m40 (dac_clk), only 3.5 times the decision time there.
+  M7 at 6 µm gives 17.0 ns at ss_1v08_m40.
+- With the small first-cut clock input stage, the delay line's long gate on
+  clkb slowed the CKE edge, and the delay was 2.10 ns at tt_1v20_27 and
+  3.07 ns at ss_1v08_m40 (comp_delay). Doubling the input stage and the clkd
+  buffer and the NAND's pull-down brought it to 1.99 and 2.93 ns.
