@@ -10,8 +10,11 @@ xclk clk cke ckl vdd 0 binmod_clkbuf
 * Inputs at the loop filter's output common mode, through rz. The modulator sets
 * 0.30 V with rsh, and the comparator only works with its input PMOS well on.
 * Decisions: +50, -5, -50 and +5 mV at the clock rises at 100, 600, 1100 and 1600 ns.
+* Each step comes 50 ns after the previous rise, once the evaluate pulse is
+* over, because 30 kOhm on the core's input capacitance settles in 40 to 60 ns
+* a time constant.
 .param cm=0.30
-vdiff diff 0 pwl(0 0.05 450n 0.05 451n -0.005 950n -0.005 951n -0.05 1450n -0.05 1451n 0.005)
+vdiff diff 0 pwl(0 0.05 150n 0.05 151n -0.005 650n -0.005 651n -0.05 1150n -0.05 1151n 0.005)
 einp inp_src 0 vol='cm + v(diff)/2'
 einn inn_src 0 vol='cm - v(diff)/2'
 rinp inp_src inp 30k

@@ -226,3 +226,9 @@ the others are from `signoff sim` runs of the benches at the time.
   clkb slowed the CKE edge, and the delay was 2.10 ns at tt_1v20_27 and
   3.07 ns at ss_1v08_m40 (comp_delay). Doubling the input stage and the clkd
   buffer and the NAND's pull-down brought it to 1.99 and 2.93 ns.
+- With the scaled core and the pulse, one of the 20 mismatch samples of
+  comp_offset at tt_1v20_27 (seed 15) stopped at 39.6 µs, on a clock edge,
+  with 'timestep too small' at node vdd, so the offset row had no value.
+  The same deck ran with a 2 ns step limit or with trtol at 7 (hand runs of
+  that sample's deck). comp_offset now runs at a 2 ns step limit, and the
+  offset figures above come from that setting.
