@@ -94,7 +94,7 @@ first cut's 8.4 µW, and at eighteen times the widths it would scale to about
 The delay line is made of long devices so that the pulse tracks the
 comparator over the process corners. It is longest at ss_1v08_125 and
 shortest at ff_1v32_m40. At ss_1v08_m40, where the comparator is slowest, the
-pulse is 5.8 times the decision time.
+pulse is 5.9 times the decision time.
 
 ## Results on the schematic
 
@@ -107,11 +107,12 @@ through binmod_clkbuf from a 1 ns-edge source through 100 Ω.
 
 | Figure | Bench | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 |
 |---|---|---|---|---|---|
-| Delay at ±5 mV, worst polarity (ns) | comp_delay, delay_ns | 1.99 | 2.42 | 2.93 | 1.59 |
+| Delay at ±5 mV, worst polarity (ns) | comp_delay, delay_ns | 1.71 | 2.12 | 2.87 | 1.26 |
+| Input seen at the -5 mV decision (mV) | comp_delay, vin_minus5_mv | -4.98 | -4.98 | -5.00 | -4.97 |
 | Noise, .noise estimate with the source term (µV rms) | comp_noise, noise_uv | 110 | 118 | 175 | 97 |
 | Evaluate pulse at VDD/2 (ns) | dac_clk, cke_pulse_ns | 15.9 | 25.5 | 17.0 | 11.4 |
 | CLK to CKE rise (ps) | dac_clk, cke_delay_ps | 376 | 516 | 565 | 282 |
-| Offset sigma, 20 seeds (mV) | comp_offset --samples 20 | OFFSET_TT | not run | OFFSET_SS | OFFSET_FF |
+| Offset sigma, 20 seeds (mV) | comp_offset --samples 20 | 0.67 | not run | 1.26 | 0.72 |
 | Peak differential kick at the inputs (mV) | comp_kickback, kickback_mv | 33.0 | 32.6 | 27.5 | 35.4 |
 | Peak common-mode kick (mV) | comp_kickback, kickback_cm_mv | 35.7 | 40.1 | 23.5 | 36.3 |
 | Kick left at the next decision (µV) | comp_kickback, kickback_residual_uv | 0.59 | 3.55 | 0.02 | 0.54 |
@@ -119,12 +120,24 @@ through binmod_clkbuf from a 1 ns-edge source through 100 Ω.
 
 The delay runs from CLK at 50 % to the last moment that either LP or LN
 enters its final level (below 10 % or above 90 % of VDD), and it includes the
-clock buffer's delay to CKE. The noise estimate is explained below. The kick
-is large while the pair regenerates, but it settles through the source
-resistance long before the next decision, and what is left at
-the next decision follows the last decision's sign, so it acts on the loop
-like a hysteresis of at most 7 µV. In the modulator the kick charge lands on
-c2 rather than on an ideal source, and the density rows hold that effect.
+clock buffer's delay to CKE. At VDD = 1.32 V (`signoff sim
+signoff/binmod.toml comp_delay --corner C --at vdd=1.32`, schematic) it is
+1.58 ns at tt_1v20_27 and 2.00 ns at ss_1v08_m40, and every decision was
+valid.
+
+The offset samples at tt_1v20_27 ran from -1.79 to +0.91 mV with a mean of
+-0.16 mV, and the hysteresis between the up and down ramps was 0.08 to
+0.28 mV. The sigma is about the first cut's 2.58 mV over the square root of
+18. It is largest at ss_1v08_m40, where the input NMOS carries the least
+gain. The offset figures come from runs with a 2 ns step limit (design
+failures below).
+
+The kick is large while the pair regenerates, but it settles through the
+source resistance long before the next decision. What is left there changes
+sign with the last decision, so it acts on the loop like a decision-dependent
+offset of at most 3.6 µV. In the modulator the kick charge lands on c2 rather
+than on an ideal source, and the density rows hold that effect. The noise
+estimate is explained below.
 
 The modulator still works with the scaled core and the pulse: the density
 deck at tt_1v20_27 (`signoff sim signoff/binmod.toml density --corner
@@ -224,11 +237,19 @@ the others are from `signoff sim` runs of the benches at the time.
   M7 at 6 µm gives 17.0 ns at ss_1v08_m40.
 - With the small first-cut clock input stage, the delay line's long gate on
   clkb slowed the CKE edge, and the delay was 2.10 ns at tt_1v20_27 and
-  3.07 ns at ss_1v08_m40 (comp_delay). Doubling the input stage and the clkd
-  buffer and the NAND's pull-down brought it to 1.99 and 2.93 ns.
+  3.07 ns at ss_1v08_m40 (comp_delay, with the input steps of the next
+  item). Doubling the input stage, the clkd buffer and the NAND's pull-down
+  brought it to 1.99 and 2.93 ns.
 - With the scaled core and the pulse, one of the 20 mismatch samples of
   comp_offset at tt_1v20_27 (seed 15) stopped at 39.6 µs, on a clock edge,
   with 'timestep too small' at node vdd, so the offset row had no value.
   The same deck ran with a 2 ns step limit or with trtol at 7 (hand runs of
   that sample's deck). comp_offset now runs at a 2 ns step limit, and the
   offset figures above come from that setting.
+- comp_delay stepped its input 150 ns before each decision. On the scaled
+  core, 30 kΩ and the input capacitance settle with a time constant of 40 to
+  60 ns, so the core saw -1.28 mV instead of -5 mV at tt_1v20_27 and
+  -0.47 mV at ff_1v32_m40 (vin_minus5_mv), and the delays of 1.99 and
+  1.59 ns were those of a smaller overdrive. The steps now come 50 ns after
+  the previous rise, the core sees -4.97 to -5.00 mV, and the delays are
+  1.71 and 1.26 ns.
