@@ -10,8 +10,11 @@ xclk clk cke ckl vdd 0 binmod_clkbuf
 * Inputs at the loop filter's output common mode, through rz. The modulator sets
 * 0.30 V with rsh, and the comparator only works with its input PMOS well on.
 * Decisions: +50, -5, -50 and +5 mV at the clock rises at 100, 600, 1100 and 1600 ns.
+* Each step comes 50 ns after the previous rise, once the evaluate pulse is
+* over, because 30 kOhm on the core's input capacitance settles in 40 to 60 ns
+* a time constant.
 .param cm=0.30
-vdiff diff 0 pwl(0 0.05 450n 0.05 451n -0.005 950n -0.005 951n -0.05 1450n -0.05 1451n 0.005)
+vdiff diff 0 pwl(0 0.05 150n 0.05 151n -0.005 650n -0.005 651n -0.05 1150n -0.05 1151n 0.005)
 einp inp_src 0 vol='cm + v(diff)/2'
 einn inn_src 0 vol='cm - v(diff)/2'
 rinp inp_src inp 30k
@@ -28,7 +31,7 @@ cqb qb 0 5f
 * the control block cannot read parameters
 vref_dd ref_dd 0 {vdd}
 
-.save v(clk) v(ckl) v(lp) v(ln) v(q) v(ref_dd) v(diff)
+.save v(clk) v(ckl) v(lp) v(ln) v(q) v(ref_dd) v(diff) v(inp) v(inn)
 
 .control
 tran 10p 2.2u 0 0.1n
@@ -60,6 +63,16 @@ let ln_minus5_v = ln2
 let lp_plus5_v = lp4
 let ln_plus5_v = ln4
 print lp_minus5_v ln_minus5_v lp_plus5_v ln_plus5_v
+
+* differential input that the comparator sees just before each 5 mV decision
+let t_in2 = t_rise2 - 1n
+let t_in4 = t_rise4 - 1n
+let vin_diff = v(inp) - v(inn)
+meas tran vin2 find vin_diff at=$&t_in2
+meas tran vin4 find vin_diff at=$&t_in4
+let vin_minus5_mv = vin2 * 1e3
+let vin_plus5_mv = vin4 * 1e3
+print vin_minus5_mv vin_plus5_mv
 
 * every decision must leave one output below 10 % and the other above 90 %,
 * with LP high exactly when the input was positive
