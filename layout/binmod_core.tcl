@@ -1,0 +1,646 @@
+# Magic script that draws binmod_core from its netlist: make layout
+# Run from the repository root with the kit's magicrc. Sizes come from
+# build/binmod_core.spice, so the schematic is the only place to change them.
+
+set netlist build/binmod_core.spice
+set gdsout build/binmod_core.gds
+random seed 1
+
+# netlist reading
+
+proc read_subckts {path} {
+    set file [open $path]
+    set lines {}
+    foreach line [split [read $file] "\n"] {
+        set line [string trim $line]
+        if {[string match "+*" $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $file
+    set subckts [dict create]
+    set current ""
+    foreach line $lines {
+        if {$line eq "" || [string match "\\**" $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set current [lindex $words 1]
+            dict set subckts $current ports [lrange $words 2 end]
+            dict set subckts $current lines {}
+        } elseif {$keyword eq ".ends"} {
+            set current ""
+        } elseif {$current ne ""} {
+            dict with subckts $current { lappend lines $words }
+        }
+    }
+    return $subckts
+}
+
+# Flattens one level of instances. Device keys are "subckt.mname" and inner
+# nets become "instance/net"; top-level nets keep their port names.
+proc flatten {subckts top} {
+    set devices [dict create]
+    foreach words [dict get $subckts $top lines] {
+        set name [lindex $words 0]
+        set model [lindex $words end]
+        if {![string match -nocase x* $name] || ![dict exists $subckts $model]} continue
+        set map [dict create]
+        foreach port [dict get $subckts $model ports] net [lrange $words 1 end-1] {
+            dict set map $port $net
+        }
+        foreach inner [dict get $subckts $model lines] {
+            if {![regexp -nocase {^xm(\d+)$} [lindex $inner 0] -> number]} continue
+            set nets {}
+            foreach net [lrange $inner 1 4] {
+                if {[dict exists $map $net]} {
+                    lappend nets [dict get $map $net]
+                } else {
+                    lappend nets $name/$net
+                }
+            }
+            set params [dict create type [string tolower [lindex $inner 5]]]
+            foreach item [lrange $inner 6 end] {
+                if {[regexp {^(\w+)=(\S+)$} $item -> key value]} {
+                    dict set params [string tolower $key] [magic::spice2float $value]
+                }
+            }
+            dict set params nets $nets
+            dict set devices $model.m$number $params
+        }
+    }
+    return $devices
+}
+
+set subckts [read_subckts $netlist]
+set devices [flatten $subckts binmod_core]
+set ports [dict get $subckts binmod_core ports]
+
+# geometry helpers
+
+proc snap {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
+
+proc rect {layer x0 y0 x1 y1} {
+    set xa [snap [expr {min($x0, $x1)}]]
+    set xb [snap [expr {max($x0, $x1)}]]
+    set ya [snap [expr {min($y0, $y1)}]]
+    set yb [snap [expr {max($y0, $y1)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# A via with a vertical pad of each metal. Pads of 0.7 um meet the minimum
+# area rule alone; a pad that lies on a track is kept to the track's width.
+proc via {level x y {below 0.35} {above 0.35}} {
+    set lower [dict get {1 m1 2 m2 3 m3} $level]
+    set upper [dict get {1 m2 2 m3 3 m4} $level]
+    rect $lower [expr {$x - 0.105}] [expr {$y - $below}] [expr {$x + 0.105}] [expr {$y + $below}]
+    rect $upper [expr {$x - 0.105}] [expr {$y - $above}] [expr {$x + 0.105}] [expr {$y + $above}]
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc cell_box {} {
+    select top cell
+    set b [box values]
+    select clear
+    return $b
+}
+
+proc bbox_of {types} {
+    set result {}
+    foreach type $types {
+        select top cell
+        select area $type
+        set b [select bbox]
+        select clear
+        if {[llength $b] != 4} continue
+        if {$result eq {}} {
+            set result $b
+        } else {
+            set result [list [expr {min([lindex $result 0], [lindex $b 0])}] \
+                [expr {min([lindex $result 1], [lindex $b 1])}] \
+                [expr {max([lindex $result 2], [lindex $b 2])}] \
+                [expr {max([lindex $result 3], [lindex $b 3])}]]
+        }
+    }
+    return $result
+}
+
+# device cells
+
+# Draws one device cell with the kit's generator in a scratch cell and
+# measures it: cell box, diffusion, contact columns and gate contacts, all in
+# the cell's own coordinates. Every cell has its gate contacts on top, and a
+# cell whose gate must face down is placed upside down. The generator's own
+# bottom contacts come too close to the contact columns of a narrow device.
+set cellcache [dict create]
+proc device_cell {type w l nf} {
+    global cellcache
+    set key "$type $w $l $nf"
+    if {[dict exists $cellcache $key]} { return [dict get $cellcache $key] }
+    # A finger under 0.3 um has dog-bone contacts, which the generator puts
+    # too close to the gate contact; move the gate contact out.
+    set extra {}
+    if {$w < 0.3} { set extra {gate_to_polycont 0.3} }
+    load scratch
+    box values 0 0 0 0
+    set instance scratch[dict size $cellcache]
+    magic::gencell sg13g2::$type $instance \
+        w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
+        viagate 0 viasrc 100 viadrn 100 conn_gates [expr {$nf > 1}] full_metal 1 {*}$extra
+    select cell $instance
+    set def [instance list celldef $instance]
+    load $def
+    set p [string index $type end-3]
+    set cell [dict create def $def nf $nf \
+        bbox [cell_box] \
+        diff [bbox_of [list ${p}diff ${p}dc ${p}fet]] \
+        contacts [bbox_of ${p}dc] \
+        gate [bbox_of pc]]
+    dict set cellcache $key $cell
+    return $cell
+}
+
+# floorplan
+
+# One PMOS row over one NMOS row with the routing channel between their gate
+# contacts. The comparator is mirrored about x = 0 with its input pairs in
+# the middle, and the flip-flop's master and slave halves sit at the two ends.
+set comp binmod_comp
+set dff binmod_dff
+set prow [list \
+    $dff.m1 $dff.m3 $dff.m6 $dff.m7 $dff.m9 $dff.m12 \
+    $comp.m21 $comp.m22 $comp.m15 $comp.m13 $comp.m3 $comp.m2 \
+    [list pair $comp.m1 $comp.m7] \
+    $comp.m8 $comp.m9 $comp.m17 $comp.m19 $comp.m26 $comp.m25 \
+    $dff.m14 $dff.m15 $dff.m17 $dff.m20 $dff.m21 $dff.m23]
+set nrow [list \
+    $dff.m2 $dff.m4 $dff.m5 $dff.m8 $dff.m10 $dff.m11 \
+    $comp.m24 $comp.m23 $comp.m16 $comp.m14 $comp.m6 $comp.m5 \
+    [list pair $comp.m4 $comp.m10] \
+    $comp.m11 $comp.m12 $comp.m18 $comp.m20 $comp.m27 $comp.m28 \
+    $dff.m13 $dff.m16 $dff.m18 $dff.m19 $dff.m22 $dff.m24]
+
+set placed {}
+foreach item [concat $prow $nrow] {
+    if {[lindex $item 0] eq "pair"} {
+        lappend placed {*}[lrange $item 1 end]
+    } else {
+        lappend placed $item
+    }
+}
+foreach key [dict keys $devices] {
+    if {$key ni $placed} { error "device $key is in the netlist but has no place" }
+}
+foreach key $placed {
+    if {![dict exists $devices $key]} { error "device $key is placed but not in the netlist" }
+}
+
+# Expands a row into slots (one device cell each). A pair becomes ABBA: each
+# device as two halves in parallel, with a shorted dummy at each end. Slots
+# right of the pair are mirrored.
+proc row_slots {row rail} {
+    global devices
+    set slots {}
+    set flip 0
+    foreach item $row {
+        if {[lindex $item 0] ne "pair"} {
+            set device [dict get $devices $item]
+            lappend slots [dict create key $item flip $flip nets [dict get $device nets] \
+                type [dict get $device type] w [finger_width $device 1] \
+                l [snap [expr {[dict get $device l] * 1e6}]] nf [dict get $device ng] dummy 0]
+            continue
+        }
+        set a [dict get $devices [lindex $item 1]]
+        set b [dict get $devices [lindex $item 2]]
+        foreach param {type w l ng} {
+            if {[dict get $a $param] != [dict get $b $param]} {
+                error "pair [lrange $item 1 2] differs in $param"
+            }
+        }
+        # Even ng: each half takes half the fingers. Odd ng: each half keeps
+        # ng fingers of half the width.
+        set ng [dict get $a ng]
+        if {$ng % 2 == 0} {
+            set nf [expr {$ng / 2}]
+            set w [finger_width $a 1]
+        } else {
+            set nf $ng
+            set w [finger_width $a 2]
+        }
+        set l [snap [expr {[dict get $a l] * 1e6}]]
+        set type [dict get $a type]
+        set dummy [dict create key dummy flip 0 nets [list $rail $rail $rail $rail] \
+            type $type w $w l $l nf 1 dummy 1]
+        lappend slots $dummy
+        foreach key [list [lindex $item 1] [lindex $item 2] [lindex $item 2] [lindex $item 1]] half {0 0 1 1} {
+            lappend slots [dict create key $key flip $half nets [dict get $devices $key nets] \
+                type $type w $w l $l nf $nf dummy 0]
+        }
+        dict set dummy flip 1
+        lappend slots $dummy
+        set flip 1
+    }
+    return $slots
+}
+
+# Finger width on the 5 nm grid; a width off the grid would not match LVS.
+proc finger_width {device split} {
+    set w [expr {[dict get $device w] * 1e6 / [dict get $device ng] / $split}]
+    set snapped [snap $w]
+    if {abs($snapped - $w) > 1e-6} { error "finger width $w um is off the 5 nm grid" }
+    return $snapped
+}
+
+set gap 0.4
+set via_margin 0.455
+set gate_offset 0.5
+
+# Places a row: x from left to right with the given gaps, then shifted so
+# that the middle of the pair is at x = 0. Each slot gets its cell, origin and
+# the top-level x of its contact columns and gate via.
+proc place_row {slots side} {
+    global gap via_margin gate_offset
+    set result {}
+    set cursor 0
+    set middle {}
+    foreach slot $slots {
+        set cell [device_cell [dict get $slot type] [dict get $slot w] [dict get $slot l] \
+            [dict get $slot nf]]
+        dict set slot cell $cell
+        # gates face the channel, a dummy's gate faces its rail
+        dict set slot vflip [expr {($side eq "p") != [dict get $slot dummy]}]
+        set flip [dict get $slot flip]
+        set sign [expr {$flip ? -1 : 1}]
+        lassign [dict get $cell diff] dx0 - dx1 -
+        set vialeft [expr {![dict get $slot dummy] && !$flip}]
+        set viaright [expr {![dict get $slot dummy] && $flip}]
+        if {$vialeft} { set cursor [expr {$cursor + $via_margin}] }
+        # origin so that the diffusion starts at the cursor
+        set ox [expr {$flip ? $cursor + $dx1 : $cursor - $dx0}]
+        dict set slot ox $ox
+        set left $cursor
+        set cursor [expr {$cursor + $dx1 - $dx0}]
+        if {[dict get $slot key] eq "dummy"} { lappend middle $left $cursor }
+        if {$viaright} { set cursor [expr {$cursor + $via_margin}] }
+        set cursor [expr {$cursor + $gap}]
+        lappend result $slot
+    }
+    set shift [expr {-([lindex $middle 0] + [lindex $middle end]) / 2.0}]
+    set shifted {}
+    foreach slot $result {
+        dict set slot ox [snap [expr {[dict get $slot ox] + $shift}]]
+        lappend shifted $slot
+    }
+    return $shifted
+}
+
+# top-level x and y of a point in a slot's cell
+proc xt {slot x} {
+    if {[dict get $slot flip]} { return [expr {[dict get $slot ox] - $x}] }
+    return [expr {[dict get $slot ox] + $x}]
+}
+proc yt {slot y} {
+    if {[dict get $slot vflip]} { return [expr {[dict get $slot oy] - $y}] }
+    return [expr {[dict get $slot oy] + $y}]
+}
+proc origin_y {slot y target} {
+    if {[dict get $slot vflip]} { return [snap [expr {$target + $y}]] }
+    return [snap [expr {$target - $y}]]
+}
+
+set pslots [place_row [row_slots $prow VDD] p]
+set nslots [place_row [row_slots $nrow VSS] n]
+
+# Columns and gate of a placed slot in top-level x, cell-level y. Even
+# columns are drains, odd ones sources (the generator puts the first drain on
+# the left).
+proc slot_pins {slot} {
+    global gate_offset
+    set cell [dict get $slot cell]
+    lassign [dict get $cell contacts] cx0 cy0 cx1 cy1
+    set nf [dict get $cell nf]
+    set pitch [expr {($cx1 - $cx0 - 0.16) / $nf}]
+    lassign [dict get $slot nets] drain gate source
+    set columns {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [xt $slot [expr {$cx0 + 0.08 + $i * $pitch}]]
+        lappend columns [list $x [expr {$i % 2 ? $source : $drain}]]
+    }
+    set xs [lsort -real [lmap column $columns {lindex $column 0}]]
+    lassign [dict get $cell gate] gx0 gy0 gx1 gy1
+    if {[dict get $slot flip]} {
+        set xg [expr {[lindex $xs end] + $gate_offset}]
+    } else {
+        set xg [expr {[lindex $xs 0] - $gate_offset}]
+    }
+    return [dict create columns $columns cy [expr {($cy0 + $cy1) / 2.0}] \
+        xg $xg gy [expr {($gy0 + $gy1) / 2.0}] gx [list [xt $slot $gx0] [xt $slot $gx1]] \
+        gh [expr {$gy1 - $gy0}] gate $gate]
+}
+
+# Vertical origin of each slot: the gate contacts of a row on one line, and
+# dummies level with the diffusion of the half next to them.
+proc align_row {slots gateline} {
+    set result {}
+    foreach slot $slots {
+        set cell [dict get $slot cell]
+        lassign [dict get $cell gate] - gy0 - gy1
+        dict set slot oy [origin_y $slot [expr {($gy0 + $gy1) / 2.0}] $gateline]
+        lappend result $slot
+    }
+    set count [llength $result]
+    for {set i 0} {$i < $count} {incr i} {
+        set slot [lindex $result $i]
+        if {![dict get $slot dummy]} continue
+        set j [expr {$i + 1}]
+        if {$j >= $count || [dict get [lindex $result $j] dummy]} { set j [expr {$i - 1}] }
+        set neighbour [lindex $result $j]
+        lassign [dict get $neighbour cell diff] - ny0 - ny1
+        lassign [dict get $slot cell diff] - dy0 - dy1
+        set centre [yt $neighbour [expr {($ny0 + $ny1) / 2.0}]]
+        dict set slot oy [origin_y $slot [expr {($dy0 + $dy1) / 2.0}] $centre]
+        lset result $i $slot
+    }
+    return $result
+}
+
+# routing channel
+
+# Every net but the rails gets one horizontal Metal3 track between the two
+# gate lines. PMOS pins come down to it on Metal2 and NMOS pins come up on
+# Metal4, so the two rows never share a vertical layer. Nets whose spans do
+# not overlap share a track (left-edge packing).
+set pitch_track 0.55
+set rails {VDD VSS}
+
+proc collect_pins {slots row} {
+    global rails
+    set pins {}
+    foreach slot $slots {
+        if {[dict get $slot dummy]} continue
+        set pin [slot_pins $slot]
+        foreach column [dict get $pin columns] {
+            lassign $column x net
+            if {$net in $rails} continue
+            lappend pins [list $net $x $row]
+        }
+        if {[dict get $pin gate] in $rails} { error "gate of [dict get $slot key] on a rail" }
+        lappend pins [list [dict get $pin gate] [dict get $pin xg] $row]
+    }
+    return $pins
+}
+
+set pins [concat [collect_pins $pslots p] [collect_pins $nslots n]]
+set spans [dict create]
+foreach pin $pins {
+    lassign $pin net x
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] low high
+        dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set spans $net [list $x $x]
+    }
+}
+set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
+set track_ends {}
+set track_of [dict create]
+foreach entry $order {
+    set net [lindex $entry 0]
+    lassign [dict get $spans $net] low high
+    set chosen -1
+    for {set t 0} {$t < [llength $track_ends]} {incr t} {
+        if {[lindex $track_ends $t] + 0.9 < $low} { set chosen $t ; break }
+    }
+    if {$chosen < 0} {
+        set chosen [llength $track_ends]
+        lappend track_ends $high
+    } else {
+        lset track_ends $chosen $high
+    }
+    dict set track_of $net $chosen
+}
+set tracks [llength $track_ends]
+
+set nline 0.0
+set first_track 1.1
+set pline [snap [expr {$first_track + ($tracks - 1) * $pitch_track + $first_track}]]
+proc track_y {net} {
+    global track_of first_track pitch_track nline
+    return [snap [expr {$nline + $first_track + [dict get $track_of $net] * $pitch_track}]]
+}
+
+set pslots [align_row $pslots $pline]
+set nslots [align_row $nslots $nline]
+
+# cells
+
+load binmod_core
+foreach slot [concat $pslots $nslots] {
+    set cell [dict get $slot cell]
+    lassign [dict get $cell bbox] bx0 by0 bx1 by1
+    set ox [dict get $slot ox]
+    set oy [dict get $slot oy]
+    set flip [dict get $slot flip]
+    set vflip [dict get $slot vflip]
+    set llx [snap [expr {$flip ? $ox - $bx1 : $ox + $bx0}]]
+    set lly [snap [expr {$vflip ? $oy - $by1 : $oy + $by0}]]
+    set orient [lindex {{} h v 180} [expr {$flip + 2 * $vflip}]]
+    box values ${llx}um ${lly}um ${llx}um ${lly}um
+    getcell [dict get $cell def] {*}$orient
+}
+
+# row extents
+proc row_extent {slots} {
+    set x0 1e9 ; set x1 -1e9 ; set y0 1e9 ; set y1 -1e9
+    foreach slot $slots {
+        lassign [dict get $slot cell diff] dx0 dy0 dx1 dy1
+        set a [xt $slot $dx0] ; set b [xt $slot $dx1]
+        set x0 [expr {min($x0, $a, $b)}] ; set x1 [expr {max($x1, $a, $b)}]
+        set c [yt $slot $dy0] ; set d [yt $slot $dy1]
+        set y0 [expr {min($y0, $c, $d)}] ; set y1 [expr {max($y1, $c, $d)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+lassign [row_extent $pslots] px0 py0 px1 py1
+lassign [row_extent $nslots] nx0 ny0 nx1 ny1
+set left [expr {min($px0, $nx0) - 1.0}]
+set right [expr {max($px1, $nx1) + 1.0}]
+
+# taps and rails
+
+# The n-well tap runs along the top of the PMOS row and the substrate tap
+# along the bottom of the NMOS row; each carries its rail on Metal1. Taps are
+# 1 um tall (NBL.a on ntap1).
+set tap_gap 0.6
+set ntap_y0 [snap [expr {$py1 + $tap_gap}]]
+set ntap_y1 [snap [expr {$ntap_y0 + 1.0}]]
+set ptap_y1 [snap [expr {$ny0 - $tap_gap}]]
+set ptap_y0 [snap [expr {$ptap_y1 - 1.0}]]
+
+proc tap {diffusion contact x0 y0 x1 y1} {
+    rect $diffusion $x0 $y0 $x1 $y1
+    rect $contact [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
+    rect m1 $x0 $y0 $x1 $y1
+}
+tap nsd nsc $left $ntap_y0 $right $ntap_y1
+tap psd psc $left $ptap_y0 $right $ptap_y1
+rect nwell [expr {$left - 0.4}] [expr {$py0 - 0.4}] [expr {$right + 0.4}] [expr {$ntap_y1 + 0.4}]
+
+# device wiring
+
+# Rail columns run on Metal1 straight to their tap, away from the channel.
+# Every other column gets a short Metal1 stub on the rail side and a Metal2
+# pad for the minimum area rule, then a stub to its track. A dummy is one
+# block of Metal1 from its contacts to the rail.
+set wire [dict create]
+proc add_wire {net layer length} {
+    global wire
+    if {![dict exists $wire $net $layer]} { dict set wire $net $layer 0.0 }
+    dict set wire $net $layer [expr {[dict get $wire $net $layer] + abs($length)}]
+}
+
+proc wire_row {slots side} {
+    global rails ntap_y0 ptap_y1
+    if {$side eq "p"} {
+        set rail VDD ; set raily [expr {$ntap_y0 + 0.5}] ; set away 1
+    } else {
+        set rail VSS ; set raily [expr {$ptap_y1 - 0.5}] ; set away -1
+    }
+    foreach slot $slots {
+        set pin [slot_pins $slot]
+        set cy [yt $slot [dict get $pin cy]]
+        set xs [lmap column [dict get $pin columns] {lindex $column 0}]
+        if {[dict get $slot dummy]} {
+            rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $cy \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $raily
+            continue
+        }
+        foreach column [dict get $pin columns] {
+            lassign $column x net
+            rect m2 [expr {$x - 0.1}] [expr {$cy - 0.4}] [expr {$x + 0.1}] [expr {$cy + 0.4}]
+            if {$net eq $rail} {
+                rect m1 [expr {$x - 0.15}] $cy [expr {$x + 0.15}] $raily
+                continue
+            }
+            if {$net in $rails} { error "[dict get $slot key] has $net on a signal column" }
+            rect m1 [expr {$x - 0.15}] $cy [expr {$x + 0.15}] [expr {$cy + $away * 0.35}]
+            stub $side $x $cy $net
+        }
+        # The gate leaves its end contact toward the channel and turns to a
+        # via beside the device. A bar level with the contacts would pass
+        # too close to the contact columns of a narrow device.
+        set xg [dict get $pin xg]
+        set gy [yt $slot [dict get $pin gy]]
+        set by [expr {$gy - $away * 0.3}]
+        lassign [lsort -real [dict get $pin gx]] ga gb
+        if {[dict get $slot nf] == 1} {
+            set ga [expr {$ga - 0.05}]
+            set gb [expr {$gb + 0.05}]
+        } elseif {[dict get $slot flip]} {
+            set ga [expr {$gb - 0.16}]
+        } else {
+            set gb [expr {$ga + 0.16}]
+        }
+        rect m1 $ga $gy $gb $by
+        rect m1 $xg [expr {$by - 0.08}] [expr {$xg < $ga ? $gb : $ga}] [expr {$by + 0.08}]
+        via 1 $xg $by
+        stub $side $xg $by [dict get $pin gate]
+    }
+}
+
+# Vertical from a pin at (x, y) to its net's track: Metal2 down from the
+# PMOS row, a via stack and Metal4 up from the NMOS row.
+proc stub {side x y net} {
+    set ty [track_y $net]
+    if {$side eq "p"} {
+        rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+        via 2 $x $ty 0.15 0.15
+        add_wire $net m2 [expr {$y - $ty}]
+    } else {
+        via 2 $x $y
+        via 3 $x $y
+        rect m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+        via 3 $x $ty 0.15 0.15
+        add_wire $net m4 [expr {$ty - $y}]
+    }
+    track_reach $net $x
+}
+
+set reach [dict create]
+proc track_reach {net x} {
+    global reach
+    if {[dict exists $reach $net]} {
+        lassign [dict get $reach $net] low high
+        dict set reach $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set reach $net [list $x $x]
+    }
+}
+
+wire_row $pslots p
+wire_row $nslots n
+
+# tracks and port labels
+foreach net [dict keys $reach] {
+    lassign [dict get $reach $net] low high
+    set ty [track_y $net]
+    rect m3 [expr {$low - 0.2}] [expr {$ty - 0.15}] [expr {$high + 0.2}] [expr {$ty + 0.15}]
+    add_wire $net m3 [expr {$high - $low + 0.4}]
+}
+
+set index 1
+foreach port $ports {
+    if {$port eq "VDD"} {
+        box values ${left}um ${ntap_y0}um ${right}um ${ntap_y1}um
+        label VDD c m1
+    } elseif {$port eq "VSS"} {
+        box values ${left}um ${ptap_y0}um ${right}um ${ptap_y1}um
+        label VSS c m1
+    } elseif {[dict exists $reach $port]} {
+        lassign [dict get $reach $port] low high
+        set ty [track_y $port]
+        box values ${low}um [snap [expr {$ty - 0.15}]]um ${high}um [snap [expr {$ty + 0.15}]]um
+        label $port c m3
+    } else {
+        error "port $port has no wire to label"
+    }
+    select area label
+    port make $index
+    select clear
+    incr index
+}
+
+# checks and output
+
+select top cell
+set bounds [box values]
+set area [expr {([lindex $bounds 2] - [lindex $bounds 0]) * ([lindex $bounds 3] - [lindex $bounds 1])}]
+puts [format "binmod_core: %.2f x %.2f um, %.0f um2, %d tracks" \
+    [expr {[lindex $bounds 2] - [lindex $bounds 0]}] [expr {[lindex $bounds 3] - [lindex $bounds 1]}] $area $tracks]
+foreach net [lsort [dict keys $wire]] {
+    set parts {}
+    foreach layer {m2 m3 m4} {
+        if {[dict exists $wire $net $layer]} { lappend parts [format "%s %.2f" $layer [dict get $wire $net $layer]] }
+    }
+    puts "wire $net: [join $parts {, }] um"
+}
+
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc list count total]
+if {$errors eq ""} { set errors 0 }
+puts "Magic DRC errors: $errors"
+if {$errors > 0} {
+    foreach {why boxes} [drc listall why] {
+        puts "  $why: [llength $boxes], first at [lindex $boxes 0]"
+    }
+}
+
+gds write $gdsout
+puts "wrote $gdsout"
+quit -noprompt
