@@ -8,8 +8,9 @@ CONFIG := signoff/binmod.toml
 LEAVES := binmod_core binmod_dac binmod_clkbuf binmod_lf
 NETLISTS := $(LEAVES:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist tran offset test check clean
+.PHONY: all netlist layout tran offset extract test check clean
 
 all: netlist
 
@@ -25,10 +26,26 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	  -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
+# The script prints Magic's DRC count on the cell; no count line, or any
+# error, fails the target.
+layout: build/binmod_core.gds
+
+build/binmod_core.gds: layout/binmod_core.tcl build/binmod_core.spice
+	@mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/binmod_core.tcl </dev/null > build/layout.log 2>&1; \
+	status=$$?; grep -E '^(binmod_core:|Magic DRC)' build/layout.log; \
+	if [ $$status -ne 0 ] || ! grep -q '^Magic DRC errors: 0$$' build/layout.log || [ ! -s $@ ]; then \
+	  echo "layout failed, see build/layout.log"; rm -f $@; exit 1; fi
+
 tran: netlist
-	signoff sim $(CONFIG) density --corner $(CORNER)
+	signoff sim $(CONFIG) density --corner $(CORNER) --schematic
 
 offset: netlist
+	signoff sim $(CONFIG) comp_offset --corner tt_1v20_27 --samples $(SEEDS) --schematic
+
+extract: netlist layout
+	signoff sim $(CONFIG) density --corner $(CORNER)
 	signoff sim $(CONFIG) comp_offset --corner tt_1v20_27 --samples $(SEEDS)
 
 # pytest exits 5 when it collected no test, which must fail
@@ -37,7 +54,7 @@ test:
 	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; \
 	exit $$status
 
-check: netlist test
+check: netlist layout test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

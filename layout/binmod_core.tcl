@@ -637,7 +637,7 @@ if {$errors eq ""} { set errors 0 }
 puts "Magic DRC errors: $errors"
 if {$errors > 0} {
     foreach {why boxes} [drc listall why] {
-        puts "  $why: [llength $boxes], first at [lindex $boxes 0]"
+        puts "Magic DRC rule $why: [llength $boxes], first at [lindex $boxes 0]"
     }
 }
 
