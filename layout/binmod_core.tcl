@@ -165,22 +165,26 @@ proc device_cell {type w l nf} {
 
 # floorplan
 
-# One PMOS row over one NMOS row with the routing channel between their gate
+# An upper row over a lower row with the routing channel between their gate
 # contacts. The comparator is mirrored about x = 0 with its input pairs in
-# the middle, and the flip-flop's master and slave halves sit at the two ends.
+# the middle, and the flip-flop's master and slave halves sit at the two
+# ends. The wide input NMOS pair sets the lower row's length, so the latch
+# and buffer NMOS stand at the ends of the upper row, outside its n-well.
 set comp binmod_comp
 set dff binmod_dff
 set prow [list \
+    $comp.m24 $comp.m23 $comp.m16 $comp.m14 \
     $dff.m1 $dff.m3 $dff.m6 $dff.m7 $dff.m9 $dff.m12 \
     $comp.m21 $comp.m22 $comp.m15 $comp.m13 $comp.m3 $comp.m2 \
     [list pair $comp.m1 $comp.m7] \
     $comp.m8 $comp.m9 $comp.m17 $comp.m19 $comp.m26 $comp.m25 \
-    $dff.m14 $dff.m15 $dff.m17 $dff.m20 $dff.m21 $dff.m23]
+    $dff.m14 $dff.m15 $dff.m17 $dff.m20 $dff.m21 $dff.m23 \
+    $comp.m18 $comp.m20 $comp.m27 $comp.m28]
 set nrow [list \
     $dff.m2 $dff.m4 $dff.m5 $dff.m8 $dff.m10 $dff.m11 \
-    $comp.m24 $comp.m23 $comp.m16 $comp.m14 $comp.m6 $comp.m5 \
+    $comp.m6 $comp.m5 \
     [list pair $comp.m4 $comp.m10] \
-    $comp.m11 $comp.m12 $comp.m18 $comp.m20 $comp.m27 $comp.m28 \
+    $comp.m11 $comp.m12 \
     $dff.m13 $dff.m16 $dff.m18 $dff.m19 $dff.m22 $dff.m24]
 
 set placed {}
@@ -201,7 +205,9 @@ foreach key $placed {
 # Expands a row into slots (one device cell each). A pair becomes ABBA: each
 # device as two halves in parallel, with a shorted dummy at each end. Slots
 # right of the pair are mirrored.
-proc row_slots {row rail} {
+proc rail_of {type} { return [expr {[string match *pmos $type] ? "VDD" : "VSS"}] }
+
+proc row_slots {row} {
     global devices
     set slots {}
     set flip 0
@@ -232,6 +238,7 @@ proc row_slots {row rail} {
         }
         set l [snap [expr {[dict get $a l] * 1e6}]]
         set type [dict get $a type]
+        set rail [rail_of $type]
         set dummy [dict create key dummy flip 0 nets [list $rail $rail $rail $rail] \
             type $type w $w l $l nf 1 dummy 1]
         lappend slots $dummy
@@ -254,17 +261,19 @@ proc finger_width {device split} {
     return $snapped
 }
 
-set gap 0.4
-set via_margin 0.455
-set gate_offset 0.5
+set gap 0.3
+set well_gap 1.2
+set gate_offset 0.45
+set via_margin 0.405
 
 # Places a row: x from left to right with the given gaps, then shifted so
 # that the middle of the pair is at x = 0. Each slot gets its cell, origin and
 # the top-level x of its contact columns and gate via.
 proc place_row {slots side} {
-    global gap via_margin gate_offset
+    global gap well_gap via_margin gate_offset
     set result {}
     set cursor 0
+    set previous {}
     set middle {}
     foreach slot $slots {
         set cell [device_cell [dict get $slot type] [dict get $slot w] [dict get $slot l] \
@@ -275,8 +284,13 @@ proc place_row {slots side} {
         set flip [dict get $slot flip]
         set sign [expr {$flip ? -1 : 1}]
         lassign [dict get $cell diff] dx0 - dx1 -
-        set vialeft [expr {![dict get $slot dummy] && !$flip}]
-        set viaright [expr {![dict get $slot dummy] && $flip}]
+        if {$previous ne "" && $previous ne [dict get $slot type]} {
+            set cursor [expr {$cursor + $well_gap}]
+        }
+        set previous [dict get $slot type]
+        set beside [expr {![dict get $slot dummy] && ![inner_gate $slot]}]
+        set vialeft [expr {$beside && !$flip}]
+        set viaright [expr {$beside && $flip}]
         if {$vialeft} { set cursor [expr {$cursor + $via_margin}] }
         # origin so that the diffusion starts at the cursor
         set ox [expr {$flip ? $cursor + $dx1 : $cursor - $dx0}]
@@ -297,6 +311,16 @@ proc place_row {slots side} {
     return $shifted
 }
 
+# Contact pitch of a cell. Where fingers are long and wide, the gate via sits
+# under the middle finger instead of beside the device.
+proc contact_pitch {cell} {
+    lassign [dict get $cell contacts] cx0 - cx1 -
+    return [expr {($cx1 - $cx0 - 0.16) / [dict get $cell nf]}]
+}
+proc inner_gate {slot} {
+    return [expr {[contact_pitch [dict get $slot cell]] >= 0.85 && [dict get $slot w] >= 1.0}]
+}
+
 # top-level x and y of a point in a slot's cell
 proc xt {slot x} {
     if {[dict get $slot flip]} { return [expr {[dict get $slot ox] - $x}] }
@@ -311,8 +335,8 @@ proc origin_y {slot y target} {
     return [snap [expr {$target - $y}]]
 }
 
-set pslots [place_row [row_slots $prow VDD] p]
-set nslots [place_row [row_slots $nrow VSS] n]
+set pslots [place_row [row_slots $prow] p]
+set nslots [place_row [row_slots $nrow] n]
 
 # Columns and gate of a placed slot in top-level x, cell-level y. Even
 # columns are drains, odd ones sources (the generator puts the first drain on
@@ -322,7 +346,7 @@ proc slot_pins {slot} {
     set cell [dict get $slot cell]
     lassign [dict get $cell contacts] cx0 cy0 cx1 cy1
     set nf [dict get $cell nf]
-    set pitch [expr {($cx1 - $cx0 - 0.16) / $nf}]
+    set pitch [contact_pitch $cell]
     lassign [dict get $slot nets] drain gate source
     set columns {}
     for {set i 0} {$i <= $nf} {incr i} {
@@ -331,7 +355,9 @@ proc slot_pins {slot} {
     }
     set xs [lsort -real [lmap column $columns {lindex $column 0}]]
     lassign [dict get $cell gate] gx0 gy0 gx1 gy1
-    if {[dict get $slot flip]} {
+    if {[inner_gate $slot]} {
+        set xg [xt $slot [expr {$cx0 + 0.08 + (($nf - 1) / 2 + 0.5) * $pitch}]]
+    } elseif {[dict get $slot flip]} {
         set xg [expr {[lindex $xs end] + $gate_offset}]
     } else {
         set xg [expr {[lindex $xs 0] - $gate_offset}]
@@ -373,7 +399,7 @@ proc align_row {slots gateline} {
 # gate lines. PMOS pins come down to it on Metal2 and NMOS pins come up on
 # Metal4, so the two rows never share a vertical layer. Nets whose spans do
 # not overlap share a track (left-edge packing).
-set pitch_track 0.55
+set pitch_track 0.51
 set rails {VDD VSS}
 
 proc collect_pins {slots row} {
@@ -425,8 +451,8 @@ foreach entry $order {
 set tracks [llength $track_ends]
 
 set nline 0.0
-set first_track 1.1
-set pline [snap [expr {$first_track + ($tracks - 1) * $pitch_track + $first_track}]]
+set first_track 1.05
+set pline [snap [expr {$first_track + ($tracks - 1) * $pitch_track + 0.7}]]
 proc track_y {net} {
     global track_of first_track pitch_track nline
     return [snap [expr {$nline + $first_track + [dict get $track_of $net] * $pitch_track}]]
@@ -466,28 +492,44 @@ proc row_extent {slots} {
 }
 lassign [row_extent $pslots] px0 py0 px1 py1
 lassign [row_extent $nslots] nx0 ny0 nx1 ny1
-set left [expr {min($px0, $nx0) - 1.0}]
-set right [expr {max($px1, $nx1) + 1.0}]
+lassign [row_extent [lmap slot $pslots {expr {[string match *pmos [dict get $slot type]] ? $slot : [continue]}}]] wx0 - wx1 -
+set left [expr {min($px0, $nx0) - 1.2}]
+set right [expr {max($px1, $nx1) + 1.2}]
 
 # taps and rails
 
-# The n-well tap runs along the top of the PMOS row and the substrate tap
-# along the bottom of the NMOS row; each carries its rail on Metal1. Taps are
-# 1 um tall (NBL.a on ntap1).
+# The n-well tap runs along the top of the upper row's PMOS and the
+# substrate tap along the bottom of the lower row; each carries its rail on
+# Metal1. The NMOS at the upper row's ends have substrate taps of their own
+# beside the n-well tap, joined to the lower VSS rail by Metal2 straps at the
+# cell's edges. Taps are 1 um tall (NBL.a on ntap1).
 set tap_gap 0.6
 set ntap_y0 [snap [expr {$py1 + $tap_gap}]]
 set ntap_y1 [snap [expr {$ntap_y0 + 1.0}]]
 set ptap_y1 [snap [expr {$ny0 - $tap_gap}]]
 set ptap_y0 [snap [expr {$ptap_y1 - 1.0}]]
 
-proc tap {diffusion contact x0 y0 x1 y1} {
+proc tap {diffusion contact xa y0 xb y1} {
+    set x0 [expr {min($xa, $xb)}]
+    set x1 [expr {max($xa, $xb)}]
     rect $diffusion $x0 $y0 $x1 $y1
     rect $contact [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
     rect m1 $x0 $y0 $x1 $y1
 }
-tap nsd nsc $left $ntap_y0 $right $ntap_y1
+set nwell_x0 [expr {$wx0 - 0.4}]
+set nwell_x1 [expr {$wx1 + 0.4}]
+tap nsd nsc [expr {$nwell_x0 + 0.3}] $ntap_y0 [expr {$nwell_x1 - 0.3}] $ntap_y1
 tap psd psc $left $ptap_y0 $right $ptap_y1
-rect nwell [expr {$left - 0.4}] [expr {$py0 - 0.4}] [expr {$right + 0.4}] [expr {$ntap_y1 + 0.4}]
+rect nwell $nwell_x0 [expr {$py0 - 0.4}] $nwell_x1 [expr {$ntap_y1 + 0.4}]
+foreach {edge end strap} [list $left [expr {$nwell_x0 - 0.6}] [expr {$left + 0.25}] \
+        $right [expr {$nwell_x1 + 0.6}] [expr {$right - 0.25}]] {
+    if {abs($end - $edge) < 1.5} continue
+    tap psd psc $edge $ntap_y0 $end $ntap_y1
+    rect m2 [expr {$strap - 0.15}] [expr {($ptap_y0 + $ptap_y1) / 2.0}] \
+        [expr {$strap + 0.15}] [expr {($ntap_y0 + $ntap_y1) / 2.0}]
+    via 1 $strap [expr {($ptap_y0 + $ptap_y1) / 2.0}] 0.15 0.15
+    via 1 $strap [expr {($ntap_y0 + $ntap_y1) / 2.0}] 0.15 0.15
+}
 
 # device wiring
 
@@ -505,11 +547,12 @@ proc add_wire {net layer length} {
 proc wire_row {slots side} {
     global rails ntap_y0 ptap_y1
     if {$side eq "p"} {
-        set rail VDD ; set raily [expr {$ntap_y0 + 0.5}] ; set away 1
+        set raily [expr {$ntap_y0 + 0.5}] ; set away 1
     } else {
-        set rail VSS ; set raily [expr {$ptap_y1 - 0.5}] ; set away -1
+        set raily [expr {$ptap_y1 - 0.5}] ; set away -1
     }
     foreach slot $slots {
+        set rail [rail_of [dict get $slot type]]
         set pin [slot_pins $slot]
         set cy [yt $slot [dict get $pin cy]]
         set xs [lmap column [dict get $pin columns] {lindex $column 0}]
@@ -536,13 +579,18 @@ proc wire_row {slots side} {
         set gy [yt $slot [dict get $pin gy]]
         set by [expr {$gy - $away * 0.3}]
         lassign [lsort -real [dict get $pin gx]] ga gb
-        if {[dict get $slot nf] == 1} {
+        if {[inner_gate $slot]} {
+            set ga [expr {$xg - 0.105}]
+            set gb [expr {$xg + 0.105}]
+        } elseif {[dict get $slot nf] == 1} {
             set ga [expr {$ga - 0.05}]
             set gb [expr {$gb + 0.05}]
         } elseif {[dict get $slot flip]} {
             set ga [expr {$gb - 0.16}]
+            set gb [tcl::mathfunc::max {*}$xs]
         } else {
             set gb [expr {$ga + 0.16}]
+            set ga [tcl::mathfunc::min {*}$xs]
         }
         rect m1 $ga $gy $gb $by
         rect m1 $xg [expr {$by - 0.08}] [expr {$xg < $ga ? $gb : $ga}] [expr {$by + 0.08}]
@@ -594,7 +642,7 @@ foreach net [dict keys $reach] {
 set index 1
 foreach port $ports {
     if {$port eq "VDD"} {
-        box values ${left}um ${ntap_y0}um ${right}um ${ntap_y1}um
+        box values [snap [expr {$nwell_x0 + 0.3}]]um ${ntap_y0}um [snap [expr {$nwell_x1 - 0.3}]]um ${ntap_y1}um
         label VDD c m1
     } elseif {$port eq "VSS"} {
         box values ${left}um ${ptap_y0}um ${right}um ${ptap_y1}um
@@ -618,8 +666,9 @@ foreach port $ports {
 select top cell
 set bounds [box values]
 set area [expr {([lindex $bounds 2] - [lindex $bounds 0]) * ([lindex $bounds 3] - [lindex $bounds 1])}]
-puts [format "binmod_core: %.2f x %.2f um, %.0f um2, %d tracks" \
-    [expr {[lindex $bounds 2] - [lindex $bounds 0]}] [expr {[lindex $bounds 3] - [lindex $bounds 1]}] $area $tracks]
+puts [format "binmod_core: %.2f x %.2f um, %.0f um2, %d tracks, rows %.2f and %.2f um long" \
+    [expr {[lindex $bounds 2] - [lindex $bounds 0]}] [expr {[lindex $bounds 3] - [lindex $bounds 1]}] $area $tracks \
+    [expr {$px1 - $px0}] [expr {$nx1 - $nx0}]]
 foreach net [lsort [dict keys $wire]] {
     set parts {}
     foreach layer {m2 m3 m4} {
