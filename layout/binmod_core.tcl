@@ -227,14 +227,22 @@ proc row_slots {row} {
             }
         }
         # Even ng: each half takes half the fingers. Odd ng: each half keeps
-        # ng fingers of half the width.
+        # ng fingers of half the width. A pair whose halves would fall under
+        # the minimum width is drawn whole, AB.
         set ng [dict get $a ng]
+        set order [list [lindex $item 1] [lindex $item 2] [lindex $item 2] [lindex $item 1]]
+        set halves {0 0 1 1}
         if {$ng % 2 == 0} {
             set nf [expr {$ng / 2}]
             set w [finger_width $a 1]
-        } else {
+        } elseif {[finger_width $a 1] >= 0.3} {
             set nf $ng
             set w [finger_width $a 2]
+        } else {
+            set nf $ng
+            set w [finger_width $a 1]
+            set order [lrange $item 1 2]
+            set halves {0 1}
         }
         set l [snap [expr {[dict get $a l] * 1e6}]]
         set type [dict get $a type]
@@ -242,7 +250,7 @@ proc row_slots {row} {
         set dummy [dict create key dummy flip 0 nets [list $rail $rail $rail $rail] \
             type $type w $w l $l nf 1 dummy 1]
         lappend slots $dummy
-        foreach key [list [lindex $item 1] [lindex $item 2] [lindex $item 2] [lindex $item 1]] half {0 0 1 1} {
+        foreach key $order half $halves {
             lappend slots [dict create key $key flip $half nets [dict get $devices $key nets] \
                 type $type w $w l $l nf $nf dummy 0]
         }
