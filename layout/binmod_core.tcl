@@ -565,6 +565,9 @@ proc wire_row {slots side} {
         set cy [yt $slot [dict get $pin cy]]
         set xs [lmap column [dict get $pin columns] {lindex $column 0}]
         if {[dict get $slot dummy]} {
+            foreach x $xs {
+                rect m2 [expr {$x - 0.1}] [expr {$cy - 0.4}] [expr {$x + 0.1}] [expr {$cy + 0.4}]
+            }
             rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $cy \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $raily
             continue
