@@ -4,13 +4,17 @@ CORNER ?= tt_1v20_27
 SEEDS ?= 20
 PYTHON ?= python3
 CONFIG := signoff/binmod.toml
+GDS := build/binmod_core.gds
+CROSSINGS := crossings/binmod_crossings.toml
+CROSSING_CORNERS := ss_1v32_m40 ff_1v08_125 ss_rcfast_1v08_m40 ss_rcfast_1v32_m40 ff_rcslow_1v08_125 ff_rcslow_1v32_125
+JOBS ?= 2
 
 LEAVES := binmod_core binmod_dac binmod_clkbuf binmod_lf
 NETLISTS := $(LEAVES:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout tran offset extract test check clean
+.PHONY: all netlist layout tran offset extract crossings test rules check clean
 
 all: netlist
 
@@ -28,9 +32,9 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 
 # The script prints Magic's DRC count on the cell; no count line, or any
 # error, fails the target.
-layout: build/binmod_core.gds
+layout: $(GDS)
 
-build/binmod_core.gds: layout/binmod_core.tcl build/binmod_core.spice
+$(GDS): layout/binmod_core.tcl build/binmod_core.spice
 	@mkdir -p build
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/binmod_core.tcl </dev/null > build/layout.log 2>&1; \
@@ -48,13 +52,27 @@ extract: netlist layout
 	signoff sim $(CONFIG) density --corner $(CORNER)
 	signoff sim $(CONFIG) comp_offset --corner tt_1v20_27 --samples $(SEEDS)
 
+# signoff run skips a bench that no row uses, so lf_noise and dac_clk run
+# through signoff sim at each crossing
+crossings: netlist
+	@status=0; signoff run $(CROSSINGS) -j $(JOBS) || status=1; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in lf_noise dac_clk; do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
 # pytest exits 5 when it collected no test, which must fail
 test:
 	@$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; \
 	exit $$status
 
-check: netlist layout test
+rules: $(GDS)
+	$(PYTHON) scripts/check_rules.py $(GDS)
+
+check: netlist layout test rules
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
