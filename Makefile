@@ -30,17 +30,18 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	  -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-# The script prints Magic's DRC count on the cell; no count line, or any
-# error, fails the target.
+# The GDS target only draws; layout also counts Magic's DRC errors on the
+# cell, which the script prints, and fails unless that line says zero.
 layout: $(GDS)
+	@grep -E '^(binmod_core:|Magic DRC)' build/layout.log; \
+	grep -q '^Magic DRC errors: 0$$' build/layout.log || { echo "Magic DRC errors in binmod_core, see build/layout.log"; exit 1; }
 
 $(GDS): layout/binmod_core.tcl build/binmod_core.spice
 	@mkdir -p build
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/binmod_core.tcl </dev/null > build/layout.log 2>&1; \
-	status=$$?; grep -E '^(binmod_core:|Magic DRC)' build/layout.log; \
-	if [ $$status -ne 0 ] || ! grep -q '^Magic DRC errors: 0$$' build/layout.log || [ ! -s $@ ]; then \
-	  echo "layout failed, see build/layout.log"; rm -f $@; exit 1; fi
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/binmod_core.tcl </dev/null > build/layout.log 2>&1 || \
+	  { echo "magic failed, see build/layout.log"; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@, see build/layout.log"; exit 1; }
 
 tran: netlist
 	signoff sim $(CONFIG) density --corner $(CORNER) --schematic
