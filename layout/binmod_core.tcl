@@ -458,12 +458,35 @@ foreach entry $order {
 }
 set tracks [llength $track_ends]
 
+# Matched nets of the two comparator halves. Tracks can be put in any order,
+# so each pair is brought onto neighbouring tracks, the cross-coupled pair
+# last so that no later move parts it. The stubs of the pair then differ by
+# one track pitch, which the stub extensions below make up.
+set pairs [list {x1/latp x1/latn} {LP LN} {x1/setn x1/resetn} {x1/outp_b x1/outn_b} \
+    {x1/sp x1/sn} {x1/mp x1/mn} {INP INN} {OAIP OAIN}]
+set partner [dict create]
+set order {}
+for {set t 0} {$t < $tracks} {incr t} { lappend order $t }
+foreach pair $pairs {
+    lassign $pair a b
+    if {![dict exists $track_of $a] || ![dict exists $track_of $b]} continue
+    dict set partner $a $b
+    dict set partner $b $a
+    set ta [dict get $track_of $a]
+    set tb [dict get $track_of $b]
+    if {$ta == $tb} continue
+    set order [lsearch -all -inline -not -exact $order $tb]
+    set order [linsert $order [expr {[lsearch -exact $order $ta] + 1}] $tb]
+}
+
 set nline 0.0
 set first_track 1.05
 set pline [snap [expr {$first_track + ($tracks - 1) * $pitch_track + 0.7}]]
 proc track_y {net} {
-    global track_of first_track pitch_track nline
-    return [snap [expr {$nline + $first_track + [dict get $track_of $net] * $pitch_track}]]
+    global track_of first_track pitch_track nline order
+    global order
+    set position [lsearch -exact $order [dict get $track_of $net]]
+    return [snap [expr {$nline + $first_track + $position * $pitch_track}]]
 }
 
 set pslots [align_row $pslots $pline]
@@ -611,19 +634,27 @@ proc wire_row {slots side} {
 }
 
 # Vertical from a pin at (x, y) to its net's track: Metal2 down from the
-# PMOS row, a via stack and Metal4 up from the NMOS row.
+# upper row, a via stack and Metal4 up from the lower row. Where the partner
+# of a matched net lies further on, the stub runs on past its own track to
+# the partner's, so both nets have the same length on each layer.
 proc stub {side x y net} {
+    global partner
     set ty [track_y $net]
+    set end $ty
+    if {[dict exists $partner $net]} {
+        set other [track_y [dict get $partner $net]]
+        if {($side eq "p" && $other < $ty) || ($side eq "n" && $other > $ty)} { set end $other }
+    }
     if {$side eq "p"} {
-        rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+        rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$end - 0.15}]
         via 2 $x $ty 0.15 0.15
-        add_wire $net m2 [expr {$y - $ty}]
+        add_wire $net m2 [expr {$y - $end}]
     } else {
         via 2 $x $y
         via 3 $x $y
-        rect m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+        rect m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$end + 0.15}]
         via 3 $x $ty 0.15 0.15
-        add_wire $net m4 [expr {$ty - $y}]
+        add_wire $net m4 [expr {$end - $y}]
     }
     track_reach $net $x
 }
