@@ -91,13 +91,14 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# A via with a vertical pad of each metal. Pads of 0.7 um meet the minimum
-# area rule alone; a pad that lies on a track is kept to the track's width.
-proc via {level x y {below 0.35} {above 0.35}} {
+# A via with a vertical pad of each metal, reaching down and up from the
+# via's centre. Pads of 0.7 um meet the minimum area rule alone; a pad that
+# lies on a track is kept to the track's width.
+proc via {level x y {down 0.35} {up 0.35}} {
     set lower [dict get {1 m1 2 m2 3 m3} $level]
     set upper [dict get {1 m2 2 m3 3 m4} $level]
-    rect $lower [expr {$x - 0.105}] [expr {$y - $below}] [expr {$x + 0.105}] [expr {$y + $below}]
-    rect $upper [expr {$x - 0.105}] [expr {$y - $above}] [expr {$x + 0.105}] [expr {$y + $above}]
+    rect $lower [expr {$x - 0.105}] [expr {$y - $down}] [expr {$x + 0.105}] [expr {$y + $up}]
+    rect $upper [expr {$x - 0.105}] [expr {$y - $down}] [expr {$x + 0.105}] [expr {$y + $up}]
     rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
@@ -157,6 +158,7 @@ proc device_cell {type w l nf} {
     set cell [dict create def $def nf $nf \
         bbox [cell_box] \
         diff [bbox_of [list ${p}diff ${p}dc ${p}fet]] \
+        body [bbox_of [list ${p}diff ${p}dc ${p}fet poly pc]] \
         contacts [bbox_of ${p}dc] \
         gate [bbox_of pc]]
     dict set cellcache $key $cell
@@ -438,50 +440,95 @@ foreach pin $pins {
         dict set spans $net [list $x $x]
     }
 }
-set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
-set track_ends {}
+# Matched nets of the two comparator halves, outermost first. A pair whose
+# spans do not overlap shares one track. The others nest: the first of each
+# pair below the middle of the channel and the second above it, at equal
+# distance, so each net of a pair has its twin's neighbours. The
+# cross-coupled outputs sit in the middle, the input pairs next to them.
+# Other nets fill gaps on the outer tracks first, then new tracks outside.
+set pairs [list {x1/latp x1/latn} {x1/setn x1/resetn} {x1/outp_b x1/outn_b} \
+    {LP LN} {x1/mp x1/mn} {x1/sp x1/sn} {INP INN} {OAIP OAIN}]
+set track_gap 0.9
+set track_nets {}
 set track_of [dict create]
-foreach entry $order {
-    set net [lindex $entry 0]
-    lassign [dict get $spans $net] low high
-    set chosen -1
-    for {set t 0} {$t < [llength $track_ends]} {incr t} {
-        if {[lindex $track_ends $t] + 0.9 < $low} { set chosen $t ; break }
-    }
-    if {$chosen < 0} {
-        set chosen [llength $track_ends]
-        lappend track_ends $high
-    } else {
-        lset track_ends $chosen $high
-    }
-    dict set track_of $net $chosen
-}
-set tracks [llength $track_ends]
-
-# Matched nets of the two comparator halves. Tracks can be put in any order,
-# so each pair is brought onto neighbouring tracks, the cross-coupled pair
-# last so that no later move parts it. The stubs of the pair then differ by
-# one track pitch, which the stub extensions below make up.
-set pairs [list {x1/latp x1/latn} {LP LN} {x1/setn x1/resetn} {x1/outp_b x1/outn_b} \
-    {x1/sp x1/sn} {x1/mp x1/mn} {INP INN} {OAIP OAIN}]
 set partner [dict create]
-set order {}
-for {set t 0} {$t < $tracks} {incr t} { lappend order $t }
+
+proc new_track {nets} {
+    global track_nets track_of
+    set id [llength $track_nets]
+    lappend track_nets $nets
+    foreach net $nets { dict set track_of $net $id }
+    return $id
+}
+proc fits {id net} {
+    global track_nets spans track_gap
+    lassign [dict get $spans $net] low high
+    foreach other [lindex $track_nets $id] {
+        lassign [dict get $spans $other] a b
+        if {$low <= $b + $track_gap && $high >= $a - $track_gap} { return 0 }
+    }
+    return 1
+}
+
+set lower {}
+set upper {}
+set side 0
 foreach pair $pairs {
     lassign $pair a b
-    if {![dict exists $track_of $a] || ![dict exists $track_of $b]} continue
+    if {![dict exists $spans $a] || ![dict exists $spans $b]} continue
     dict set partner $a $b
     dict set partner $b $a
-    set ta [dict get $track_of $a]
-    set tb [dict get $track_of $b]
-    if {$ta == $tb} continue
-    set order [lsearch -all -inline -not -exact $order $tb]
-    set order [linsert $order [expr {[lsearch -exact $order $ta] + 1}] $tb]
+    set id [new_track [list $a]]
+    if {[fits $id $b]} {
+        lset track_nets $id [list $a $b]
+        dict set track_of $b $id
+        if {$side} { lappend upper $id } else { lappend lower $id }
+        set side [expr {!$side}]
+    } else {
+        # The input pair's tracks span the same symmetric stretch, so its
+        # outer and inner halves see equal wire.
+        if {$pair ni {{INP INN} {x1/mp x1/mn}}} {
+            lappend lower $id
+            lappend upper [new_track [list $b]]
+            continue
+        }
+        set reach_ab 0.0
+        foreach net $pair {
+            foreach x [dict get $spans $net] { set reach_ab [expr {max($reach_ab, abs($x))}] }
+        }
+        foreach net $pair { dict set spans $net [list [expr {-$reach_ab}] $reach_ab] }
+        lappend lower $id
+        lappend upper [new_track [list $b]]
+    }
 }
+set order [concat $lower [lreverse $upper]]
+
+set others [lmap net [dict keys $spans] {expr {[dict exists $track_of $net] ? [continue] : $net}}]
+set others [lsort -real -index 1 [lmap net $others {list $net [lindex [dict get $spans $net] 0]}]]
+foreach entry $others {
+    set net [lindex $entry 0]
+    set count [llength $order]
+    set placed 0
+    for {set k 0} {$k < $count && !$placed} {incr k} {
+        set position [expr {$k % 2 ? $count - 1 - $k / 2 : $k / 2}]
+        set id [lindex $order $position]
+        if {[fits $id $net]} {
+            lset track_nets $id [concat [lindex $track_nets $id] [list $net]]
+            dict set track_of $net $id
+            set placed 1
+        }
+    }
+    if {!$placed} {
+        set id [new_track [list $net]]
+        if {$side} { lappend order $id } else { set order [linsert $order 0 $id] }
+        set side [expr {!$side}]
+    }
+}
+set tracks [llength $order]
 
 set nline 0.0
-set first_track 1.05
-set pline [snap [expr {$first_track + ($tracks - 1) * $pitch_track + 0.7}]]
+set first_track 0.85
+set pline [snap [expr {$first_track + ($tracks - 1) * $pitch_track + 0.55}]]
 proc track_y {net} {
     global track_of first_track pitch_track nline order
     global order
@@ -510,10 +557,10 @@ foreach slot [concat $pslots $nslots] {
 }
 
 # row extents
-proc row_extent {slots} {
+proc row_extent {slots {what diff}} {
     set x0 1e9 ; set x1 -1e9 ; set y0 1e9 ; set y1 -1e9
     foreach slot $slots {
-        lassign [dict get $slot cell diff] dx0 dy0 dx1 dy1
+        lassign [dict get $slot cell $what] dx0 dy0 dx1 dy1
         set a [xt $slot $dx0] ; set b [xt $slot $dx1]
         set x0 [expr {min($x0, $a, $b)}] ; set x1 [expr {max($x1, $a, $b)}]
         set c [yt $slot $dy0] ; set d [yt $slot $dy1]
@@ -523,6 +570,8 @@ proc row_extent {slots} {
 }
 lassign [row_extent $pslots] px0 py0 px1 py1
 lassign [row_extent $nslots] nx0 ny0 nx1 ny1
+lassign [row_extent $pslots body] - - - ptop
+lassign [row_extent $nslots body] - nbottom - -
 lassign [row_extent [lmap slot $pslots {expr {[string match *pmos [dict get $slot type]] ? $slot : [continue]}}]] wx0 - wx1 -
 set left [expr {min($px0, $nx0) - 1.2}]
 set right [expr {max($px1, $nx1) + 1.2}]
@@ -534,10 +583,10 @@ set right [expr {max($px1, $nx1) + 1.2}]
 # Metal1. The NMOS at the upper row's ends have substrate taps of their own
 # beside the n-well tap, joined to the lower VSS rail by Metal2 straps at the
 # cell's edges. Taps are 1 um tall (NBL.a on ntap1).
-set tap_gap 0.6
-set ntap_y0 [snap [expr {$py1 + $tap_gap}]]
+set tap_gap 0.4
+set ntap_y0 [snap [expr {$ptop + $tap_gap}]]
 set ntap_y1 [snap [expr {$ntap_y0 + 1.0}]]
-set ptap_y1 [snap [expr {$ny0 - $tap_gap}]]
+set ptap_y1 [snap [expr {$nbottom - $tap_gap}]]
 set ptap_y0 [snap [expr {$ptap_y1 - 1.0}]]
 
 proc tap {diffusion contact xa y0 xb y1} {
@@ -628,8 +677,14 @@ proc wire_row {slots side} {
         }
         rect m1 $ga $gy $gb $by
         rect m1 $xg [expr {$by - 0.08}] [expr {$xg < $ga ? $gb : $ga}] [expr {$by + 0.08}]
-        via 1 $xg $by
-        stub $side $xg $by [dict get $pin gate]
+        # Lower-row gate pads reach away from the channel, so the first track
+        # can come closer.
+        if {$side eq "p"} {
+            via 1 $xg $by
+        } else {
+            via 1 $xg $by 0.45 0.15
+        }
+        stub $side $xg $by [dict get $pin gate] [expr {$side eq "n"}]
     }
 }
 
@@ -637,7 +692,7 @@ proc wire_row {slots side} {
 # upper row, a via stack and Metal4 up from the lower row. Where the partner
 # of a matched net lies further on, the stub runs on past its own track to
 # the partner's, so both nets have the same length on each layer.
-proc stub {side x y net} {
+proc stub {side x y net {gate 0}} {
     global partner
     set ty [track_y $net]
     set end $ty
@@ -650,8 +705,13 @@ proc stub {side x y net} {
         via 2 $x $ty 0.15 0.15
         add_wire $net m2 [expr {$y - $end}]
     } else {
-        via 2 $x $y
-        via 3 $x $y
+        if {$gate} {
+            via 2 $x $y 0.55 0.15
+            via 3 $x $y 0.55 0.15
+        } else {
+            via 2 $x $y
+            via 3 $x $y
+        }
         rect m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$end + 0.15}]
         via 3 $x $ty 0.15 0.15
         add_wire $net m4 [expr {$end - $y}]
@@ -675,7 +735,7 @@ wire_row $nslots n
 
 # tracks and port labels
 foreach net [dict keys $reach] {
-    lassign [dict get $reach $net] low high
+    lassign [dict get $spans $net] low high
     set ty [track_y $net]
     rect m3 [expr {$low - 0.2}] [expr {$ty - 0.15}] [expr {$high + 0.2}] [expr {$ty + 0.15}]
     add_wire $net m3 [expr {$high - $low + 0.4}]
