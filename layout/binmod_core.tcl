@@ -405,10 +405,10 @@ proc align_row {slots gateline} {
 
 # routing channel
 
-# Every net but the rails gets one horizontal Metal3 track between the two
-# gate lines. PMOS pins come down to it on Metal2 and NMOS pins come up on
-# Metal4, so the two rows never share a vertical layer. Nets whose spans do
-# not overlap share a track (left-edge packing).
+# Every net but the rails gets one horizontal Metal3 track, in the channel
+# between the two gate lines or over the upper row. Upper-row pins reach it
+# on Metal2 and lower-row pins on Metal4, so the two rows never share a
+# vertical layer.
 set pitch_track 0.51
 set rails {VDD VSS}
 
@@ -440,99 +440,80 @@ foreach pin $pins {
         dict set spans $net [list $x $x]
     }
 }
-# Matched nets of the two comparator halves, outermost first. A pair whose
-# spans do not overlap shares one track. The others nest: the first of each
-# pair below the middle of the channel and the second above it, at equal
-# distance, so each net of a pair has its twin's neighbours. The
-# cross-coupled outputs sit in the middle, the input pairs next to them.
-# Other nets fill gaps on the outer tracks first, then new tracks outside.
-set pairs [list {x1/latp x1/latn} {x1/setn x1/resetn} {x1/outp_b x1/outn_b} \
-    {LP LN} {x1/mp x1/mn} {x1/sp x1/sn} {INP INN} {OAIP OAIN}]
+# The channel holds the comparator's own nets, one track each from the
+# bottom up; a pair of nets in braces shares a track (their spans lie apart).
+# Twins sit at equal distance from the middle, where the cross-coupled
+# outputs run, so each net of a pair has its twin's neighbours. The latch
+# outputs are kept a track away from the OAI nets, because their swing after
+# each decision would otherwise couple back into the next one.
+set channel [list {x1/latp x1/latn} LP {x1/setn x1/resetn} x1/mp x1/sp INP \
+    OAIP OAIN INN x1/sn x1/mn {x1/outp_b x1/outn_b} LN]
+set pairs [list {LP LN} {x1/mp x1/mn} {x1/sp x1/sn} {INP INN} {OAIP OAIN}]
 set track_gap 0.9
-set track_nets {}
-set track_of [dict create]
 set partner [dict create]
-
-proc new_track {nets} {
-    global track_nets track_of
-    set id [llength $track_nets]
-    lappend track_nets $nets
-    foreach net $nets { dict set track_of $net $id }
-    return $id
-}
-proc fits {id net} {
-    global track_nets spans track_gap
-    lassign [dict get $spans $net] low high
-    foreach other [lindex $track_nets $id] {
-        lassign [dict get $spans $other] a b
-        if {$low <= $b + $track_gap && $high >= $a - $track_gap} { return 0 }
-    }
-    return 1
-}
-
-set lower {}
-set upper {}
-set side 0
 foreach pair $pairs {
     lassign $pair a b
     if {![dict exists $spans $a] || ![dict exists $spans $b]} continue
     dict set partner $a $b
     dict set partner $b $a
-    set id [new_track [list $a]]
-    if {[fits $id $b]} {
-        lset track_nets $id [list $a $b]
-        dict set track_of $b $id
-        if {$side} { lappend upper $id } else { lappend lower $id }
-        set side [expr {!$side}]
-    } else {
-        # The input pair's tracks span the same symmetric stretch, so its
-        # outer and inner halves see equal wire.
-        if {$pair ni {{INP INN} {x1/mp x1/mn}}} {
-            lappend lower $id
-            lappend upper [new_track [list $b]]
-            continue
-        }
-        set reach_ab 0.0
-        foreach net $pair {
-            foreach x [dict get $spans $net] { set reach_ab [expr {max($reach_ab, abs($x))}] }
-        }
-        foreach net $pair { dict set spans $net [list [expr {-$reach_ab}] $reach_ab] }
-        lappend lower $id
-        lappend upper [new_track [list $b]]
-    }
 }
-set order [concat $lower [lreverse $upper]]
 
-set others [lmap net [dict keys $spans] {expr {[dict exists $track_of $net] ? [continue] : $net}}]
-set others [lsort -real -index 1 [lmap net $others {list $net [lindex [dict get $spans $net] 0]}]]
-foreach entry $others {
-    set net [lindex $entry 0]
-    set count [llength $order]
-    set placed 0
-    for {set k 0} {$k < $count && !$placed} {incr k} {
-        set position [expr {$k % 2 ? $count - 1 - $k / 2 : $k / 2}]
-        set id [lindex $order $position]
-        if {[fits $id $net]} {
-            lset track_nets $id [concat [lindex $track_nets $id] [list $net]]
-            dict set track_of $net $id
-            set placed 1
-        }
+# The input pair's tracks and those of its PMOS drains span the same
+# symmetric stretch, so the outer and inner halves of ABBA see equal wire.
+foreach pair {{INP INN} {x1/mp x1/mn}} {
+    set reach_ab 0.0
+    foreach net $pair {
+        foreach x [dict get $spans $net] { set reach_ab [expr {max($reach_ab, abs($x))}] }
     }
-    if {!$placed} {
-        set id [new_track [list $net]]
-        if {$side} { lappend order $id } else { set order [linsert $order 0 $id] }
-        set side [expr {!$side}]
-    }
+    foreach net $pair { dict set spans $net [list [expr {-$reach_ab}] $reach_ab] }
 }
-set tracks [llength $order]
+
+set track_of [dict create]
+set position 0
+foreach entry $channel {
+    set nets [lmap net $entry {expr {[dict exists $spans $net] ? $net : [continue]}}]
+    if {[llength $nets] == 0} continue
+    if {[llength $nets] == 2} {
+        lassign [dict get $spans [lindex $nets 0]] a0 a1
+        lassign [dict get $spans [lindex $nets 1]] b0 b1
+        if {$a0 <= $b1 + $track_gap && $a1 >= $b0 - $track_gap} { error "$nets overlap on one track" }
+    }
+    foreach net $nets { dict set track_of $net [list channel $position] }
+    incr position
+}
+set tracks $position
+
+# Every other net (clocks and the flip-flop) runs on Metal3 over the upper
+# row, which uses no Metal3 itself, packed by the left-edge rule.
+set over_ends {}
+set others [lmap net [dict keys $spans] {expr {[dict exists $track_of $net] ? [continue] : $net}}]
+foreach entry [lsort -real -index 1 [lmap net $others {list $net [lindex [dict get $spans $net] 0]}]] {
+    set net [lindex $entry 0]
+    lassign [dict get $spans $net] low high
+    set chosen -1
+    for {set k 0} {$k < [llength $over_ends]} {incr k} {
+        if {[lindex $over_ends $k] + $track_gap < $low} { set chosen $k ; break }
+    }
+    if {$chosen < 0} {
+        set chosen [llength $over_ends]
+        lappend over_ends $high
+    } else {
+        lset over_ends $chosen $high
+    }
+    dict set track_of $net [list over $chosen]
+}
+set over_tracks [llength $over_ends]
 
 set nline 0.0
 set first_track 0.85
+set over_first 0.4
 set pline [snap [expr {$first_track + ($tracks - 1) * $pitch_track + 0.55}]]
 proc track_y {net} {
-    global track_of first_track pitch_track nline order
-    global order
-    set position [lsearch -exact $order [dict get $track_of $net]]
+    global track_of first_track over_first pitch_track nline pline
+    lassign [dict get $track_of $net] where position
+    if {$where eq "over"} {
+        return [snap [expr {$pline + $over_first + $position * $pitch_track}]]
+    }
     return [snap [expr {$nline + $first_track + $position * $pitch_track}]]
 }
 
@@ -584,7 +565,8 @@ set right [expr {max($px1, $nx1) + 1.2}]
 # beside the n-well tap, joined to the lower VSS rail by Metal2 straps at the
 # cell's edges. Taps are 1 um tall (NBL.a on ntap1).
 set tap_gap 0.4
-set ntap_y0 [snap [expr {$ptop + $tap_gap}]]
+set over_top [expr {$pline + $over_first + ($over_tracks - 1) * $pitch_track + 0.15}]
+set ntap_y0 [snap [expr {max($ptop, $over_top) + $tap_gap}]]
 set ntap_y1 [snap [expr {$ntap_y0 + 1.0}]]
 set ptap_y1 [snap [expr {$nbottom - $tap_gap}]]
 set ptap_y0 [snap [expr {$ptap_y1 - 1.0}]]
@@ -700,8 +682,12 @@ proc stub {side x y net {gate 0}} {
         set other [track_y [dict get $partner $net]]
         if {($side eq "p" && $other < $ty) || ($side eq "n" && $other > $ty)} { set end $other }
     }
-    if {$side eq "p"} {
-        rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$end - 0.15}]
+    if {$side eq "p" && $ty > $y} {
+        rect m2 [expr {$x - 0.105}] $y [expr {$x + 0.105}] [expr {$ty + 0.15}]
+        via 2 $x $ty 0.15 0.15
+        add_wire $net m2 [expr {$ty - $y}]
+    } elseif {$side eq "p"} {
+        rect m2 [expr {$x - 0.105}] $y [expr {$x + 0.105}] [expr {$end - 0.15}]
         via 2 $x $ty 0.15 0.15
         add_wire $net m2 [expr {$y - $end}]
     } else {
@@ -712,7 +698,7 @@ proc stub {side x y net {gate 0}} {
             via 2 $x $y
             via 3 $x $y
         }
-        rect m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$end + 0.15}]
+        rect m4 [expr {$x - 0.105}] $y [expr {$x + 0.105}] [expr {$end + 0.15}]
         via 3 $x $ty 0.15 0.15
         add_wire $net m4 [expr {$end - $y}]
     }
@@ -768,8 +754,8 @@ foreach port $ports {
 select top cell
 set bounds [box values]
 set area [expr {([lindex $bounds 2] - [lindex $bounds 0]) * ([lindex $bounds 3] - [lindex $bounds 1])}]
-puts [format "binmod_core: %.2f x %.2f um, %.0f um2, %d tracks, rows %.2f and %.2f um long" \
-    [expr {[lindex $bounds 2] - [lindex $bounds 0]}] [expr {[lindex $bounds 3] - [lindex $bounds 1]}] $area $tracks \
+puts [format "binmod_core: %.2f x %.2f um, %.0f um2, %d tracks in the channel and %d over the upper row, rows %.2f and %.2f um long" \
+    [expr {[lindex $bounds 2] - [lindex $bounds 0]}] [expr {[lindex $bounds 3] - [lindex $bounds 1]}] $area $tracks $over_tracks \
     [expr {$px1 - $px0}] [expr {$nx1 - $nx0}]]
 foreach net [lsort [dict keys $wire]] {
     set parts {}
