@@ -458,9 +458,11 @@ foreach pair $pairs {
     dict set partner $b $a
 }
 
-# The input pair's tracks and those of its PMOS drains span the same
-# symmetric stretch, so the outer and inner halves of ABBA see equal wire.
-foreach pair {{INP INN} {x1/mp x1/mn}} {
+# Both tracks of a pair span the same stretch, symmetric about the axis.
+# The outer and inner halves of ABBA then see equal wire, and every stub
+# crosses the same tracks as its twin.
+foreach pair [dict keys $partner] {
+    set pair [list $pair [dict get $partner $pair]]
     set reach_ab 0.0
     foreach net $pair {
         foreach x [dict get $spans $net] { set reach_ab [expr {max($reach_ab, abs($x))}] }
