@@ -1,6 +1,4 @@
-# Magic script that draws binmod_core from its netlist: make layout
-# Run from the repository root with the kit's magicrc. Sizes come from
-# build/binmod_core.spice, so the schematic is the only place to change them.
+# Draws binmod_core from its netlist in Magic; run by make layout
 
 set netlist build/binmod_core.spice
 set gdsout build/binmod_core.gds
@@ -277,8 +275,8 @@ set gate_offset 0.45
 set via_margin 0.405
 
 # Places a row: x from left to right with the given gaps, then shifted so
-# that the middle of the pair is at x = 0. Each slot gets its cell, origin and
-# the top-level x of its contact columns and gate via.
+# that the middle of the pair is at x = 0. Each slot gets its cell and its x
+# origin.
 proc place_row {slots side} {
     global gap well_gap via_margin gate_offset
     set result {}
@@ -672,10 +670,11 @@ proc wire_row {slots side} {
     }
 }
 
-# Vertical from a pin at (x, y) to its net's track: Metal2 down from the
-# upper row, a via stack and Metal4 up from the lower row. Where the partner
-# of a matched net lies further on, the stub runs on past its own track to
-# the partner's, so both nets have the same length on each layer.
+# Vertical from a pin at (x, y) to its net's track: Metal2 from the upper
+# row, down to the channel or up to a track over the row, and a via stack
+# with Metal4 up from the lower row. Where the partner of a matched net lies
+# further on, the stub runs on past its own track to the partner's, so both
+# nets have the same length on each layer.
 proc stub {side x y net {gate 0}} {
     global partner
     set ty [track_y $net]

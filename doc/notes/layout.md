@@ -1,0 +1,143 @@
+# Comparator core layout
+
+binmod_core is drawn by one Magic script, layout/binmod_core.tcl, which
+`make layout` runs in batch with the kit's magicrc. It reads every device's w,
+l and ng from build/binmod_core.spice, asks the kit's Magic generator for each
+device cell, places the cells and draws straight wires between them. The
+schematic is therefore the only place where a size is entered, and a size
+change needs no edit of the script. The script ends by counting Magic's DRC
+errors on the cell; `make layout` fails unless that count is zero. The GDS goes
+to build/binmod_core.gds, and doc/binmod_core_layout.png is a picture of it
+(doc/binmod_core_layout.py draws it).
+
+![binmod_core](../binmod_core_layout.png)
+
+## Floorplan
+
+The core is two rows of devices with a routing channel between their gate
+contacts. Every gate faces the channel and every source on a rail faces the
+tap beside its row.
+
+| Region, top to bottom | Contents |
+|---|---|
+| n-well tap, VDD on Metal1 | along the PMOS; substrate taps with VSS on Metal1 at both ends |
+| Upper row | comparator and flip-flop PMOS in one n-well; latch and first-buffer NMOS at the two ends, outside the well |
+| Over the upper row | Metal3 tracks for CKE, CKL, Q, QB and the flip-flop's inner nets |
+| Channel | Metal3 tracks for the comparator's own nets, 13 tracks |
+| Lower row | input NMOS pair, cross-coupled and evaluate NMOS, flip-flop NMOS |
+| Substrate tap, VSS on Metal1 | along the lower row |
+
+The comparator is mirrored about x = 0, with both input pairs in the middle
+of their rows. The flip-flop's master stands at the left end and its slave at
+the right end, so the cell stays symmetric in outline. The input NMOS pair
+(2 × 144 µm at 1 µm) sets the lower row's length, so the latch and
+first-buffer NMOS moved to the ends of the upper row, which balances the two
+rows at 125 and 129 µm.
+
+Upper-row pins reach their track on Metal2 and lower-row pins on Metal4, so
+the two rows never share a vertical layer and any pin can reach any track.
+A gate leaves its end contact toward the channel and turns to a via beside
+the device; under fingers at least 0.85 µm apart and 1 µm wide (the input
+pairs and M5/M11) the via sits under the middle finger instead. The upper
+row uses no Metal3, so the nets that the comparator's matching does not
+depend on run over it.
+
+The cell measures 131.8 × 21.2 µm. The area that signoff reports
+(binmod_core.area_um2) is 2798.5 µm², within the 3000 µm² that the
+architecture sets for the core.
+
+## Matching
+
+| Item | How |
+|---|---|
+| Input NMOS M4/M10 and input PMOS M1/M7 | common centroid ABBA, each device as two halves of ng/2 fingers, a shorted dummy finger of the same size at each end |
+| OAI halves and buffers | mirror images about x = 0, left half unflipped, right half flipped |
+| Channel order | OAIP and OAIN in the middle, then INP/INN, sp/sn, mp/mn, a quiet track, and LP/LN outermost, each twin at the same distance from the middle |
+| Track length | both tracks of a pair span the same stretch, symmetric about the axis |
+| Stub length | a net whose twin lies further from its row runs its stubs on to the twin's track, so both have the same length on each layer |
+
+The quiet track between the latch outputs and the OAI nets carries the
+latch's inner nodes, which lie only at the ends of the cell. A pair of nets
+whose spans lie apart (setn and resetn, for example) shares one track.
+
+The cross-coupled wires, as drawn (the script's summary in build/layout.log):
+
+| Net | Metal2 (µm) | Metal3 (µm) | Metal4 (µm) |
+|---|---|---|---|
+| OAIP | 70.73 | 112.20 | 38.57 |
+| OAIN | 70.73 | 112.20 | 38.57 |
+
+Note that ABBA places the halves of one device of each pair at the outer
+positions and those of the other at the inner ones, so without the symmetric
+spans INP's track was three times as long as INN's.
+
+## Taps
+
+The n-well tap runs along the whole top of the well. The substrate tap runs
+under the whole lower row, whose diffusion is at most 6 µm from it, and the
+NMOS at the upper row's ends have substrate taps of their own beside the n-well
+tap. Metal2 straps at the cell's two edges join those end taps to the lower VSS
+rail. Taps are 1 µm tall, which the n-well tap needs for NBL.a. The project's
+rule script (`make rules`) reports LU.b met, with 30 N+ areas outside the
+n-well and 3 substrate ties, and Magic's own deck checks LU.b as well.
+
+## Ports
+
+Every port is a label on metal in the top cell: VDD on the n-well tap's
+Metal1, VSS on the lower substrate tap's Metal1, and every other port on its
+Metal3 track.
+
+| Port | Layer | Where |
+|---|---|---|
+| INP, INN, OAIP, OAIN, LP, LN | Metal3 | channel |
+| CKE, CKL, Q, QB | Metal3 | over the upper row |
+| VDD | Metal1 | n-well tap |
+| VSS | Metal1 | lower substrate tap |
+
+## Results
+
+DRC_LVS_PLACEHOLDER
+
+## Planted faults
+
+FAULTS_PLACEHOLDER
+
+## Design failures met
+
+1. The generator's bottom gate contacts on a narrow PMOS (w 0.15 to 0.3 µm,
+   where the source and drain contacts are dog-boned) came closer than 0.18 µm
+   to the contact columns (M1.b). Every device cell is now generated with its
+   gate contacts on top and placed upside down where its gate must face down,
+   and fingers under 0.3 µm get gate_to_polycont 0.3.
+2. With conn_gates set on a single finger, the generator drew the gate's
+   Metal1 across the whole device, again too close to the dog-boned columns.
+   It is set only for two fingers or more.
+3. A gate bar level with the gate contacts passed under the contact columns of
+   narrow devices (M1.b), and where it met the generator's Metal1 strip it left
+   notches (M1.a). The bar now leaves the end contact toward the channel and
+   covers the strip's end.
+4. At the comparator's first scaled sizes (18 times the first cut), the first
+   floorplan, with the latch and buffer NMOS in the lower row and every net in
+   the channel, came to 157.0 × 23.2 µm, 3649 µm² (make layout). Moving those
+   NMOS to the upper row's ends, putting the gate vias of the wide devices under
+   their middle finger and narrowing the track pitch and margins gave
+   2929 µm²; the routing of item 5 then brought it to 2793 µm².
+5. The first layout that passed DRC and LVS on the scaled sizes failed
+   comparator_delay on its extraction at tt_1v20_27 (`signoff sim
+   signoff/binmod_core.toml comp_delay --corner tt_1v20_27`): the +5 mV
+   decision after a −50 mV one came out wrong, and after a first change of
+   track order the −5 mV decision after +50 mV did. The extraction
+   (`signoff extract`) showed why. The tracks had been packed by the
+   left-edge rule alone, so CKE ran beside sp (23 fF against 1.7 fF to sn),
+   a flip-flop net beside INP (14 fF), and LP beside OAIN (24 fF), and ABBA
+   made INP's track three times as long as INN's. The channel now holds only
+   the comparator's nets in the mirrored order above, with symmetric spans and
+   matched stubs, and the clocks and flip-flop nets run over the upper row.
+   The nominal offset of the extracted core is then 0.12 mV with 0.08 mV of
+   hysteresis (`signoff sim signoff/binmod.toml comp_offset --corner
+   tt_1v20_27 --samples 0`, no mismatch), and comparator_delay is met at every
+   corner (below).
+6. Magic's DRC deck checks LU.b itself, so with the tie fault `make layout`
+   stops on 56 errors and the rule script would never see a GDS. The GDS
+   target only draws, and the `layout` target adds the DRC count; the tie
+   fault builds the GDS alone and lets `make rules` judge it.
