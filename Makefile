@@ -71,7 +71,7 @@ test:
 	exit $$status
 
 rules: $(GDS)
-	$(PYTHON) scripts/check_rules.py $(GDS)
+	$(PYTHON) scripts/check_rules.py $(GDS) --top binmod_core
 
 check: netlist layout test rules
 	@status=0; for config in signoff/*.toml; do \
