@@ -96,11 +96,57 @@ Metal3 track.
 
 ## Results
 
-DRC_LVS_PLACEHOLDER
+`signoff run signoff/binmod_core.toml` at commit 7472cd1 ended SIGNOFF PASS:
+KLayout's deck for the kit finds no error, Magic extracts the flattened layout
+and netgen matches it to build/binmod_core.spice, and the delay row is met at
+every corner on the extracted core. `make layout` counts 0 Magic DRC errors,
+and `make rules` passes every measured rule.
+
+| Figure | Value | Run | View |
+|---|---|---|---|
+| binmod_core.area_um2 | 2798.5 µm² | signoff run | layout |
+| binmod_core.wiring_fF, capacitance only | 746.0 fF | signoff run | extracted |
+| Magic DRC errors | 0 | make layout | layout |
+| Offset, no mismatch, tt_1v20_27 | 0.12 mV, 0.08 mV hysteresis | signoff sim signoff/binmod.toml comp_offset --samples 0 | extracted |
+
+Comparator delay at ±5 mV, worst polarity (ns), limit 5:
+
+| Corner | Extracted core | Schematic | Input seen at the decision, extracted (mV) |
+|---|---|---|---|
+| tt_1v20_27 | 2.512 | 1.992 | ±1.10 |
+| ss_1v08_125 | 3.136 | 2.424 | ±1.30 |
+| ss_1v08_m40 | 3.619 | 2.933 | ±3.78 |
+| ff_1v32_m40 | 2.020 | 1.585 | ±0.32 |
+
+The extracted figures are the spec rows of that run. The schematic ones come
+from `signoff sim signoff/binmod_core.toml comp_delay --schematic` at the same
+commit. The wiring adds 0.4 to 0.7 ns.
+
+Note that the decision after a 50 mV step sees far less than 5 mV: the 30 kΩ
+source and the input pairs' gate capacitance have not settled 150 ns after the
+step, so at ff_1v32_m40 the comparator decides on 0.32 mV. A systematic
+offset of that size in the drawn core would turn a decision, which is what
+item 5 below met.
 
 ## Planted faults
 
-FAULTS_PLACEHOLDER
+| Fault | Patch | Built by | Caught by | Result |
+|---|---|---|---|---|
+| Input NMOS M4 and M10 at the symbol's default size (w 0.15 µm, l 0.13 µm, ng 1) | tests/faults/comp_input_default_size.patch | make netlist layout | comparator_offset, extracted core | see below |
+| Lower substrate tap 30 µm further down | tests/faults/substrate_tie_far.patch | make build/binmod_core.gds | make rules | LU.b: FAIL, 8 violations, the farthest N+ 35.4 µm from a tie |
+
+The default-size input NMOS cannot be halved, so the script draws that pair
+whole, as AB between its dummies; the faulted layout is DRC clean and
+2647 µm². Its offset was simulated on the extracted core in a scratch copy
+with the patch applied (`signoff sim signoff/binmod.toml comp_offset --corner
+tt_1v20_27 --samples 20`, bench as of commit 1c0b8fe). 12 of the 20 samples
+found a threshold, between −88 and +122 mV (sigma 66.9 mV over those 12), and
+the other 8 found none within the bench's ±150 mV ramp, so the run ends with
+the row not measured. Either way it is far above the specification's 8 mV.
+The offset sigma of the clean extracted core over 20 seeds was not run here.
+
+The tie fault was run by `signoff run signoff/binmod_core.toml --only faults`
+(PASS, the fault was caught).
 
 ## Design failures met
 
