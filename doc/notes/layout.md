@@ -43,8 +43,8 @@ row uses no Metal3, so the nets that the comparator's matching does not
 depend on run over it.
 
 The cell measures 131.8 × 21.2 µm. The area that signoff reports
-(binmod_core.area_um2) is 2798.5 µm², within the 3000 µm² that the
-architecture sets for the core.
+(binmod_core.area_um2) is 2798.5 µm², within the core's area budget of
+3000 µm².
 
 ## Matching
 
