@@ -142,7 +142,11 @@ with the patch applied (`signoff sim signoff/binmod.toml comp_offset --corner
 tt_1v20_27 --samples 20`, bench as of commit 1c0b8fe). 12 of the 20 samples
 found a threshold, between −88 and +122 mV (sigma 66.9 mV over those 12), and
 the other 8 found none within the bench's ±150 mV ramp, so the run ends with
-the row not measured. Either way it is far above the specification's 8 mV.
+the row not measured. Either way it is far above the specification's 8 mV. A later
+`signoff run signoff/binmod.toml --only faults` at commit a783820 simulated
+the same faulted core with the current bench: 13 of 20 samples found a
+threshold (sigma 76.6 mV over those, −94 to +146 mV). That run was stopped
+while it simulated the clean copy, so its verdict on the fault is not known.
 The offset sigma of the clean extracted core over 20 seeds was not run here.
 
 The tie fault was run by `signoff run signoff/binmod_core.toml --only faults`
