@@ -12,8 +12,9 @@ JOBS ?= 2
 LEAVES := binmod_core binmod_dac binmod_clkbuf binmod_lf
 NETLISTS := $(LEAVES:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist tran offset mismatch crossings test rules check clean
+.PHONY: all netlist layout tran offset extract mismatch crossings test rules check clean
 
 all: netlist
 
@@ -29,16 +30,33 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	  -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
+# The GDS target only draws; layout also counts Magic's DRC errors on the
+# cell, which the script prints, and fails unless that line says zero.
+layout: $(GDS)
+	@grep -E '^(binmod_core:|Magic DRC)' build/layout.log; \
+	grep -q '^Magic DRC errors: 0$$' build/layout.log || { echo "Magic DRC errors in binmod_core, see build/layout.log"; exit 1; }
+
+$(GDS): layout/binmod_core.tcl build/binmod_core.spice
+	@mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/binmod_core.tcl </dev/null > build/layout.log 2>&1 || \
+	  { echo "magic failed, see build/layout.log"; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@, see build/layout.log"; exit 1; }
+
 tran: netlist
-	signoff sim $(CONFIG) density --corner $(CORNER)
+	signoff sim $(CONFIG) density --corner $(CORNER) --schematic
 
 offset: netlist
+	signoff sim $(CONFIG) comp_offset --corner tt_1v20_27 --samples $(SEEDS) --schematic
+
+extract: netlist layout
+	signoff sim $(CONFIG) density --corner $(CORNER)
 	signoff sim $(CONFIG) comp_offset --corner tt_1v20_27 --samples $(SEEDS)
 
 # density at typical with fixed mismatch seeds, each seed's error printed
 MISMATCH_SEEDS ?= 5
 MISMATCH_OUT := build/signoff/mismatch
-mismatch: netlist
+mismatch: netlist layout
 	signoff sim studies/binmod_mismatch.toml density --corner tt_1v20_27 \
 	  --samples $(MISMATCH_SEEDS) --out $(MISMATCH_OUT)
 	@for run in $(MISMATCH_OUT)/spec/density/tt_1v20_27_sample_*; do \
@@ -62,11 +80,10 @@ test:
 	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; \
 	exit $$status
 
-# The layout target writes the GDS, and this target stops when it is missing.
 rules: $(GDS)
 	$(PYTHON) scripts/check_rules.py $(GDS) --top binmod_core
 
-check: netlist test rules
+check: netlist layout test rules
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
