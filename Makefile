@@ -53,12 +53,12 @@ extract: netlist layout
 	signoff sim $(CONFIG) density --corner $(CORNER)
 	signoff sim $(CONFIG) comp_offset --corner tt_1v20_27 --samples $(SEEDS)
 
-# density at typical with fixed mismatch seeds, each seed's error printed
+# density at typical on the schematic with fixed mismatch seeds, each seed's error printed
 MISMATCH_SEEDS ?= 5
 MISMATCH_OUT := build/signoff/mismatch
-mismatch: netlist layout
+mismatch: netlist
 	signoff sim studies/binmod_mismatch.toml density --corner tt_1v20_27 \
-	  --samples $(MISMATCH_SEEDS) --out $(MISMATCH_OUT)
+	  --samples $(MISMATCH_SEEDS) --schematic -j 3 --out $(MISMATCH_OUT)
 	@for run in $(MISMATCH_OUT)/spec/density/tt_1v20_27_sample_*; do \
 	  printf 'seed %s: ' $${run##*_}; grep -h '^error_pct = ' $$run/*.log || { echo "no error_pct"; exit 1; }; \
 	done

@@ -264,6 +264,20 @@ def total_noise(noise):
     return np.sqrt(sum(v**2 for v in noise.values()))
 
 
+def overridden(parser, table, items):
+    """A copy of table with NAME=VALUE items applied."""
+    result = dict(table)
+    for item in items:
+        name, _, number = item.partition("=")
+        try:
+            result[name] = float(number) if name in table else None
+        except ValueError:
+            result[name] = None
+        if result[name] is None:
+            parser.error(f"cannot read {item!r}")
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--set", nargs="*", default=[], metavar="NAME=VALUE",
@@ -271,18 +285,8 @@ def main():
     parser.add_argument("--noise", nargs="*", default=[], metavar="CORNER=VOLTS",
                         help="override a corner's comparator noise, e.g. ss_1v08_m40=250e-6")
     args = parser.parse_args()
-    values = dict(CHOSEN)
-    for item in args.set:
-        name, _, number = item.partition("=")
-        if name not in values or not number:
-            parser.error(f"cannot read {item!r}")
-        values[name] = float(number)
-    noise_at = dict(CORNER_NOISE)
-    for item in args.noise:
-        corner, _, number = item.partition("=")
-        if corner not in noise_at or not number:
-            parser.error(f"cannot read {item!r}")
-        noise_at[corner] = float(number)
+    values = overridden(parser, CHOSEN, args.set)
+    noise_at = overridden(parser, CORNER_NOISE, args.noise)
     rng = np.random.default_rng(SEED)
     minus3 = FULL_SCALE * 10 ** (-3 / 20)
 
