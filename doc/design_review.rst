@@ -44,7 +44,9 @@ and its part stands on the pending list in signoff/pending.
      - blocks the specification
      - binmod_core is one leaf. Once drawn it gets its layout key and a
        configuration of kind analog.
-     - Not built yet (the core is not drawn).
+     - signoff run on signoff/binmod_core.toml in CI: KLayout's DRC, Magic's
+       extraction and netgen's LVS, and the delay row on the extracted core
+       at every corner. Magic's DRC count in make layout.
    * - DR4
      - A planted input-pair fault at L = 0.13 µm leaves the pair's sigma under
        8 mV, so the fault would not be caught.
@@ -52,15 +54,17 @@ and its part stands on the pending list in signoff/pending.
      - The planted fault leaves the input PMOS at the symbol's default size,
        and comp_offset ramps across ±150 mV so every faulted seed still finds
        its threshold.
-     - comp_offset ramps across ±150 mV. The fault itself is not built yet.
+     - Superseded by DR11. comp_offset now ramps across ±300 mV, because the
+       faulted input NMOS gives offsets beyond ±150 mV.
    * - DR5
      - The offset budget counted only the input pair. The cross-coupled NMOS
        conducts while the inputs decide and adds about 9.5 mV at equal size.
      - blocks the specification
      - Offset budgeted device by device, with a long and narrow cross-coupled
-       NMOS (W/L a sixtieth of the input PMOS's, 1.25 µm²) and a wide, long
+       NMOS (W/L a sixtieth of the input PMOS's, 22.5 µm² at the scaled widths) and a wide, long
        input NMOS that carries most of the gain at 0.30 V.
-     - comp_offset, 20 seeds at tt_1v20_27: sigma 2.58 mV on the schematic.
+     - comp_offset, 20 seeds at tt_1v20_27: sigma 0.67 mV on the schematic
+       (earlier ramps) and 0.76 mV on the extracted core (signoff run).
    * - DR6
      - A density deck that starts from .op holds (Vin ± VREF)/2 across the
        filter, so the window opens on a transient.
@@ -133,9 +137,11 @@ and its part stands on the pending list in signoff/pending.
      - Every device of the OAI pair, its buffers and the latch scaled by one
        factor until comp_noise is at most 200 µV at every corner, and c1 and
        c2 raised to 60 pF floating each.
-     - comp_noise at every corner (@@NOISE). scripts/choose_lf.py with each
-       corner's noise projects @@SNDR dB peak SNDR (behavioural loop). The
-       model bench (sndr_peak) is not built yet.
+     - comp_noise at every corner: 110, 118, 175 and 97 µV on the schematic
+       and 105, 114, 167 and 95 µV on the extracted core at tt_1v20_27,
+       ss_1v08_125, ss_1v08_m40 and ff_1v32_m40. scripts/choose_lf.py with
+       each corner's schematic noise projects 73.0 to 76.0 dB peak SNDR
+       (behavioural loop). The model bench (sndr_peak) is not built yet.
    * - DR11
      - A planted offset fault on the input PMOS is missed, because at 0.30 V
        the input PMOS sits in triode and carries little of the gain.
@@ -157,8 +163,10 @@ and its part stands on the pending list in signoff/pending.
      - blocks the specification
      - binmod_clkbuf gives the comparator a short evaluate pulse on each CLK
        rise, and the NAND latch holds the decision until the next pulse.
-     - power at tt_1v20_27 (@@POWER) and comp_delay at every corner with the
-       pulse; the pulse width at every corner from dac_clk (@@PULSE).
+     - power at tt_1v20_27 (18.2 µW on the schematic, @@POWER µW with the
+       extracted core) and comp_delay at every corner with the pulse. The
+       pulse is 15.9, 25.5, 17.0 and 11.4 ns at the four corners (dac_clk,
+       schematic), at least 5.9 times the comparator delay.
    * - DR14
      - comp_noise drove the comparator from ideal sources, so the filter's
        output resistance sampled on the comparator's input capacitance was in
@@ -183,4 +191,5 @@ and its part stands on the pending list in signoff/pending.
      - costs margin
      - The budget lines carry the factor (1.1 mV systematic, 0.55 mV shift).
      - density and density_shift at every corner on the extracted core;
-       make mismatch at typical (@@MISMATCH).
+       make mismatch at typical, five seeds on the schematic: 0.117 to
+       0.202 % FS.

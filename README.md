@@ -8,6 +8,11 @@ flip-flop retimes the decision, and inverter DACs on a 1.0 V reference close
 the loop. It turns a differential input of ±1.0 V full scale into a bitstream
 at 2 MHz whose ones-density is 0.5 + Vin/2 V.
 
+The comparator is sized for noise, and the clock buffer gives it a short
+evaluate pulse on each clock rise, so it draws current only while it decides.
+The comparator and the flip-flop form binmod_core, which is drawn by a Magic
+script and signed off on its extraction.
+
 ```
             binmod_lf                                   binmod_core
  VINP ─rin─┬───────r2─┬──────────┐        ┌───────────────────────────────┐
@@ -23,35 +28,52 @@ at 2 MHz whose ones-density is 0.5 + Vin/2 V.
 
 ## Results
 
-All figures below are from the schematic of every block, with estimated
-wire loads on the comparator core. Nothing is drawn or extracted yet, and the
-model and decimator are not built. Rows come from `signoff run
-signoff/binmod.toml` (2026-12-25, SIGNOFF OPEN); the bench figures without a
-row come from `signoff sim signoff/binmod.toml BENCH --corner C` runs of the
-same state.
+The comparator core (binmod_core) is drawn and extracted, capacitance only,
+and every modulator bench in `signoff run` simulates that extraction with the
+schematics of the other blocks. The extracted figures below come from one run
+of `.ci/run` in a fresh clone (@@COMMIT, 2026-12-25), whose `signoff run
+signoff/binmod.toml` ended SIGNOFF OPEN and `signoff run
+signoff/binmod_core.toml` ended SIGNOFF PASS. The schematic figures come from
+`signoff sim signoff/binmod.toml BENCH --corner C --schematic` runs of the
+same circuits, and the projected SNDR from the behavioural loop
+(scripts/choose_lf.py). The model and the decimator are not built.
 
-| Figure | Limit | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 | Run | View |
-|---|---|---|---|---|---|---|---|
-| Ones-density error at -400, 0, +400 mV (% FS) | ≤ 2 | 0.099 | 0.075 | 0.087 | 0.130 | signoff run, density | schematic |
-| Density shift at +400 mV, 1.08 to 1.32 V, -40 / 125 C (% FS) | ≤ 0.5 | 0.006 / 0.024 | 0.006 / 0.006 | not a row corner | 0.006 / 0.000 | signoff run, density_shift | schematic |
-| Start-up error at 0 V after a 5 µs supply ramp (% FS) | ≤ 2 | 0.042 | 0.000 | 0.012 | 0.000 | signoff run, startup | schematic |
-| Power from VDD and VREF (µW) | ≤ 80 | 8.41 | | | | signoff run, power | schematic |
-| Comparator delay at ±5 mV, worst polarity (ns) | ≤ 5 | 1.94 | 2.59 | 3.68 | 1.35 | signoff run, comp_delay | schematic |
-| Comparator delay at VDD = 1.32 V (ns) | ≤ 5 | 1.78 | | 2.40 | | signoff sim comp_delay --at vdd=1.32 | schematic |
-| Comparator offset sigma, 20 seeds (mV) | ≤ 8 | 2.58 | | | | signoff run, comp_offset | schematic |
-| Comparator noise, .noise estimate (µV rms) | none | 350 | 380 | 644 | 331 | signoff sim comp_noise | schematic |
-| Loop-filter noise referred to the input, .noise estimate (µV rms) | none | 28.8 | 35.3 | 26.6 | 23.9 | signoff sim lf_noise | schematic |
-| DAC on-resistance, worst side (Ω) | none | 230 | 293 | 260 | 195 | signoff sim dac_clk | schematic |
-| Peak SNDR, model (dB) | ≥ 66 | not built | | | | | model |
-| Decimator rows | | not built | | | | | |
+Corners in each cell: tt_1v20_27 / ss_1v08_125 / ss_1v08_m40 / ff_1v32_m40.
 
-At ss_1v08_m40 and 1.32 V the comparator decided every ±5 mV step the right
-way, with LP and LN below 0.3 % and above 99.9 % of VDD at the sampling edge.
-One 320-cycle modulator transient takes 127 s of CPU on one thread at
-typical (hand run of the density deck at 0 V with the configuration's
-options), over the 90 s that the architecture budgets; the modulator notes
-say what it took. The whole `signoff run` above took 12 min 7 s of wall time
-on this machine.
+| Figure | Limit | Schematic | Extracted core | Run |
+|---|---|---|---|---|
+| Ones-density error at -400, 0, +400 mV (% FS) | ≤ 2 | 0.075 / not run / not run / not run | @@DENS | signoff run, density |
+| Density shift at +400 mV, 1.08 to 1.32 V, at -40 / 125 C (% FS) | ≤ 0.5 | not run | @@SHIFT | signoff run, density_shift (not a row at ss_1v08_m40) |
+| Start-up error at 0 V after a 5 µs supply ramp (% FS) | ≤ 2 | not run | @@START | signoff run, startup |
+| Power from VDD and VREF at typical (µW) | ≤ 80 | 18.2 | @@POWER | signoff run, power |
+| Comparator delay at ±5 mV, worst polarity (ns) | ≤ 5 | 1.71 / 2.12 / 2.87 / 1.26 | 2.09 / 2.68 / 3.52 / 1.50 | signoff run, comp_delay (both configurations) |
+| Comparator delay, ff transistors at 125 C and 1.08 V (ns) | ≤ 5 | 1.40 | @@FFHOT | signoff run, comparator_delay_ff_hot |
+| Comparator offset sigma, 20 seeds at typical (mV) | ≤ 8 (stretch 4) | 0.67 | 0.76 | signoff run, comp_offset |
+| Comparator noise a decision, .noise estimate with the source term (µV rms) | 200 (noise budget) | 110 / 118 / 175 / 97 | 105 / 114 / 167 / 95 | signoff sim comp_noise |
+| Evaluate pulse CKE at VDD/2 (ns) | | 15.9 / 25.5 / 17.0 / 11.4 | | signoff sim dac_clk |
+| Peak SNDR in 2.5 kHz, projected (dB) | ≥ 66 (stretch 72) | 75.8 / 76.0 / 73.0 / 74.8, behavioural loop | | scripts/choose_lf.py with each corner's schematic comp_noise |
+| Peak SNDR, model (dB) | ≥ 66 | not built | | |
+| Decimator rows | | not built | | |
+
+The transfer's spread under mismatch comes from `make mismatch` (the density
+bench at tt_1v20_27 with five fixed mismatch seeds, schematic): the
+ones-density error runs from 0.117 to 0.202 % FS over the five seeds, against
+0.075 % FS without mismatch, and the density at 0 V from 0.49915 to 0.50145.
+One 320-cycle modulator transient with the extracted core takes 535 s of CPU
+on one thread at typical (the power deck, `signoff sim signoff/binmod.toml
+power --corner tt_1v20_27`, with other runs sharing the machine), against
+about 180 s on the schematic and the 150 s that the architecture budgets for
+the extracted core, because the extraction gives every finger of the core its
+own transistor (224 in all, against 52 in the schematic). The CI run above
+took @@CIWALL of wall time on eight cores.
+
+The crossings of the corners (slow and cold at 1.32 V, fast and hot at 1.08 V,
+and slow transistors against fast passives and the reverse) run outside CI in
+`make crossings`, on the schematic: the density error stays within 0.051 to
+0.099 % FS and the comparator delay within 1.40 to 2.87 ns
+(doc/notes/crossings.md).
+
+![binmod_core as drawn, 131.8 by 21.2 µm](doc/binmod_core_layout.png)
 
 ## Blocks
 
@@ -66,6 +88,11 @@ on this machine.
 | binmod_lf | cells/binmod_lf.sch | INP INN DACP DACN OUTP OUTN VSS |
 
 Leaf cells are xschem schematics, netlisted into build/ by `make netlist`.
+layout/binmod_core.tcl draws binmod_core with the kit's Magic device
+generators, taking every device's size from the core's netlist, and `make
+layout` writes build/binmod_core.gds and fails unless Magic's DRC count is
+zero. The input pairs are common-centroid with dummies, and the two halves of
+the comparator mirror each other (doc/notes/layout.md).
 The modulator is a hand-written SPICE subcircuit above them. The loop-filter
 values come from scripts/choose_lf.py, and doc/notes/ says how they were
 chosen and keeps every design failure met on the way with its cause and fix.
@@ -75,9 +102,12 @@ doc/design_review.rst.
 ## Using it
 
 ```
-make tran                 # whole modulator on transistors, ones-density at -400, 0, +400 mV
+make tran                 # whole modulator on transistors, ones-density at -400, 0, +400 mV (schematic)
 make tran CORNER=ss_1v08_125
-make offset SEEDS=20      # comparator mismatch bench
+make offset SEEDS=20      # comparator mismatch bench (schematic)
+make layout               # draw binmod_core, Magic's DRC count
+make extract              # density and offset again with the extracted core
+make mismatch             # density at typical with 5 fixed mismatch seeds (schematic), each seed's error
 make rules                # LU.b and wide-metal spacing on build/binmod_core.gds
 make crossings            # density and the short benches at the crossing corners, outside CI
 make check                # the tests: pytest, the layout rules, then signoff run on each configuration
@@ -96,9 +126,12 @@ reported by name. The crossing corners and their results
 are in doc/notes/crossings.md.
 
 The checks need `signoff`, the sign-off command installed on the design
-machines, besides ngspice 45, xschem and the IHP SG13G2 PDK under PDK_ROOT.
-`signoff run signoff/binmod.toml` runs every bench at the four corners and
-holds each figure to the specification. Its last line is the verdict, and only
+machines, besides ngspice 45, xschem, Magic, netgen, KLayout and the IHP SG13G2
+PDK under PDK_ROOT. `signoff run signoff/binmod.toml` runs every bench at the
+four corners, with the extracted core, and holds each figure to the
+specification. `signoff run signoff/binmod_core.toml` checks the drawn core
+alone: KLayout's DRC deck, netgen's LVS against the schematic, and the
+comparator delay on its extraction. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, signoff/pending, which `make check` prints with the reason
 for each entry. CI (.ci/run) installs what it uses and calls `make check`.

@@ -129,8 +129,11 @@ The offset samples at tt_1v20_27 ran from -1.79 to +0.91 mV with a mean of
 -0.16 mV, and the hysteresis between the up and down ramps was 0.08 to
 0.28 mV. The sigma is about the first cut's 2.58 mV over the square root of
 18. It is largest at ss_1v08_m40, where the input NMOS carries the least
-gain. The offset figures come from runs with a 2 ns step limit (design
-failures below).
+gain. The offset figures in the table come from runs with a 2 ns step limit
+and the earlier ramps of comp_offset (±150 mV coarse in 3 mV steps, ±6 mV
+fine in 0.2 mV steps). The bench now ramps across ±300 mV in 12 mV steps and
+then ±9 mV in 0.5 mV steps (design failures below), and the offset row in
+`signoff run` uses that bench on the extracted core.
 
 The kick is large while the pair regenerates, but it settles through the
 source resistance long before the next decision. What is left there changes
@@ -145,6 +148,26 @@ tt_1v20_27`, schematic) gave ones-densities of 0.30105, 0.50006 and 0.69889
 at -400, 0 and +400 mV, an error of 0.111 % FS. Its three transients took
 9 min 1 s of user time on one thread, about 180 s each, against 127 s for the
 first cut. Other simulations were running on the machine at the time.
+
+## Results on the extracted core
+
+binmod_core is drawn (layout notes), and with its layout key every bench of
+signoff/binmod.toml simulates its extraction, capacitance only. The delay and
+offset come from `signoff run signoff/binmod.toml` in CI's script (.ci/run in
+a fresh clone), the noise from `signoff sim signoff/binmod.toml comp_noise
+--corner C`, and the power from `signoff sim signoff/binmod.toml power
+--corner tt_1v20_27`, all on the extracted core.
+
+| Figure | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 |
+|---|---|---|---|---|
+| Delay at ±5 mV, worst polarity (ns) | 2.09 | 2.68 | 3.52 | 1.50 |
+| Noise, .noise estimate with the source term (µV rms) | 105 | 114 | 167 | 95 |
+| Offset sigma, 20 seeds (mV) | 0.76 | | | |
+| Power from VDD and VREF, whole modulator (µW) | 21.2 | | | |
+
+The offset samples ran from -0.78 to +1.70 mV with a mean of +0.30 mV. The
+wiring (746 fF in all, signoff's binmod_core.wiring_fF) adds 0.24 to 0.65 ns
+of delay and 3.0 µW of power against the schematic.
 
 ## Noise estimate
 
@@ -255,3 +278,16 @@ the others are from `signoff sim` runs of the benches at the time.
   1.59 ns were those of a smaller overdrive. The steps now come 50 ns after
   the previous rise, the core sees -4.97 to -5.00 mV, and the delays are
   1.71 and 1.26 ns.
+- The planted fault that leaves the input NMOS at the symbol's default size
+  gave offsets beyond the ±150 mV coarse ramp in 7 of 20 samples on the
+  extracted core (`signoff run signoff/binmod.toml --only faults` and a
+  scratch copy with `--samples 20`), so those samples printed no offset and
+  the row had no figure. The coarse ramp now spans ±300 mV, and a core whose
+  threshold lies beyond it prints the ramp's end, ±300 mV, as a bound with a
+  line that says so. On a faulted copy the first samples then read -269,
+  +91, -65, -183 and -58 mV (`signoff sim signoff/binmod.toml comp_offset
+  --samples 20`, stopped after five samples). On the extracted clean core
+  one sample of the old bench took 6.5 min of CPU, so the ramps were also
+  shortened (12 mV coarse steps, 0.5 mV fine steps), which halved it. Four
+  samples at tt_1v20_27 read a sigma of 0.80 mV with the old ramps and
+  0.98 mV with the new ones (`--samples 4`, extracted).

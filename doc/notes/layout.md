@@ -111,22 +111,24 @@ and `make rules` passes every measured rule.
 
 Comparator delay at ±5 mV, worst polarity (ns), limit 5:
 
-| Corner | Extracted core | Schematic | Input seen at the decision, extracted (mV) |
+| Corner | Extracted core | Schematic | Input seen before the -5 mV decision, extracted (mV) |
 |---|---|---|---|
-| tt_1v20_27 | 2.512 | 1.992 | ±1.10 |
-| ss_1v08_125 | 3.136 | 2.424 | ±1.30 |
-| ss_1v08_m40 | 3.619 | 2.933 | ±3.78 |
-| ff_1v32_m40 | 2.020 | 1.585 | ±0.32 |
+| tt_1v20_27 | 2.094 | 1.71 | -4.98 |
+| ss_1v08_125 | 2.675 | 2.12 | -4.98 |
+| ss_1v08_m40 | 3.516 | 2.87 | -5.00 |
+| ff_1v32_m40 | 1.501 | 1.26 | -4.96 |
 
-The extracted figures are the spec rows of that run. The schematic ones come
-from `signoff sim signoff/binmod_core.toml comp_delay --schematic` at the same
-commit. The wiring adds 0.4 to 0.7 ns.
-
-Note that the decision after a 50 mV step sees far less than 5 mV: the 30 kΩ
-source and the input pairs' gate capacitance have not settled 150 ns after the
-step, so at ff_1v32_m40 the comparator decides on 0.32 mV. A systematic
-offset of that size in the drawn core would turn a decision, which is what
-item 5 below met.
+The extracted figures come from the comp_delay runs of `signoff run
+signoff/binmod.toml` in CI's script (.ci/run in a fresh clone), with the
+bench that steps its inputs 50 ns after the previous decision. The schematic
+ones are from `signoff sim signoff/binmod.toml comp_delay --corner C` on the
+schematic (comparator notes). The wiring adds 0.24 to 0.65 ns, and
+ss_1v08_m40 stays under the 4 ns that the architecture targets there. An
+earlier version of the bench stepped its inputs 150 ns before each decision,
+so the core saw only 0.3 to 3.8 mV, and the extracted core then read 2.51,
+3.14, 3.62 and 2.02 ns at the same corners (`signoff run
+signoff/binmod_core.toml`). The 20-seed offset sigma of the extracted core
+at tt_1v20_27 is 0.76 mV, from the same CI run (comparator_offset).
 
 ## Planted faults
 
@@ -147,7 +149,9 @@ the row not measured. Either way it is far above the specification's 8 mV. A lat
 the same faulted core with the current bench: 13 of 20 samples found a
 threshold (sigma 76.6 mV over those, −94 to +146 mV). That run was stopped
 while it simulated the clean copy, so its verdict on the fault is not known.
-The offset sigma of the clean extracted core over 20 seeds was not run here.
+With the offset bench's coarse ramp widened to ±300 mV (comparator notes),
+five faulted samples in a scratch copy read -269, +91, -65, -183 and -58 mV.
+CI's run of the fault entry is in the README.
 
 The tie fault was run by `signoff run signoff/binmod_core.toml --only faults`
 (PASS, the fault was caught).

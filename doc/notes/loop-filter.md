@@ -97,7 +97,7 @@ The clock buffer's edges are under 140 ps into its loads at every corner, so its
 
 ## Not run here
 
-The noise and SNDR figures above are from the behavioural script with an ideal comparator, and the loop-filter figures from the schematic. Nothing was laid out or extracted. The modulator and comparator runs are described in the notes on the modulator and the comparator core.
+The noise and SNDR figures above are from the behavioural script with an ideal comparator plus Gaussian noise, and the loop-filter figures from the schematic. The loop filter is not drawn, so its capacitor parasitics stay estimated. The DAC and clock-buffer tables above are from the first modulator's runs, before the clock buffer got its evaluate pulse. The comparator notes give the clock buffer's new figures and the crossing notes the DAC's at the crossings.
 
 ## Design failures met
 
@@ -108,6 +108,7 @@ The noise and SNDR figures above are from the behavioural script with an ideal c
 - The rppd lengths taken from the symbol's formula came out 1.2 % low in the model. They were recomputed from the model.
 - A 15 pF half of c1 or c2 exceeds the largest single cap_cmim (8 pF, 5625 µm²), so each half is two devices.
 - Without dither the behavioural loop's in-band noise depended on the fourth digit of the amplitude. A 20 µV dither and six draws per figure fixed it.
+- With the tone moved to bin 19, the dither-only figures of the behavioural loop rose from about 50 to 215 µV at ff_1v32_m40 for the chosen values, because tones and harmonics that lock to the input now fall in band. The comparator's own noise breaks them up, so the filter is judged on the figures with each corner's comparator noise.
 
 ## For the top level
 
