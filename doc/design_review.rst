@@ -148,7 +148,8 @@ and its part stands on the pending list in signoff/pending.
      - blocks CI
      - The planted fault leaves the input NMOS, which carries the gain, at the
        symbol's default size.
-     - The comp_input_default_size fault on comparator_offset (@@FAULT).
+     - The comp_input_default_size fault on comparator_offset. Five faulted
+       samples on the extracted core read -269 to +91 mV (scratch copy).
    * - DR12
      - Once the core is drawn, a schematic-only size fault leaves the drawn
        device in place and the extracted core prints the clean sigma.
@@ -156,14 +157,14 @@ and its part stands on the pending list in signoff/pending.
      - The layout script takes every device's w, l and ng from the core's
        netlist, and the fault's build reruns the netlist and the layout.
      - The same fault entry, whose build is make netlist layout, on the
-       extracted core (@@FAULT).
+       extracted core.
    * - DR13
      - The losing OAI side draws current through the whole 250 ns evaluate
        phase, so a comparator scaled for noise would pass the 80 µW row.
      - blocks the specification
      - binmod_clkbuf gives the comparator a short evaluate pulse on each CLK
        rise, and the NAND latch holds the decision until the next pulse.
-     - power at tt_1v20_27 (18.2 µW on the schematic, @@POWER µW with the
+     - power at tt_1v20_27 (18.2 µW on the schematic, 21.2 µW with the
        extracted core) and comp_delay at every corner with the pulse. The
        pulse is 15.9, 25.5, 17.0 and 11.4 ns at the four corners (dac_clk,
        schematic), at least 5.9 times the comparator delay.

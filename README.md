@@ -31,23 +31,23 @@ script and signed off on its extraction.
 The comparator core (binmod_core) is drawn and extracted, capacitance only,
 and every modulator bench in `signoff run` simulates that extraction with the
 schematics of the other blocks. The extracted figures below come from one run
-of `.ci/run` in a fresh clone (@@COMMIT, 2026-12-25), whose `signoff run
+of `.ci/run` in a fresh clone of commit 448d9ad (2026-12-25), whose `signoff run
 signoff/binmod.toml` ended SIGNOFF OPEN and `signoff run
 signoff/binmod_core.toml` ended SIGNOFF PASS. The schematic figures come from
-`signoff sim signoff/binmod.toml BENCH --corner C --schematic` runs of the
-same circuits, and the projected SNDR from the behavioural loop
+`signoff sim signoff/binmod.toml BENCH --corner C` runs of the same circuits
+on the schematic (comparator notes, and the nominal run of `make mismatch`), and the projected SNDR from the behavioural loop
 (scripts/choose_lf.py). The model and the decimator are not built.
 
 Corners in each cell: tt_1v20_27 / ss_1v08_125 / ss_1v08_m40 / ff_1v32_m40.
 
 | Figure | Limit | Schematic | Extracted core | Run |
 |---|---|---|---|---|
-| Ones-density error at -400, 0, +400 mV (% FS) | ≤ 2 | 0.075 / not run / not run / not run | @@DENS | signoff run, density |
-| Density shift at +400 mV, 1.08 to 1.32 V, at -40 / 125 C (% FS) | ≤ 0.5 | not run | @@SHIFT | signoff run, density_shift (not a row at ss_1v08_m40) |
-| Start-up error at 0 V after a 5 µs supply ramp (% FS) | ≤ 2 | not run | @@START | signoff run, startup |
-| Power from VDD and VREF at typical (µW) | ≤ 80 | 18.2 | @@POWER | signoff run, power |
+| Ones-density error at -400, 0, +400 mV (% FS) | ≤ 2 | 0.075 / not run / not run / not run (make mismatch, nominal run) | 0.087 / 0.069 / 0.063 / 0.081 | signoff run, density |
+| Density shift at +400 mV, 1.08 to 1.32 V, at -40 / 125 C (% FS) | ≤ 0.5 | not run | 0.024 / 0.030, 0.061 / 0.042, not a row corner, 0.012 / 0.012 | signoff run, density_shift |
+| Start-up error at 0 V after a 5 µs supply ramp (% FS) | ≤ 2 | not run | 0.030 / 0.012 / 0.061 / 0.018 | signoff run, startup |
+| Power from VDD and VREF at typical (µW) | ≤ 80 | 18.2 | 21.2 | signoff run, power |
 | Comparator delay at ±5 mV, worst polarity (ns) | ≤ 5 | 1.71 / 2.12 / 2.87 / 1.26 | 2.09 / 2.68 / 3.52 / 1.50 | signoff run, comp_delay (both configurations) |
-| Comparator delay, ff transistors at 125 C and 1.08 V (ns) | ≤ 5 | 1.40 | @@FFHOT | signoff run, comparator_delay_ff_hot |
+| Comparator delay, ff transistors at 125 C and 1.08 V (ns) | ≤ 5 | 1.40 | 1.72 | signoff run, comparator_delay_ff_hot |
 | Comparator offset sigma, 20 seeds at typical (mV) | ≤ 8 (stretch 4) | 0.67 | 0.76 | signoff run, comp_offset |
 | Comparator noise a decision, .noise estimate with the source term (µV rms) | 200 (noise budget) | 110 / 118 / 175 / 97 | 105 / 114 / 167 / 95 | signoff sim comp_noise |
 | Evaluate pulse CKE at VDD/2 (ns) | | 15.9 / 25.5 / 17.0 / 11.4 | | signoff sim dac_clk |
@@ -65,7 +65,7 @@ power --corner tt_1v20_27`, with other runs sharing the machine), against
 about 180 s on the schematic and the 150 s that the architecture budgets for
 the extracted core, because the extraction gives every finger of the core its
 own transistor (224 in all, against 52 in the schematic). The CI run above
-took @@CIWALL of wall time on eight cores.
+spent 50 min of wall time on the spec check of signoff/binmod.toml alone, on eight cores.
 
 The crossings of the corners (slow and cold at 1.32 V, fast and hot at 1.08 V,
 and slow transistors against fast passives and the reverse) run outside CI in

@@ -9,10 +9,49 @@ that starts at full supply sets .ic on x1p, x1n, zp, zn, outp and outn at
 binmod_meas from BS at each CLK rise, with a triangular weight over the 256
 cycles after the first 64.
 
-## Results on the schematic
+## Results with the extracted core
+
+The comparator core is now drawn, and every modulator bench simulates its
+extraction (capacitance only) with the schematics of the clock buffer, the
+DAC and the loop filter. The figures below come from `signoff run
+signoff/binmod.toml` in CI's script (.ci/run in a fresh clone), with the
+comparator 18 times the first cut's widths, its evaluate pulse, and the loop
+filter at 60 pF floating. Densities are ones-densities, and the error is
+against 0.5 + Vin/2 V in % of full scale.
+
+| Corner | d at -400 mV | d at 0 V | d at +400 mV | density error | startup error |
+|---|---|---|---|---|---|
+| tt_1v20_27 | 0.300630 | 0.499879 | 0.699128 | 0.087 | 0.030 |
+| ss_1v08_125 | 0.300690 | 0.500000 | 0.699552 | 0.069 | 0.012 |
+| ss_1v08_m40 | 0.300206 | 0.500000 | 0.699370 | 0.063 | 0.061 |
+| ff_1v32_m40 | 0.300266 | 0.500121 | 0.699188 | 0.081 | 0.018 |
+
+| Corner, temperature | d at 1.08 V | d at 1.32 V | shift (% FS) |
+|---|---|---|---|
+| tt_1v20_27, -40 C | 0.699370 | 0.699128 | 0.024 |
+| tt_1v20_27, 125 C | 0.699431 | 0.699128 | 0.030 |
+| ss_1v08_125, -40 C | 0.699370 | 0.698765 | 0.061 |
+| ss_1v08_125, 125 C | 0.699552 | 0.699128 | 0.042 |
+| ff_1v32_m40, -40 C | 0.699310 | 0.699188 | 0.012 |
+| ff_1v32_m40, 125 C | 0.699249 | 0.699128 | 0.012 |
+
+Power from VDD and VREF at 0 V input, tt_1v20_27: 21.2 µW, against 18.2 µW
+on the schematic and 8.41 µW for the first modulator. Every row is met with
+wide margin at every corner.
+
+Without mismatch the schematic gives 0.300509, 0.500061 and 0.699249 at
+tt_1v20_27, an error of 0.075 % FS (the nominal run of `make mismatch`).
+Under mismatch (`make mismatch`, five fixed seeds, schematic) the error runs
+from 0.117 to 0.202 % FS and the density at 0 V from 0.49915 to 0.50145. A
+comparator offset reaches the input divided by the first pole's gain of
+0.273, so the 0.76 mV offset sigma of the extracted core is about 2.8 mV at
+the input, or 0.14 % FS, which is the size of that spread.
+
+## Results of the first modulator, on the schematic
 
 From `signoff run signoff/binmod.toml` on the schematic of every block, with
-the comparator core's estimated wire loads. Densities are ones-densities;
+the first-cut comparator core, its estimated wire loads, and the loop filter
+at 30 pF floating. Densities are ones-densities;
 the error is against 0.5 + Vin/2 V in % of full scale.
 
 | Corner | d at -400 mV | d at 0 V | d at +400 mV | density error | startup error |
@@ -63,6 +102,16 @@ ps. The full configuration runs 29 modulator transients, about 12 minutes of
 wall time on eight cores.
 
 ## Design failures met
+
+- The first CI run with the extracted core stopped every density and
+  density_shift deck at its 20 min time limit. One transient with the
+  extracted core takes about 9 min of CPU (535 s for the power deck at
+  tt_1v20_27, `signoff sim signoff/binmod.toml power`), against about 180 s
+  on the schematic, because the extraction gives every finger of the core its
+  own transistor (224 against 52), and 14 min while CI loads every core. A
+  density deck runs three transients in a row. The limits are now 90 min for
+  density, 60 for density_shift and 40 for startup and power. The
+  architecture's CPU budget of 150 s for an extracted transient is not met.
 
 - Modulator transients stopped now and then with "Timestep too small ...
   trouble with node vdd", always within 5 ns after the start of a clock
