@@ -33,7 +33,11 @@ and every modulator bench in `signoff run` simulates that extraction with the
 schematics of the other blocks. The extracted figures below come from one run
 of `.ci/run` in a fresh clone of commit 448d9ad (2026-12-25), whose `signoff run
 signoff/binmod.toml` ended SIGNOFF OPEN and `signoff run
-signoff/binmod_core.toml` ended SIGNOFF PASS. The schematic figures come from
+signoff/binmod_core.toml` ended SIGNOFF PASS (KLayout's DRC, netgen's LVS and
+the delay row clean). Both planted faults were caught: the input NMOS at the
+symbol's default size gives an offset sigma of 137.8 mV on the extracted core
+(comparator_offset, 20 samples), and the substrate tie moved 30 µm away makes
+the rule script report LU.b: FAIL. The schematic figures come from
 `signoff sim signoff/binmod.toml BENCH --corner C` runs of the same circuits
 on the schematic (comparator notes, and the nominal run of `make mismatch`), and the projected SNDR from the behavioural loop
 (scripts/choose_lf.py). The model and the decimator are not built.
@@ -65,7 +69,7 @@ power --corner tt_1v20_27`, with other runs sharing the machine), against
 about 180 s on the schematic and the 150 s that the architecture budgets for
 the extracted core, because the extraction gives every finger of the core its
 own transistor (224 in all, against 52 in the schematic). The CI run above
-spent 50 min of wall time on the spec check of signoff/binmod.toml alone, on eight cores.
+took 60 min of wall time on eight cores (415 min of CPU), 50 min of it in the spec check of signoff/binmod.toml.
 
 The crossings of the corners (slow and cold at 1.32 V, fast and hot at 1.08 V,
 and slow transistors against fast passives and the reverse) run outside CI in

@@ -151,7 +151,9 @@ threshold (sigma 76.6 mV over those, −94 to +146 mV). That run was stopped
 while it simulated the clean copy, so its verdict on the fault is not known.
 With the offset bench's coarse ramp widened to ±300 mV (comparator notes),
 five faulted samples in a scratch copy read -269, +91, -65, -183 and -58 mV.
-CI's run of the fault entry is in the README.
+CI's run of the fault entry (.ci/run in a fresh clone, faults check of
+signoff/binmod.toml) caught it with a sigma of 137.8 mV over 20 samples on
+the extracted core.
 
 The tie fault was run by `signoff run signoff/binmod_core.toml --only faults`
 (PASS, the fault was caught).
