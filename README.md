@@ -52,7 +52,7 @@ Corners in each cell: tt_1v20_27 / ss_1v08_125 / ss_1v08_m40 / ff_1v32_m40.
 | Power from VDD and VREF at typical (µW) | ≤ 80 | 18.2 | 21.2 | signoff run, power |
 | Comparator delay at ±5 mV, worst polarity (ns) | ≤ 5 | 1.71 / 2.12 / 2.87 / 1.26 | 2.09 / 2.68 / 3.52 / 1.50 | signoff run, comp_delay (both configurations) |
 | Comparator delay, ff transistors at 125 C and 1.08 V (ns) | ≤ 5 | 1.40 | 1.72 | signoff run, comparator_delay_ff_hot |
-| Comparator offset sigma, 20 seeds at typical (mV) | ≤ 8 (stretch 4) | 0.67 | 0.76 | signoff run, comp_offset |
+| Comparator offset sigma, 20 seeds at typical (mV) | ≤ 8 (stretch 4) | 0.67 (earlier ramps) | 0.76 | signoff run, comp_offset |
 | Comparator noise a decision, .noise estimate with the source term (µV rms) | 200 (noise budget) | 110 / 118 / 175 / 97 | 105 / 114 / 167 / 95 | signoff sim comp_noise |
 | Evaluate pulse CKE at VDD/2 (ns) | | 15.9 / 25.5 / 17.0 / 11.4 | | signoff sim dac_clk |
 | Peak SNDR in 2.5 kHz, projected (dB) | ≥ 66 (stretch 72) | 75.8 / 76.0 / 73.0 / 74.8, behavioural loop | | scripts/choose_lf.py with each corner's schematic comp_noise |
