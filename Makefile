@@ -83,6 +83,18 @@ test:
 rules: $(GDS)
 	$(PYTHON) scripts/check_rules.py $(GDS) --top binmod_core
 
+# decimator bench and reset test, logic simulations under Icarus. Both exit 0
+# with their figure printed, so make checks the figure.
+.PHONY: decim
+DECIMATOR := rtl/binmod_sinc3.sv
+
+decim:
+	@mkdir -p build/icarus
+	sh scripts/icarus.sh decim_bench benches/decim_bench.sv $(DECIMATOR) | tee build/icarus/decim_bench.log
+	@grep -q '^failures = 0$$' build/icarus/decim_bench.log || { echo "decim_bench failed"; exit 1; }
+	sh scripts/icarus.sh decim_reset benches/decim_reset.sv $(DECIMATOR) | tee build/icarus/decim_reset.log
+	@grep -q '^unknown_outputs = 0$$' build/icarus/decim_reset.log || { echo "decim_reset failed"; exit 1; }
+
 check: netlist layout test rules
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
