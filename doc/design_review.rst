@@ -119,7 +119,9 @@ and its part stands on the pending list in signoff/pending.
      - valid stays low after reset until the whole kernel and the pipeline
        hold real input bits. The decimator bench requires the first valid code
        for constant ones to be 64,000,000.
-     - Not built yet (decimator). The rule stands with its pending entry.
+     - decim_bench (decimator_bench, Icarus): the first valid code for
+       constant ones is 64,000,000 at the fourth strobe, and a valid pulse
+       while the kernel reaches back past reset counts as a failure.
    * - R4
      - The comparator benches drove the inputs at 0.6 V, where the input NMOS
        also conducts, so delay, offset and noise came from the wrong operating
