@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout tran offset extract mismatch crossings test rules check clean
+.PHONY: all netlist layout tran offset extract model agreement mismatch crossings test rules check clean
 
 all: netlist
 
@@ -52,6 +52,15 @@ offset: netlist
 extract: netlist layout
 	signoff sim $(CONFIG) density --corner $(CORNER)
 	signoff sim $(CONFIG) comp_offset --corner tt_1v20_27 --samples $(SEEDS)
+
+# The model bench fits the model from the corner's decks on the extracted
+# core, then runs the amplitude and DC sweeps.
+model: netlist layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model.$(CORNER)
+	@cat build/signoff/model.$(CORNER)/spec/model/$(CORNER)/summary.txt
+
+agreement: netlist layout
+	signoff sim $(CONFIG) agreement --corner $(CORNER) --out build/signoff/agreement.$(CORNER)
 
 # density at typical on the schematic with fixed mismatch seeds, each seed's error printed
 MISMATCH_SEEDS ?= 5

@@ -1,0 +1,415 @@
+#!/usr/bin/env python3
+"""Binmod model bench: fit the real-number model at a corner, then sweep it.
+
+python3 scripts/model_bench.py model       SNDR against amplitude and the DC sweep
+python3 scripts/model_bench.py agreement   noiseless model against transistor runs
+
+Both run under signoff as command benches, which set SIGNOFF_DIR,
+SIGNOFF_HEADER and SIGNOFF_NETLIST for the corner.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from binmod_meas import MeasureError  # noqa: E402
+from binmod_meas import density as transistor_density  # noqa: E402
+from binmod_meas import spectrum  # noqa: E402
+
+MODEL_SOURCES = [ROOT / "model" / "binmod_model_tb.sv", ROOT / "model" / "binmod_model.sv"]
+TOP = "binmod_model_tb"
+
+# amplitude sweep: 2^16 cycles after 4096, coherent tone at bin 19 (579.8 Hz)
+SETTLE = 4096
+POINTS = 65536
+TONE_BIN = 19
+AMPLITUDES_DBFS = [-60, -50, -40, -30, -20, -15, -10, -8, -6, -5, -4, -3, -2, -1, 0]
+
+# DC sweep, 50 mV steps
+DC_INPUTS = [round(-0.8 + 0.05 * k, 2) for k in range(33)]
+DC_WINDOW = 16384
+
+# Icarus and Verilator must give the same bits for the same seed
+PORTABILITY_CYCLES = 2048
+SEED = 1
+
+# agreement: the transistor deck's three inputs and its 320 cycles
+AGREEMENT_INPUTS = {"m400": -0.4, "0": 0.0, "p400": 0.4}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ngspice decks at the corner
+
+def run_deck(name, deck, folder, needed):
+    """One of the project's decks with signoff's header and cells, its 'name = value' lines."""
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    lines = Path(deck).read_text().splitlines()
+    text = [lines[0],
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            *lines[1:]]
+    (work / "run.sp").write_text("\n".join(text) + "\n")
+    started = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
+    elapsed = time.monotonic() - started
+    (work / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice stopped on {name} with exit {result.returncode} (see {work / 'run.log'})")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [key for key in needed if key not in figures]
+    if missing:
+        raise BenchError(f"{name} printed no {', '.join(missing)} (see {work / 'run.log'})")
+    return figures, elapsed
+
+
+def subcircuit(netlist, name):
+    """Element lines of one .subckt, continuation lines joined, with its port list."""
+    text = Path(netlist).read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", joined, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"{netlist} has no subcircuit {name}")
+    ports = match.group(1).split()
+    body = [line for line in match.group(2).splitlines() if line.strip() and line.strip()[0] not in "*."]
+    return ports, body
+
+
+def passive_values(folder):
+    """Every resistor and capacitor of binmod_lf simulated alone at the corner, by role."""
+    ports, body = subcircuit(os.environ["SIGNOFF_NETLIST"], "binmod_lf")
+    expected = ["INP", "INN", "DACP", "DACN", "OUTP", "OUTN", "VSS"]
+    if [port.upper() for port in ports] != expected:
+        raise BenchError(f"binmod_lf has ports {' '.join(ports)}, the model reads {' '.join(expected)}")
+
+    # Each device gets nodes of its own: 10 mV across it about 0.30 V for its
+    # resistance, and 1 V of AC at 1 kHz for its capacitance. Any third node
+    # (the substrate) goes to ground.
+    devices, fixture = [], []
+    for index, line in enumerate(body):
+        fields = line.split()
+        model_at = max(i for i, field in enumerate(fields) if "=" not in field)
+        nodes = fields[1:model_at]
+        if len(nodes) < 2:
+            raise BenchError(f"binmod_lf: can't read the nodes of {line!r}")
+        devices.append((fields[0], [node.upper() for node in nodes[:2]]))
+        grounded = " ".join("0" for _ in nodes[2:])
+        fixture.append(f"{fields[0]}_fix a{index} b{index} {grounded} {' '.join(fields[model_at:])}")
+        fixture.append(f"va{index} a{index} 0 dc 0.31 ac 1")
+        fixture.append(f"vb{index} b{index} 0 dc 0.30")
+    measures = []
+    for index in range(len(devices)):
+        measures.append(f"let g{index} = -i(va{index}) / 0.01")
+        measures.append(f"print g{index}")
+    ac_measures = []
+    for index in range(len(devices)):
+        ac_measures.append(f"let c{index} = -imag(i(va{index})) / (2 * pi * 1e3)")
+        ac_measures.append(f"print c{index}")
+    deck = ["* Binmod loop-filter devices one by one", *fixture,
+            ".control", "op", *measures, "ac lin 1 1k 1k", *ac_measures, ".endc", ".end"]
+    path = folder / "passives.sp"
+    path.write_text("\n".join(deck) + "\n")
+    names = [f"g{index}" for index in range(len(devices))] + [f"c{index}" for index in range(len(devices))]
+    figures, _ = run_deck("passives", path, folder, names)
+
+    # roles by the nodes that each device joins
+    def side(port_in, port_dac, port_out):
+        x1 = {nodes[1] if nodes[0] == port_in else nodes[0]
+              for _, nodes in devices if port_in in nodes}
+        if len(x1) != 1:
+            raise BenchError(f"binmod_lf: {port_in} does not reach exactly one inner node")
+        x1 = x1.pop()
+        z = {nodes[1] if nodes[0] == port_out else nodes[0]
+             for _, nodes in devices if port_out in nodes and x1 not in nodes and "VSS" not in nodes}
+        if len(z) != 1:
+            raise BenchError(f"binmod_lf: {port_out} does not reach exactly one node besides {x1} and VSS")
+        return {"x1": x1, "in": port_in, "dac": port_dac, "out": port_out, "z": z.pop()}
+
+    p = side("INP", "DACP", "OUTP")
+    n = side("INN", "DACN", "OUTN")
+    sums = {key: 0.0 for key in ("rin", "rfb", "rsh", "r2", "rz", "c1", "c2", "cp1", "cp2", "cout")}
+    counts = {key: 0 for key in sums}
+    placed = set()
+    for index, (name, nodes) in enumerate(devices):
+        pair = set(nodes)
+        conductance, capacitance = figures[f"g{index}"], figures[f"c{index}"]
+        # rshunt and the MIM model leave about 60 pS across a capacitor
+        resistive = conductance > 1e-9
+        for half in (p, n):
+            roles = {
+                "rin": {half["in"], half["x1"]}, "rfb": {half["dac"], half["x1"]},
+                "rsh": {half["x1"], "VSS"}, "r2": {half["x1"], half["out"]}, "rz": {half["out"], half["z"]},
+                "cp1": {half["x1"], "VSS"}, "cp2": {half["z"], "VSS"}, "cout": {half["out"], "VSS"},
+            }
+            for role, join in roles.items():
+                if pair == join and resistive == role.startswith("r"):
+                    sums[role] += conductance if resistive else capacitance
+                    counts[role] += 1
+                    placed.add(name)
+
+            # a resistor's own capacitance to the substrate loads its inner nodes
+            if resistive:
+                for node, role in ((half["x1"], "cp1"), (half["z"], "cp2")):
+                    if node in pair:
+                        sums[role] += capacitance
+        if not resistive and pair == {p["x1"], n["x1"]}:
+            sums["c1"] += capacitance
+            counts["c1"] += 1
+            placed.add(name)
+        if not resistive and pair == {p["z"], n["z"]}:
+            sums["c2"] += capacitance
+            counts["c2"] += 1
+            placed.add(name)
+    stray = [name for name, _ in devices if name not in placed]
+    if stray:
+        raise BenchError(f"binmod_lf devices the model has no place for: {' '.join(stray)}")
+    for role in ("rin", "rfb", "rsh", "r2", "rz", "c1", "c2"):
+        if not counts[role]:
+            raise BenchError(f"binmod_lf has no {role}")
+
+    # parallel devices add, and the two halves are averaged
+    values = {}
+    for role in ("rin", "rfb", "rsh", "r2", "rz"):
+        values[role] = 2.0 / sums[role]
+    for role in ("cp1", "cp2"):
+        values[role] = sums[role] / 2.0
+    values["c1"], values["c2"] = sums["c1"], sums["c2"]
+    return values
+
+
+# the model's parameters from the corner's decks
+
+def fit(folder, noise):
+    """Model parameters at this corner, each with the deck and figure it comes from."""
+    parameters, sources = {}, {}
+    lf = passive_values(folder)
+    for role, key in (("rin", "RIN"), ("rfb", "RFB"), ("rsh", "RSH"), ("r2", "R2"), ("rz", "RZ"),
+                      ("c1", "C1"), ("c2", "C2"), ("cp1", "CP1"), ("cp2", "CP2")):
+        parameters[key] = lf[role]
+        sources[key] = f"binmod_lf device {role}, simulated alone"
+
+    figures, _ = run_deck("dac_clk", ROOT / "benches" / "dac_clk.sp", folder,
+                          ["ron_n_dacp", "ron_p_dacp", "ron_n_dacn", "ron_p_dacn"])
+    parameters["RON"] = np.mean([figures[key] for key in ("ron_n_dacp", "ron_p_dacp", "ron_n_dacn", "ron_p_dacn")])
+    sources["RON"] = "dac_clk, mean of ron_n_dacp, ron_p_dacp, ron_n_dacn, ron_p_dacn"
+
+    figures, _ = run_deck("loop_timing", ROOT / "benches" / "loop_timing.sp", folder,
+                          ["clk_to_dac_one_ns", "clk_to_dac_zero_ns"])
+    parameters["DAC_DELAY_ONE"] = figures["clk_to_dac_one_ns"] * 1e-9
+    parameters["DAC_DELAY_ZERO"] = figures["clk_to_dac_zero_ns"] * 1e-9
+    sources["DAC_DELAY_ONE"] = "loop_timing clk_to_dac_one_ns"
+    sources["DAC_DELAY_ZERO"] = "loop_timing clk_to_dac_zero_ns"
+
+    figures, _ = run_deck("comp_offset", ROOT / "benches" / "comp_offset.sp", folder, ["offset_mv"])
+    if abs(figures["offset_mv"]) >= 300:
+        raise BenchError(f"comp_offset found no threshold on its ramp ({figures['offset_mv']:g} mV is its bound)")
+    parameters["OFFSET"] = figures["offset_mv"] * 1e-3
+    sources["OFFSET"] = "comp_offset offset_mv, no mismatch"
+
+    figures, _ = run_deck("comp_delay", ROOT / "benches" / "comp_delay.sp", folder, ["delay_ns"])
+    parameters["DELAY"] = figures["delay_ns"] * 1e-9
+    sources["DELAY"] = "comp_delay delay_ns"
+
+    parameters["VREF"] = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+    sources["VREF"] = "the corner's vref"
+
+    if noise:
+        figures, _ = run_deck("comp_noise", ROOT / "benches" / "comp_noise.sp", folder, ["noise_uv"])
+        parameters["NOISE"] = figures["noise_uv"] * 1e-6
+        sources["NOISE"] = "comp_noise noise_uv, a .noise estimate with the source resistance"
+        figures, _ = run_deck("lf_noise", ROOT / "benches" / "lf_noise.sp", folder, ["noise_nv"])
+        parameters["INPUT_NOISE_DENSITY"] = figures["noise_nv"] * 1e-9 / np.sqrt(spectrum.BAND - 1.0)
+        sources["INPUT_NOISE_DENSITY"] = "lf_noise noise_nv over 1 Hz to 2.5 kHz, a .noise estimate, as white noise"
+    else:
+        parameters["NOISE"] = 0.0
+        parameters["INPUT_NOISE_DENSITY"] = 0.0
+        sources["NOISE"] = sources["INPUT_NOISE_DENSITY"] = "none, the transistor runs are noiseless"
+    return parameters, sources
+
+
+def report(parameters, sources, lines):
+    units = {"RIN": "Ohm", "RFB": "Ohm", "RSH": "Ohm", "R2": "Ohm", "RZ": "Ohm", "RON": "Ohm",
+             "C1": "F", "C2": "F", "CP1": "F", "CP2": "F", "VREF": "V", "OFFSET": "V", "NOISE": "V rms",
+             "DAC_DELAY_ONE": "s", "DAC_DELAY_ZERO": "s", "DELAY": "s", "INPUT_NOISE_DENSITY": "V/sqrt(Hz)"}
+    lines.append(f"model parameters at {os.environ.get('SIGNOFF_CORNER', '?')}:")
+    for key, value in parameters.items():
+        lines.append(f"  {key:20s} {value:12.5g} {units[key]:11s} from {sources[key]}")
+    print("\n".join(lines))
+
+
+# the model under Verilator and Icarus
+
+def build(parameters, folder):
+    overrides = {key: f"{value:.10g}" for key, value in parameters.items()}
+    overrides["SEED"] = str(SEED)
+    verilator = folder / "verilator"
+    command = ["verilator", "--binary", "--timing", "-O3", "-Wall", "-Wno-BLKSEQ", "-Wno-PROCASSINIT",
+               "--top-module", TOP, "-Mdir", str(verilator), "-o", "model",
+               *[f"-G{key}={value}" for key, value in overrides.items()], *map(str, MODEL_SOURCES)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "verilator.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"Verilator failed (see {folder / 'verilator.log'})")
+
+    icarus = folder / "icarus.vvp"
+    command = ["iverilog", "-g2012", "-o", str(icarus), "-s", TOP,
+               *[f"-P{TOP}.{key}={value}" for key, value in overrides.items()], *map(str, MODEL_SOURCES)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "icarus.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"Icarus failed (see {folder / 'icarus.log'})")
+    return [str(verilator / "model")], ["vvp", "-n", str(icarus)]
+
+
+def simulate(simulator, folder, name, cycles, amplitude=0.0, dc=0.0):
+    bits = folder / f"{name}.bits"
+    command = [*simulator, f"+cycles={cycles}", f"+points={POINTS}", f"+bin={TONE_BIN}",
+               f"+amplitude={amplitude:.12g}", f"+dc={dc:.12g}", f"+bits={bits}"]
+    started = time.monotonic()
+    result = subprocess.run(command, capture_output=True, text=True)
+    elapsed = time.monotonic() - started
+    if result.returncode != 0:
+        raise BenchError(f"model run {name} failed: {result.stdout[-400:]}{result.stderr[-400:]}")
+    return spectrum.read_bits(bits, cycles), elapsed
+
+
+def portability(verilator, icarus, folder):
+    amplitude = 10 ** (-6 / 20)
+    fast, _ = simulate(verilator, folder, "verilator_short", PORTABILITY_CYCLES, amplitude)
+    slow, _ = simulate(icarus, folder, "icarus_short", PORTABILITY_CYCLES, amplitude)
+    differ = int(np.count_nonzero(fast != slow))
+    print(f"icarus_verilator_differ = {differ}")
+    if differ:
+        raise BenchError(f"Icarus and Verilator differ in {differ} of {PORTABILITY_CYCLES} bits for seed {SEED}")
+
+
+def model_bench(folder):
+    parameters, sources = fit(folder, noise=True)
+    summary = []
+    report(parameters, sources, summary)
+    verilator, icarus = build(parameters, folder)
+    portability(verilator, icarus, folder)
+
+    # SNDR against amplitude
+    table, busy, cycles_run = [], 0.0, 0
+    for level in AMPLITUDES_DBFS:
+        amplitude = spectrum.FULL_SCALE * 10 ** (level / 20)
+        bits, elapsed = simulate(verilator, folder, f"sine_{-level}", SETTLE + POINTS, amplitude)
+        busy += elapsed
+        cycles_run += SETTLE + POINTS
+        table.append((level, spectrum.sndr(spectrum.bits_to_volts(bits[SETTLE:]), TONE_BIN)))
+    with open(folder / "sndr.csv", "w") as out:
+        out.write("amplitude_dbfs,sndr_db\n")
+        for level, value in table:
+            out.write(f"{level},{value:.3f}\n")
+    summary.append("SNDR against amplitude (model, 2.5 kHz band, tone at 579.8 Hz):")
+    for level, value in table:
+        summary.append(f"  {level:4d} dBFS  {value:6.2f} dB")
+    print("\n".join(summary[-len(table) - 1:]))
+    for level, value in table:
+        print(f"sndr_{'m' if level < 0 else ''}{abs(level)}_db = {value:.3f}")
+    peak_level, peak = max(table, key=lambda row: row[1])
+    print(f"sndr_peak_dbfs = {peak_level}")
+    print(f"sndr_peak_db = {peak:.3f}")
+
+    # spectrum at the peak, for the datasheet
+    bits = spectrum.read_bits(folder / f"sine_{-peak_level}.bits", SETTLE + POINTS)
+    with open(folder / "peak_spectrum.csv", "w") as out:
+        out.write(f"# model, {peak_level} dBFS at 579.8 Hz, Hann window, 65536 points\n")
+        out.write("frequency_hz,level_dbfs\n")
+        for frequency, level in spectrum.reduced_spectrum(spectrum.bits_to_volts(bits[SETTLE:])):
+            out.write(f"{frequency:.1f},{level:.2f}\n")
+
+    # DC sweep
+    rows = []
+    for vin in DC_INPUTS:
+        bits, elapsed = simulate(verilator, folder, "dc", SETTLE + DC_WINDOW, dc=vin)
+        busy += elapsed
+        cycles_run += SETTLE + DC_WINDOW
+        measured = spectrum.density(bits[SETTLE:])
+        rows.append((vin, measured, (measured - transistor_density.ideal(vin)) * 100))
+    with open(folder / "dc_sweep.csv", "w") as out:
+        out.write("vin_v,density,error_pct_fs\n")
+        for vin, measured, error in rows:
+            out.write(f"{vin:.2f},{measured:.6f},{error:.4f}\n")
+    worst = max(rows, key=lambda row: abs(row[2]))
+    summary.append(f"DC sweep: worst error {worst[2]:+.4f} % FS at {worst[0]:+.2f} V over {len(rows)} inputs")
+    summary.append(f"peak SNDR {peak:.2f} dB at {peak_level} dBFS")
+    print(summary[-2])
+    (folder / "summary.txt").write_text("\n".join(summary) + "\n")
+    print(f"sweep_error_pct = {abs(worst[2]):.4f}")
+    print(f"model_cycles_per_s = {cycles_run / busy:.4g}")
+
+
+def agreement_bench(folder):
+    parameters, sources = fit(folder, noise=False)
+    report(parameters, sources, [])
+    verilator, _ = build(parameters, folder)
+
+    _, elapsed = run_deck("density", ROOT / "benches" / "density.sp", folder, [])
+    transistor = transistor_density.density(folder / "density")
+    transistor_cycles = 3 * transistor_density.RISES
+
+    differences, busy = [], 0.0
+    for tag, vin in AGREEMENT_INPUTS.items():
+        bits, took = simulate(verilator, folder, f"agree_{tag}", transistor_density.RISES, dc=vin)
+        busy += took
+        weight = transistor_density.weights()
+        model = float(weight @ bits[transistor_density.SETTLE:transistor_density.RISES] / weight.sum())
+        print(f"d_{tag}: model {model:.5f}, transistors {transistor[f'd_{tag}']:.5f}")
+        print(f"model_d_{tag} = {model:.6g}")
+        print(f"transistor_d_{tag} = {transistor[f'd_{tag}']:.6g}")
+        differences.append(abs(model - transistor[f"d_{tag}"]))
+    print(f"density_pct = {max(differences) * 100:.4f}")
+    model_speed = 3 * transistor_density.RISES / busy
+    transistor_speed = transistor_cycles / elapsed
+    print(f"model_cycles_per_s = {model_speed:.4g}")
+    print(f"transistor_cycles_per_s = {transistor_speed:.4g}")
+    print(f"speed_ratio = {model_speed / transistor_speed:.4g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["model", "agreement"])
+    args = parser.parse_args()
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            print(f"model_bench: {name} is not set; run it through signoff", file=sys.stderr)
+            return 2
+    for tool in ("ngspice", "verilator", "iverilog", "vvp"):
+        if not shutil.which(tool):
+            print(f"model_bench: {tool} is not on PATH", file=sys.stderr)
+            return 2
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        if args.bench == "model":
+            model_bench(folder)
+        else:
+            agreement_bench(folder)
+    except (BenchError, MeasureError) as error:
+        print(f"model_bench {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
