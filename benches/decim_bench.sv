@@ -19,17 +19,40 @@ module decim_bench;
   localparam int CaseCycles = FirstValid + (CodesPerCase - 1) * Ratio + 137;
   localparam logic [31:0] RandomThreshold = 32'd1288490189;  // density 0.3 of 2^32
 
-  typedef enum int {Zeros, Ones, Random} source_t;
+  // sine into the model, 0.6 V at 437.5 Hz
+  localparam real SineAmplitude = 0.6;
+  localparam real SineFrequency = 437.5;
+  localparam real Pi = 3.14159265358979323846;
 
+  typedef enum int {Zeros, Ones, Sine, Random} source_t;
+
+  source_t     source = Zeros;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
-  logic        bs = 1'b0;
+  logic        stimulus = 1'b0;
+  logic        model_bs;
+  real         vin = 0.0;
+  logic        bs;
   logic [25:0] code;
   logic        valid;
+
+  // The model runs only in the first case, to keep the run short. Its clock
+  // is never restarted, because the model's first step after a restart would
+  // span the whole gap.
+  logic model_on = 1'b1;
+  logic model_clk;
+
+  assign model_clk = clk & model_on;
+
+  binmod_model #(.SEED(1)) model (.clk(model_clk), .vin(vin), .bs(model_bs));
 
   binmod_sinc3 dut (.clk(clk), .rst_n(rst_n), .bs(bs), .code(code), .valid(valid));
 
   always #(Period / 2) clk = ~clk;
+
+  always #(Period / 8) vin = SineAmplitude * $sin(2.0 * Pi * SineFrequency * $realtime * 1.0e-9);
+
+  assign bs = source == Sine ? model_bs : stimulus;
 
   // kernel from its closed form
   longint kernel [0:Taps-1];
@@ -58,13 +81,14 @@ module decim_bench;
   endfunction
 
   // bit history since reset release
-  source_t source = Zeros;
   bit      history [1:CaseCycles + 8];
   int      cycle = 0;
   int      failures = 0;
   int      checked = 0;
   bit      first_seen = 1'b0;
   longint  density_sum = 0;
+  longint  lowest = 0;
+  longint  highest = 0;
 
   always @(posedge clk) begin
     if (!rst_n)
@@ -78,8 +102,10 @@ module decim_bench;
   end
 
   function automatic longint reference(input int edge_number);
-    longint sum = 0;
+    longint sum;
     int     e;
+
+    sum = 0;
     for (int n = 0; n < Taps; n++) begin
       e = edge_number - Latency - n;
       if (e >= 1 && history[e])
@@ -115,6 +141,10 @@ module decim_bench;
       wanted = reference(cycle);
       checked++;
       density_sum += wanted;
+      if (checked == 1 || wanted < lowest)
+        lowest = wanted;
+      if (checked == 1 || wanted > highest)
+        highest = wanted;
       if (code !== 26'(wanted)) begin
         failures++;
         $display("FAIL %t: code %0d at edge %0d, reference %0d", $time, code, cycle, wanted);
@@ -134,12 +164,13 @@ module decim_bench;
   always @(negedge clk) begin
     #5;
     case (source)
-      Zeros: bs <= 1'b0;
-      Ones:  bs <= 1'b1;
+      Zeros: stimulus <= 1'b0;
+      Ones:  stimulus <= 1'b1;
       Random: begin
         random_state = xorshift(random_state);
-        bs <= random_state < RandomThreshold;
+        stimulus <= random_state < RandomThreshold;
       end
+      default: stimulus <= 1'b0;
     endcase
   end
 
@@ -162,7 +193,8 @@ module decim_bench;
       failures++;
       $display("FAIL %s: %0d codes checked, %0d expected", label, checked, CodesPerCase);
     end
-    $display("%s: %0d codes checked, mean density %.5f, %0d failures", label, checked,
+    $display("%s: %0d codes checked, density %.5f to %.5f, mean %.5f, %0d failures", label, checked,
+             real'(lowest) / FullScale, real'(highest) / FullScale,
              checked ? real'(density_sum) / checked / FullScale : 0.0, failures - earlier);
   endtask
 
@@ -186,6 +218,8 @@ module decim_bench;
   initial begin
     $timeformat(-6, 3, " us", 0);
     #1;
+    run_case(Sine, "sine");
+    model_on = 1'b0;
     run_case(Zeros, "zeros");
     run_case(Ones, "ones");
     run_case(Random, "random");
