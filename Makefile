@@ -5,6 +5,7 @@ SEEDS ?= 20
 PYTHON ?= python3
 CONFIG := signoff/binmod.toml
 GDS := build/binmod_core.gds
+PEX := build/binmod_core.pex.spice
 CROSSINGS := studies/binmod_crossings.toml
 CROSSING_CORNERS := ss_1v32_m40 ff_1v08_125 ss_rcfast_1v08_m40 ss_rcfast_1v32_m40 ff_rcslow_1v08_125 ff_rcslow_1v32_125
 JOBS ?= 2
@@ -14,7 +15,8 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout tran offset extract model agreement mismatch crossings test rules check clean
+
+.PHONY: all netlist layout pex tran offset extract model agreement mismatch crossings test rules check clean
 
 all: netlist
 
@@ -43,23 +45,32 @@ $(GDS): layout/binmod_core.tcl build/binmod_core.spice
 	  { echo "magic failed, see build/layout.log"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@, see build/layout.log"; exit 1; }
 
+# Magic's extraction of the core through signoff, with the fingers of each
+# device merged into one instance of m copies, which simulates three times
+# faster and gives the same delay and power (layout notes).
+pex: $(PEX)
+
+$(PEX): $(GDS) build/binmod_core.spice scripts/merge_fingers.py
+	signoff extract signoff/binmod_core.toml binmod_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/binmod_core.spice $@
+
 tran: netlist
 	signoff sim $(CONFIG) density --corner $(CORNER) --schematic
 
 offset: netlist
 	signoff sim $(CONFIG) comp_offset --corner tt_1v20_27 --samples $(SEEDS) --schematic
 
-extract: netlist layout
+extract: netlist layout pex
 	signoff sim $(CONFIG) density --corner $(CORNER)
 	signoff sim $(CONFIG) comp_offset --corner tt_1v20_27 --samples $(SEEDS)
 
 # The model bench fits the model from the corner's decks on the extracted
 # core, then runs the amplitude and DC sweeps.
-model: netlist layout
+model: netlist layout pex
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model.$(CORNER)
 	@cat build/signoff/model.$(CORNER)/spec/model/$(CORNER)/summary.txt
 
-agreement: netlist layout
+agreement: netlist layout pex
 	signoff sim $(CONFIG) agreement --corner $(CORNER) --out build/signoff/agreement.$(CORNER)
 
 # density at typical on the schematic with fixed mismatch seeds, each seed's error printed
@@ -104,7 +115,7 @@ decim:
 	sh scripts/icarus.sh decim_reset benches/decim_reset.sv $(DECIMATOR) | tee build/icarus/decim_reset.log
 	@grep -q '^unknown_outputs = 0$$' build/icarus/decim_reset.log || { echo "decim_reset failed"; exit 1; }
 
-check: netlist layout test rules
+check: netlist layout pex test rules
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

@@ -3,10 +3,12 @@
 
 Magic extracts every finger of a multi-finger device as its own transistor,
 which makes a modulator transient three times slower than the schematic.
-Fingers that share gate, bulk, model and length, and join the same two nets,
-become one device with the summed width, ng equal to their count and the
-junction areas and perimeters summed net by net. Shorted dummies and every
-capacitor are kept as they are.
+Fingers that share gate, bulk, model, width and length, and join the same two
+nets, become one device with m equal to their count and the junction areas
+and perimeters averaged net by net, which the kit's model multiplies back.
+ng would not do: PSP then takes its own gate-edge junction lengths, which gave
+29 % less drain capacitance than 24 separate fingers. Shorted dummies and
+every capacitor are kept as they are.
 """
 
 import argparse
@@ -17,7 +19,6 @@ from pathlib import Path
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SUMMED = ("w",)
 AREAS = (("ad", "as"), ("pd", "ps"))
 
 
@@ -51,11 +52,10 @@ def merge(lines):
         values = dict(field.split("=", 1) for field in fields[6:])
         if values.get("ng", "1") != "1" or values.get("m", "1") != "1":
             raise MergeError(f"{fields[0]} already has ng or m: {line.strip()}")
-        key = (model, values["l"], gate, bulk, tuple(sorted((drain, source))))
-        device = devices.setdefault(key, {"name": fields[0], "nets": (drain, source), "w": 0.0,
+        key = (model, values["w"], values["l"], gate, bulk, tuple(sorted((drain, source))))
+        device = devices.setdefault(key, {"name": fields[0], "nets": (drain, source),
                                           "fingers": 0, "area": {}, "rest": {}})
         device["fingers"] += 1
-        device["w"] += number(values["w"])
         for drain_key, source_key in AREAS:
             for net, name in ((drain, drain_key), (source, source_key)):
                 device["area"][(net, drain_key)] = device["area"].get((net, drain_key), 0.0) + number(values[name])
@@ -64,14 +64,14 @@ def merge(lines):
                 device["rest"][name] = value
 
     merged = []
-    for (model, length, gate, bulk, _), device in devices.items():
+    for (model, width, length, gate, bulk, _), device in devices.items():
         drain, source = device["nets"]
-        fields = [device["name"], drain, gate, source, bulk, model,
-                  f"w={device['w'] * 1e6:.6g}u", f"l={length}", f"ng={device['fingers']}"]
+        fingers = device["fingers"]
+        fields = [device["name"], drain, gate, source, bulk, model, f"w={width}", f"l={length}", f"m={fingers}"]
         for drain_key, source_key in AREAS:
             scale, unit = (1e12, "p") if drain_key == "ad" else (1e6, "u")
-            fields.append(f"{drain_key}={device['area'].get((drain, drain_key), 0.0) * scale:.6g}{unit}")
-            fields.append(f"{source_key}={device['area'].get((source, drain_key), 0.0) * scale:.6g}{unit}")
+            for net, name in ((drain, drain_key), (source, source_key)):
+                fields.append(f"{name}={device['area'].get((net, drain_key), 0.0) / fingers * scale:.6g}{unit}")
         fields += [f"{name}={value}" for name, value in device["rest"].items()]
         merged.append(" ".join(fields))
     return others, merged, count
