@@ -74,6 +74,11 @@ crossings: netlist
 	done; \
 	exit $$status
 
+# binmod_sinc3 through the kit's stock OpenROAD flow, in build/decim_flow
+.PHONY: decim-flow
+decim-flow:
+	$(PYTHON) scripts/decim_flow.py
+
 # pytest exits 5 when it collected no test, which must fail
 test:
 	@$(PYTHON) -m pytest -q tests; status=$$?; \
