@@ -87,8 +87,16 @@ def corner_timing(work, odb, corner):
         done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
                                str(FLOW_INPUTS / "timing.tcl")],
                               cwd=folder, env=environment, stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode:
+        raise FlowError(f"timing at the {corner} corner failed, see {log}")
+    return corner_slack(folder, corner)
+
+
+def corner_slack(folder, corner):
+    """Worst setup and hold slack of one corner's timing folder."""
+    log = folder / "timing.log"
     text = log.read_text()
-    if done.returncode or re.search(r"(?m)^\[?ERROR", text):
+    if re.search(r"(?m)^\[?ERROR", text):
         raise FlowError(f"timing at the {corner} corner failed, see {log}")
 
     # every net of the routed design carries parasitics
@@ -109,6 +117,13 @@ def corner_timing(work, odb, corner):
         if abs(slack) > 1e6:
             raise FlowError(f"no constrained path at the {corner} corner (slack {slack:g})")
     return setup, hold
+
+
+def worst(slacks):
+    """Least setup and least hold slack over the corners, each from its own corner."""
+    if not slacks:
+        raise FlowError("no corner was timed")
+    return min(setup for setup, _ in slacks.values()), min(hold for _, hold in slacks.values())
 
 
 def design_size(logs):
@@ -151,8 +166,7 @@ def main():
 
     # routed timing, one corner a session
     slacks = {corner: corner_timing(work, odb, corner) for corner in CORNERS}
-    setup = min(setup for setup, _ in slacks.values())
-    hold = min(hold for _, hold in slacks.values())
+    setup, hold = worst(slacks)
     wall = time.monotonic() - start
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
