@@ -57,7 +57,8 @@ because the flow times its own slow and fast corners.
 
 All figures come from the routed layout of binmod_sinc3 with parasitics
 extracted by OpenRCX, in the run `signoff sim signoff/binmod.toml decim_flow
---corner tt_1v20_27`, with other simulations sharing the machine.
+--corner tt_1v20_27` at commit 5c68252. The same command at commit d5e8c0e
+gave the same figures.
 
 | Figure | Slow | Fast | Worst | Limit |
 |---|---|---|---|---|
@@ -70,14 +71,21 @@ ends in the top bits of the first integrator, so its budget is half a period.
 Paths between registers have almost the whole 500 ns. The worst hold path
 runs from filled[1] through two gates to valid, at the fast corner. The
 flow's own final report, which times both corners in one session with the
-platform's nominal extraction rules, gave 235.84 ns and 0.122 ns in the same
+platform's extraction rules, gave 235.84 ns and 0.122 ns in the same
 run.
 
 The block has 2101 standard cells (194 flip-flops, 37 clock buffers and 116
 buffers added by repair) with 27,757 µm² of cell area in a core of 66,378 µm².
-The flow and both timing runs took 166 s of wall time and 255 s of CPU on two
-cores. Detailed routing takes the largest share (81 s of the flow's 122 s),
-and it reached zero violations in its fourth iteration.
+Every flip-flop is an sg13g2_dfrbpq_1, because each flip-flop of the library
+has an asynchronous reset. The synchronous reset goes through logic, and the
+unused RESET_B pins are tied high by 194 tie cells, one each, which the count
+includes.
+
+The flow and both timing runs took 166 s and 175 s of wall time in the two
+runs, and 255 s and 260 s of CPU, on two cores while other simulations kept
+the machine's load near 6 of its 8 cores. Detailed routing takes the largest
+share (81 s and 84 s of the flow's 122 s and 127 s), and it reached zero
+violations in its fourth iteration.
 
 ## Notes
 
