@@ -9,8 +9,11 @@ export VERILOG_FILES = $(abspath $(FLOW_INPUTS)/../../rtl/binmod_sinc3.sv)
 export SDC_FILE = $(FLOW_INPUTS)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# repair at both corners
+# Repair at both corners. The kit also has 1.35 V and 1.65 V views, which
+# lie outside our 1.08 to 1.32 V supply.
 export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
