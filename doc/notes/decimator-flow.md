@@ -57,8 +57,8 @@ because the flow times its own slow and fast corners.
 
 All figures come from the routed layout of binmod_sinc3 with parasitics
 extracted by OpenRCX, in the run `signoff sim signoff/binmod.toml decim_flow
---corner tt_1v20_27` at commit 5c68252. The same command at commit d5e8c0e
-gave the same figures.
+--corner tt_1v20_27` at commit 0443547. The same command at commits d5e8c0e
+and 5c68252 gave the same figures.
 
 | Figure | Slow | Fast | Worst | Limit |
 |---|---|---|---|---|
@@ -81,10 +81,10 @@ has an asynchronous reset. The synchronous reset goes through logic, and the
 unused RESET_B pins are tied high by 194 tie cells, one each, which the count
 includes.
 
-The flow and both timing runs took 166 s and 175 s of wall time in the two
-runs, and 255 s and 260 s of CPU, on two cores while other simulations kept
+The flow and both timing runs took 166 s to 183 s of wall time and 255 s to
+280 s of CPU in those three runs, on two cores while other simulations kept
 the machine's load near 6 of its 8 cores. Detailed routing takes the largest
-share (81 s and 84 s of the flow's 122 s and 127 s), and it reached zero
+share (81 s to 94 s of the flow's 122 s to 139 s), and it reached zero
 violations in its fourth iteration.
 
 ## Notes
