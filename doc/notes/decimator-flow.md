@@ -44,7 +44,7 @@ because the flow times its own slow and fast corners.
 | Derate | 0.95 early, 1.05 late, cell and net delays | in the SDC, so every flow step and the final timing see it |
 | bs input delay | 10 ns max and 0 min after the falling edge of clk | binmod_dff retimes the bitstream on CLK fall, so bs is launched half a period ahead of the edge that takes it |
 | rst_n input and output delays | 100 ns max (20 % of the period), 0 min | a system-side bound, far from binding |
-| Port drive and load | sg13g2_buf_4, 10 fF, fanout 8 at most | the Liberty's fanout limit |
+| Port drive and load | sg13g2_buf_4, 10 fF, fanout 8 at most | a modest driver and load at every port, and the Liberty's fanout limit |
 | HOLD_SLACK_MARGIN | 0.1 ns | the flow repairs hold against its own parasitic estimate, so we keep a margin for the extraction |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 µm | the fanout limit of 8 also binds clock buffers |
 | Tracks | 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5 | the platform's tracks miss the cell grid |
