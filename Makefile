@@ -16,7 +16,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 
-.PHONY: all netlist layout pex tran offset extract model agreement mismatch crossings test rules check clean
+.PHONY: all netlist layout pex tran offset extract model agreement mismatch crossings decim decim-flow test rules check clean
 
 all: netlist
 
@@ -103,9 +103,8 @@ test:
 rules: $(GDS)
 	$(PYTHON) scripts/check_rules.py $(GDS) --top binmod_core
 
-# decimator bench and reset test, logic simulations under Icarus. Both exit 0
-# with their figure printed, so make checks the figure.
-.PHONY: decim
+# Decimator bench and reset test, logic simulations under Icarus, then the
+# flow. The benches exit 0 with their figure printed, so make checks the figure.
 DECIMATOR := rtl/binmod_sinc3.sv
 
 decim:
@@ -114,6 +113,11 @@ decim:
 	@grep -q '^failures = 0$$' build/icarus/decim_bench.log || { echo "decim_bench failed"; exit 1; }
 	sh scripts/icarus.sh decim_reset benches/decim_reset.sv $(DECIMATOR) | tee build/icarus/decim_reset.log
 	@grep -q '^unknown_outputs = 0$$' build/icarus/decim_reset.log || { echo "decim_reset failed"; exit 1; }
+	$(MAKE) decim-flow
+
+# binmod_sinc3 through the kit's stock OpenROAD flow, in build/decim_flow
+decim-flow:
+	$(PYTHON) scripts/decim_flow.py
 
 check: netlist layout pex test rules
 	@status=0; for config in signoff/*.toml; do \
