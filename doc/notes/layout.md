@@ -197,3 +197,35 @@ The tie fault was run by `signoff run signoff/binmod_core.toml --only faults`
    stops on 56 errors and the rule script would never see a GDS. The GDS
    target only draws, and the `layout` target adds the DRC count; the tie
    fault builds the GDS alone and lets `make rules` judge it.
+
+## Merged fingers for simulation
+
+Magic extracts every finger of the core as its own transistor, 224 in all
+against 52 devices in the schematic, and a 320-cycle modulator transient with
+that netlist took 10 min 28 s of CPU at tt_1v20_27 (the power deck). Every
+modulator bench now simulates build/binmod_core.pex.spice instead, which
+`make pex` writes from Magic's extraction (`signoff extract`) with
+scripts/merge_fingers.py: the fingers of a device, which share gate, bulk,
+width, length and the same two nets, become one instance with m equal to their
+count and the junction areas and perimeters averaged net by net. Every
+extracted capacitor is kept, and the four shorted dummies stay as drawn.
+binmod.toml names the file as the core's `extracted` netlist, while
+binmod_core.toml still signs off on Magic's own.
+
+The first merge gave each device ng fingers and the summed areas. PSP then
+takes the gate-edge junction length from the finger count itself, and a test
+deck with 24 separate NMOS fingers against one ng = 24 device showed 72.5 fF
+against 51.7 fF of drain capacitance at the same drain current. With it the
+delay at ss_1v08_m40 read 3.361 ns against 3.516 ns, and power at typical
+19.6 µW against 21.2 µW. With m the test deck gives the same current and
+capacitance to ten digits.
+
+| Run (extracted core, `signoff sim`) | Magic's netlist | Merged, m | CPU |
+|---|---|---|---|
+| power, tt_1v20_27 (µW) | 21.179 | 21.192 | 10 min 28 s against 3 min 37 s |
+| comp_delay, ss_1v08_m40 (ns) | 3.516 | 3.517 | |
+| comp_delay, ss_1v08_m40 at 125 C (ns) | 2.675 | 2.675 | |
+| comp_delay, tt_1v20_27 (ns) | 2.09 (CI run of 448d9ad) | 2.094 | |
+
+The planted input-NMOS fault rebuilds the netlist, the layout and this file,
+so its extracted core carries the faulted device.
