@@ -369,10 +369,9 @@ def agreement_bench(folder):
     transistor = transistor_density.density(folder / "density")
     transistor_cycles = 3 * transistor_density.RISES
 
-    differences, busy = [], 0.0
+    differences = []
     for tag, vin in AGREEMENT_INPUTS.items():
-        bits, took = simulate(verilator, folder, f"agree_{tag}", transistor_density.RISES, dc=vin)
-        busy += took
+        bits, _ = simulate(verilator, folder, f"agree_{tag}", transistor_density.RISES, dc=vin)
         weight = transistor_density.weights()
         model = float(weight @ bits[transistor_density.SETTLE:transistor_density.RISES] / weight.sum())
         print(f"d_{tag}: model {model:.5f}, transistors {transistor[f'd_{tag}']:.5f}")
@@ -380,7 +379,11 @@ def agreement_bench(folder):
         print(f"transistor_d_{tag} = {transistor[f'd_{tag}']:.6g}")
         differences.append(abs(model - transistor[f"d_{tag}"]))
     print(f"density_pct = {max(differences) * 100:.4f}")
-    model_speed = 3 * transistor_density.RISES / busy
+
+    # A 320-cycle model run is mostly start-up, so the model's speed is taken
+    # from one run as long as the amplitude sweep's.
+    _, took = simulate(verilator, folder, "speed", SETTLE + POINTS, dc=0.0)
+    model_speed = (SETTLE + POINTS) / took
     transistor_speed = transistor_cycles / elapsed
     print(f"model_cycles_per_s = {model_speed:.4g}")
     print(f"transistor_cycles_per_s = {transistor_speed:.4g}")
