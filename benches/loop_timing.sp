@@ -44,13 +44,15 @@ tran 20p 2.2u 0 1n
 let hdd = v(half_vdd)[0]
 let href = v(half_ref)[0]
 
-* CLK falls at 351, 851, 1351 and 1851 ns. BS rises after the first and third.
+* CLK falls at 351, 851, 1351 and 1851 ns, and BS rises after the first and
+* third. BS starts where the operating point left the flip-flop, so the edges
+* are counted only from the third fall on.
 meas tran tclk_one when v(clk)=$&hdd fall=3
 meas tran tclk_zero when v(clk)=$&hdd fall=4
-meas tran tbs_one when v(bs)=$&hdd rise=2
-meas tran tbs_zero when v(bs)=$&hdd fall=2
-meas tran tdac_one when v(dacp)=$&href fall=2
-meas tran tdac_zero when v(dacp)=$&href rise=2
+meas tran tbs_one when v(bs)=$&hdd rise=1 from=1.3u
+meas tran tbs_zero when v(bs)=$&hdd fall=1 from=1.8u
+meas tran tdac_one when v(dacp)=$&href fall=1 from=1.3u
+meas tran tdac_zero when v(dacp)=$&href rise=1 from=1.8u
 let clk_to_bs_one_ns = (tbs_one - tclk_one) * 1e9
 let clk_to_bs_zero_ns = (tbs_zero - tclk_zero) * 1e9
 let clk_to_dac_one_ns = (tdac_one - tclk_one) * 1e9

@@ -92,3 +92,9 @@ at 1.36 % FS.
    and the tone's three bins are filled in from the five noise bins on each
    side. A square-wave bitstream (9.54 dB, its third harmonic in band and its
    fifth out) is the test that holds it.
+3. loop_timing counted BS's second rise as the one after the third CLK fall.
+   At ss_1v08_m40 with the merged-finger netlist the operating point left the
+   flip-flop's Q high, so BS had no first rise, the measure failed and the
+   agreement bench stopped (`signoff sim signoff/binmod.toml agreement
+   --corner ss_1v08_m40`). The deck now counts BS and DACP edges from the
+   third CLK fall on.
