@@ -48,6 +48,16 @@ let power = -(v(vdd_src)*i(vsup) + v(vref_in)*i(vref_src))
 meas tran power_avg avg power from=32.1u to=160.1u
 let power_uw = power_avg*1e6
 echo "power_uw = $&power_uw"
+
+* the same window split by supply, for the datasheet
+let power_vdd = -v(vdd_src)*i(vsup)
+let power_vref = -v(vref_in)*i(vref_src)
+meas tran power_vdd_avg avg power_vdd from=32.1u to=160.1u
+meas tran power_vref_avg avg power_vref from=32.1u to=160.1u
+let power_vdd_uw = power_vdd_avg*1e6
+let power_vref_uw = power_vref_avg*1e6
+echo "power_vdd_uw = $&power_vdd_uw"
+echo "power_vref_uw = $&power_vref_uw"
 .endc
 
 .end
