@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout tran offset extract model agreement mismatch crossings test rules check clean
+.PHONY: all netlist layout tran offset extract model agreement mismatch crossings offset-share record datasheet test rules check clean
 
 all: netlist
 
@@ -82,6 +82,20 @@ crossings: netlist
 	  done; \
 	done; \
 	exit $$status
+
+# each device group's share of the offset, on the schematic, outside CI
+offset-share: netlist
+	$(PYTHON) scripts/offset_share.py --jobs 3
+
+# RUN is a finished signoff run, EXTRA_RUNS any signoff sim folders (model,
+# agreement, power) whose figures the datasheet shows
+RUN ?= build/signoff/binmod
+EXTRA_RUNS ?=
+record:
+	$(PYTHON) scripts/record_runs.py $(RUN) $(EXTRA_RUNS)
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 # pytest exits 5 when it collected no test, which must fail
 test:

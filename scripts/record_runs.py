@@ -143,20 +143,20 @@ def stamp(path):
     return moment.strftime("%Y-%m-%d %H:%M UTC")
 
 
-def rows_of(config):
-    """Every [[spec]] row of a configuration and the files that it includes."""
-    rows, seen, queue = [], set(), [config]
-    while queue:
-        path = queue.pop(0)
-        if path in seen:
-            continue
-        seen.add(path)
-        data = tomllib.loads(need(path).read_text())
-        includes = data.get("include", [])
-        queue.extend(ROOT / name for name in ([includes] if isinstance(includes, str) else includes))
-        for row in data.get("spec", []):
-            rows.append([row["name"], row.get("about", ""), row["figure"], row.get("min", ""),
-                         row.get("max", ""), row.get("unit", ""), "yes" if row.get("stretch") else "no"])
+def rows_of(config, seen=None):
+    """Every [[spec]] row of a configuration, those of the files that it includes first."""
+    seen = set() if seen is None else seen
+    if config in seen:
+        return []
+    seen.add(config)
+    data = tomllib.loads(need(config).read_text())
+    includes = data.get("include", [])
+    rows = []
+    for name in [includes] if isinstance(includes, str) else includes:
+        rows += rows_of(ROOT / name, seen)
+    for row in data.get("spec", []):
+        rows.append([row["name"], row.get("about", ""), row["figure"], row.get("min", ""),
+                     row.get("max", ""), row.get("unit", ""), "yes" if row.get("stretch") else "no"])
     return rows
 
 

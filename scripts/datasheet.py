@@ -1,0 +1,506 @@
+#!/usr/bin/env python3
+"""Build doc/datasheet.md and its figures from doc/records/ alone."""
+
+import argparse
+import csv
+import io
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt_1v20_27", "ss_1v08_125", "ss_1v08_m40", "ff_1v32_m40"]
+DENSITY_INPUTS = {"d_m400": -0.4, "d_0": 0.0, "d_p400": 0.4}
+FULL_SCALE_V = 1.0
+
+
+class RecordError(Exception):
+    """A record that exists but can't be read."""
+
+
+def missing(reason):
+    return f"not recorded ({reason})"
+
+
+# reading the records
+
+def read_csv(path, header):
+    """Rows of a record as dicts, comment lines skipped. None when the file is absent."""
+    if not path.is_file():
+        return None
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise RecordError(f"{path.name} is empty")
+    reader = csv.reader(io.StringIO("\n".join(lines)))
+    found = next(reader)
+    if found != header:
+        raise RecordError(f"{path.name} has the header {found}, expected {header}")
+    rows = []
+    for number, row in enumerate(reader, start=2):
+        if len(row) != len(header):
+            raise RecordError(f"{path.name} line {number} has {len(row)} fields, expected {len(header)}")
+        rows.append(dict(zip(header, row)))
+    return rows
+
+
+def number(text, where):
+    try:
+        return float(text)
+    except ValueError:
+        raise RecordError(f"{where}: {text!r} is not a number")
+
+
+def read_table(path):
+    """Status of each row in signoff's table.md, by about text and limit."""
+    if not path.is_file():
+        return {}
+    status = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise RecordError(f"{path.parent.name}/{path.name}: can't read {line!r}")
+        status[(cells[0], cells[1])] = cells[7]
+    return status
+
+
+def read_runs(path):
+    """The runs named in run.txt, in order, with the record's own lines."""
+    if not path.is_file():
+        return None
+    runs, info = [], {}
+    for line in path.read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        key, _, value = line.partition(" = ")
+        if not value:
+            raise RecordError(f"run.txt: can't read {line!r}")
+        if key == "run":
+            parts = [part.strip() for part in value.split("|")]
+            if len(parts) != 5:
+                raise RecordError(f"run.txt: can't read {line!r}")
+            runs.append(dict(zip(["label", "folder", "kind", "verdict", "finished"], parts)))
+        else:
+            info.setdefault(key, []).append(value)
+    return runs, info
+
+
+class Records:
+    def __init__(self, folder):
+        self.folder = folder
+        runs = read_runs(folder / "run.txt")
+        self.runs, self.info = runs if runs else ([], {})
+        self.order = [run["label"] for run in self.runs]
+        self.rows = read_csv(folder / "rows.csv", ["row", "about", "figure", "min", "max", "unit", "stretch"])
+        values = {}
+        main = read_csv(folder / "values.csv", ["row", "where", "value", "unit", "netlist"])
+        if main is not None and self.order:
+            values[self.order[0]] = (main, read_table(folder / "table.md"))
+        for label in self.order[1:]:
+            extra = read_csv(folder / "runs" / label / "values.csv", ["row", "where", "value", "unit", "netlist"])
+            if extra is not None:
+                values[label] = (extra, read_table(folder / "runs" / label / "table.md"))
+        self.values = values
+        self.figures = read_csv(folder / "figures.csv", ["bench", "where", "name", "value", "view", "run"])
+        for row in self.figures or []:
+            row["number"] = number(row["value"], f"figures.csv {row['bench']} {row['name']}")
+        self.share = read_csv(folder / "offset_share.csv",
+                              ["group", "devices", "seeds", "runs", "sigma_mv", "mean_mv", "share_pct", "view"])
+        self.samples = read_csv(folder / "offset_share_samples.csv", ["group", "seed", "offset_mv"])
+
+    def figure(self, bench, name, where):
+        """The value printed last under a name, from the earliest run in run.txt that has it."""
+        hits = [row for row in self.figures or [] if row["bench"] == bench and row["name"] == name
+                and row["where"] == where]
+        if not hits:
+            return None
+        rank = {label: index for index, label in enumerate(self.order)}
+        first = min(rank.get(row["run"], len(rank)) for row in hits)
+        return [row for row in hits if rank.get(row["run"], len(rank)) == first][-1]
+
+    def model(self, corner, name, header):
+        return read_csv(self.folder / "model" / corner / name, header)
+
+
+# formatting
+
+def fmt(value, digits=3):
+    return f"{value:.{digits}g}" if abs(value) < 10 ** digits else f"{value:.0f}"
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=80, metadata={"Software": None})
+    plt.close(figure)
+
+
+def small_figure(width=6.0, height=3.2):
+    figure, axes = plt.subplots(figsize=(width, height))
+    axes.grid(True, linewidth=0.4, alpha=0.5)
+    return figure, axes
+
+
+# sections
+
+def describe():
+    return """Binmod is a second-order continuous-time sigma-delta modulator for the
+housekeeping ADC of a processor die, on IHP SG13G2. Its loop filter is two
+passive RC poles with no amplifier, its quantizer is a dynamic comparator of
+two cross-coupled OR-AND-Invert gates with a NAND set-reset latch, and inverter
+DACs on a 1.0 V reference close the loop. It turns a differential input of
+±1.0 V full scale into a bitstream at 2 MHz, and the sinc3 decimator
+binmod_sinc3 turns that bitstream into 26-bit codes at 5 kHz."""
+
+
+def pins():
+    modulator = [
+        ("VINP, VINN", "analog in", "differential input, 0.6 V common mode, 1 kΩ source a side"),
+        ("CLK", "in", "2 MHz modulator clock, 0 to VDD"),
+        ("BS", "out", "bitstream, changes on the falling edge of CLK"),
+        ("VDD", "supply", "1.08 to 1.32 V"),
+        ("VREF", "supply", "1.0 V DAC reference from outside the IP"),
+        ("VSS", "ground", ""),
+    ]
+    decimator = [
+        ("clk", "in", "the modulator clock, BS sampled on its rising edge"),
+        ("rst_n", "in", "synchronous reset, active low"),
+        ("bs", "in", "bitstream from BS"),
+        ("code[25:0]", "out", "sinc3 sum of 400³ weighted bits, 0 to 64,000,000"),
+        ("valid", "out", "high for one clock with each new code"),
+    ]
+    return "\n\n".join([
+        "The modulator is the SPICE subcircuit binmod (spice/binmod.spice).",
+        table(["Pin", "Direction", "Function"], modulator),
+        "The decimator is the SystemVerilog module binmod_sinc3 (rtl/binmod_sinc3.sv). "
+        "Its ones-density is code / 64,000,000. After reset, valid stays low until the whole "
+        "kernel holds bits taken after reset.",
+        table(["Port", "Direction", "Function"], decimator),
+    ])
+
+
+def conditions():
+    rows = [
+        ("Supply VDD", "1.08 to 1.32 V, 1.2 V typical"),
+        ("Temperature", "-40 to 125 °C"),
+        ("Reference VREF", "1.0 V"),
+        ("Input common mode", "0.6 V through 1 kΩ a side"),
+        ("Full scale", "±1.0 V differential"),
+        ("Clock", "2 MHz"),
+        ("Signal band", "2.5 kHz"),
+        ("Decimation", "sinc3 by 400, codes at 5 kHz"),
+        ("Ideal transfer", "ones-density 0.5 + Vin / 2 V"),
+    ]
+    return table(["Condition", "Value"], rows)
+
+
+def figure_conditions(records):
+    corners = [
+        ("tt_1v20_27", "typical", "1.20", "27", "typical"),
+        ("ss_1v08_125", "slow", "1.08", "125", "worst case"),
+        ("ss_1v08_m40", "slow", "1.08", "-40", "worst case"),
+        ("ff_1v32_m40", "fast", "1.32", "-40", "best case"),
+    ]
+    text = [
+        "Every figure is taken at one of four corners, with VREF at 1.0 V. The density-shift row "
+        "moves VDD from 1.08 to 1.32 V at -40 and 125 °C within each corner.",
+        table(["Corner", "MOS", "VDD (V)", "Temperature (°C)", "Resistors and capacitors"], corners),
+        "Each figure names its view. A model figure comes from the real-number model, fitted at "
+        "its corner from the comparator and loop-filter benches. An extracted-core figure "
+        "simulates binmod_core from its extracted layout (capacitance only) with the schematics "
+        "of the other blocks. A schematic figure simulates every block from its schematic. "
+        "Comparator and resistor noise are .noise estimates, because ngspice has no periodic "
+        "noise analysis.",
+    ]
+    if not records.runs:
+        text.append("The runs are " + missing("doc/records/run.txt is missing") + ".")
+        return "\n\n".join(text)
+    rows = [(run["label"], run["kind"], run["verdict"], run["finished"]) for run in records.runs]
+    text.append(f"The records were taken at commit {records.info.get('commit', ['unknown'])[0]} "
+                f"on {records.info.get('recorded', ['an unknown date'])[0]}, from these runs:")
+    text.append(table(["Run", "Command", "Verdict", "Finished"], rows))
+    for changed in records.info.get("changed_since", []):
+        label, _, files = changed.partition(" | ")
+        text.append(f"Note that {files} changed after run {label}, which used the earlier version.")
+    return "\n\n".join(text)
+
+
+def row_view(records, figure):
+    bench, _, name = figure.partition(".")
+    for row in records.figures or []:
+        if row["bench"] == bench and row["name"] == name:
+            return row["view"]
+    return "model" if bench == "model" else "not recorded"
+
+
+def status_word(text):
+    return re.sub(r" on the (schematic|model|layout)", "", text).replace(" (stretch)", "")
+
+
+def results(records):
+    if records.rows is None:
+        return missing("doc/records/rows.csv is missing")
+    if not records.values:
+        return missing("doc/records/values.csv is missing")
+    lines = []
+    for row in records.rows:
+        limit_value = row["max"] or row["min"]
+        limit = f"{'≤' if row['max'] else '≥'} {fmt(number(limit_value, 'rows.csv'), 4)}"
+        key_limit = f"{'at most' if row['max'] else 'at least'} {number(limit_value, 'rows.csv'):g}"
+        found = []
+        for label in records.order:
+            if label in records.values:
+                values, _ = records.values[label]
+                found += [(number(item["value"], f"values.csv {row['row']}"), item["where"], label)
+                          for item in values if item["row"] == row["row"]]
+        name = row["about"] + (" (stretch)" if row["stretch"] == "yes" else "")
+        unit = row["unit"]
+        if not found:
+            lines.append((name, f"{limit} {unit}".strip(), missing("no recorded run measured it"), "", "", "", ""))
+            continue
+        worst = max(found) if row["max"] else min(found)
+        status = records.values[worst[2]][1].get((row["about"], key_limit))
+        lines.append((name, f"{limit} {unit}".strip(), fmt(worst[0], 4), worst[1], row_view(records, row["figure"]),
+                      status_word(status) if status else "not recorded", worst[2]))
+    return table(["Row", "Limit", "Worst", "Where", "View", "Status", "Run"], lines)
+
+
+def sndr_curves(records, out):
+    header = ["amplitude_dbfs", "sndr_db"]
+    curves = {corner: records.model(corner, "sndr.csv", header) for corner in CORNERS}
+    have = {corner: rows for corner, rows in curves.items() if rows}
+    lacking = [corner for corner in CORNERS if corner not in have]
+    if not have:
+        return missing("no model run recorded sndr.csv")
+    figure, axes = small_figure()
+    rows = []
+    for corner, data in have.items():
+        points = [(number(item["amplitude_dbfs"], "sndr.csv"), number(item["sndr_db"], "sndr.csv")) for item in data]
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker=".", label=corner)
+        peak = max(points, key=lambda p: p[1])
+        rows.append((corner, fmt(peak[1], 4), f"{peak[0]:g}", records_run(records, "model", corner)))
+    axes.axhline(66, color="black", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("Input amplitude (dBFS)")
+    axes.set_ylabel("SNDR in 2.5 kHz (dB)")
+    axes.legend(fontsize=7)
+    save(figure, out / "sndr.png")
+    text = ["SNDR against the amplitude of a 579.8 Hz tone, on the model at each corner. The dashed "
+            "line is the specification's 66 dB.",
+            "![SNDR against amplitude, model](datasheet/sndr.png)",
+            table(["Corner", "Peak SNDR (dB)", "At (dBFS)", "Run"], rows)]
+    if lacking:
+        text.append(f"SNDR at {', '.join(lacking)} is {missing('no model run at that corner')}.")
+    return "\n\n".join(text)
+
+
+def records_run(records, bench, corner):
+    for row in records.figures or []:
+        if row["bench"] == bench and row["where"] == corner:
+            return row["run"]
+    return "not recorded"
+
+
+def spectrum(records, out):
+    header = ["frequency_hz", "level_dbfs"]
+    for corner in CORNERS:
+        data = records.model(corner, "peak_spectrum.csv", header)
+        if data:
+            break
+    else:
+        reasons = [item for item in records.info.get("model_missing", []) if "peak_spectrum" in item]
+        reason = "the model runs left no peak_spectrum.csv" if reasons else "no model run recorded it"
+        return "The spectrum at the peak is " + missing(reason) + "."
+    points = [(number(item["frequency_hz"], "peak_spectrum.csv"), number(item["level_dbfs"], "peak_spectrum.csv"))
+              for item in data]
+    figure, axes = small_figure()
+    axes.semilogx([p[0] for p in points if p[0] > 0], [p[1] for p in points if p[0] > 0], linewidth=0.6)
+    axes.axvline(2500, color="black", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Level (dBFS)")
+    save(figure, out / "spectrum.png")
+    return (f"The bitstream's spectrum at the peak SNDR, on the model at {corner} (run "
+            f"{records_run(records, 'model', corner)}). The dashed line is the band edge.\n\n"
+            "![Spectrum at the peak, model](datasheet/spectrum.png)")
+
+
+def transfer(records, out):
+    header = ["vin_v", "density", "error_pct_fs"]
+    figure, axes = small_figure()
+    plotted, notes, points_rows = [], [], []
+    for corner in CORNERS:
+        data = records.model(corner, "dc_sweep.csv", header)
+        if not data:
+            notes.append(f"the model's DC sweep at {corner} is {missing('no model run at that corner')}")
+            continue
+        line = axes.plot([number(item["vin_v"], "dc_sweep.csv") for item in data],
+                         [number(item["error_pct_fs"], "dc_sweep.csv") for item in data], label=f"model {corner}")
+        points = []
+        for name, vin in DENSITY_INPUTS.items():
+            hit = records.figure("density", name, corner)
+            if hit:
+                error = (hit["number"] - (0.5 + vin / (2 * FULL_SCALE_V))) * 100
+                points.append((vin, error))
+                points_rows.append((corner, f"{vin * 1000:+.0f}", f"{hit['number']:.5f}", f"{error:+.3f}",
+                                    hit["view"], hit["run"]))
+        if points:
+            axes.plot([p[0] for p in points], [p[1] for p in points], linestyle="none", marker="o",
+                      color=line[0].get_color(), label=f"transistors {corner}")
+        else:
+            notes.append(f"the transistor points at {corner} are {missing('no density run at that corner')}")
+        plotted.append(corner)
+    if not plotted:
+        plt.close(figure)
+        return "The DC transfer is " + missing("no model run recorded dc_sweep.csv") + "."
+    axes.set_xlabel("Differential input (V)")
+    axes.set_ylabel("Ones-density error (% FS)")
+    axes.legend(fontsize=6, ncol=2)
+    save(figure, out / "transfer.png")
+    text = ["The ones-density error against 0.5 + Vin / 2 V over DC inputs from -0.8 to +0.8 V, "
+            "on the model (lines), with the whole modulator on transistors at -400, 0 and +400 mV "
+            "(points). The model's runs are named in the SNDR table above.",
+            "![DC transfer error, model and transistors](datasheet/transfer.png)"]
+    if points_rows:
+        text.append(table(["Corner", "Vin (mV)", "Ones-density", "Error (% FS)", "View", "Run"], points_rows))
+    if notes:
+        text.append("Note that " + ", and ".join(notes) + ".")
+    return "\n\n".join(text)
+
+
+def comparator(records, out):
+    rows, delays, noises = [], [], []
+    for corner in CORNERS:
+        delay = records.figure("comp_delay", "delay_ns", corner) or records.figure("model/comp_delay", "delay_ns", corner)
+        noise = records.figure("model/comp_noise", "noise_uv", corner) or records.figure("comp_noise", "noise_uv", corner)
+        delays.append(delay["number"] if delay else None)
+        noises.append(noise["number"] if noise else None)
+        rows.append((corner,
+                     fmt(delay["number"]) if delay else missing("no comp_delay run"),
+                     f"{delay['view']}, {delay['run']}" if delay else "",
+                     fmt(noise["number"]) if noise else missing("no comp_noise run"),
+                     f"{noise['view']}, {noise['run']}" if noise else ""))
+    text = ["The comparator's delay from the evaluate edge at ±5 mV overdrive, worst polarity, and "
+            "its input-referred noise a decision. The noise is a .noise estimate that includes the "
+            "30 kΩ source resistance.",
+            table(["Corner", "Delay (ns)", "View, run", "Noise (µV rms)", "View, run"], rows)]
+    if any(value is not None for value in delays + noises):
+        figure, (left, right) = plt.subplots(1, 2, figsize=(6.0, 2.6))
+        for axes, values, label, limit in ((left, delays, "Delay (ns)", 5.0), (right, noises, "Noise (µV rms)", 200.0)):
+            shown = [(corner, value) for corner, value in zip(CORNERS, values) if value is not None]
+            axes.bar([corner for corner, _ in shown], [value for _, value in shown], color="tab:blue")
+            axes.axhline(limit, color="black", linewidth=0.8, linestyle="--")
+            axes.set_ylabel(label)
+            axes.tick_params(axis="x", labelsize=6, rotation=20)
+        save(figure, out / "comparator.png")
+        text.append("The dashed lines are the specification's 5 ns delay limit and the 200 µV noise budget.")
+        text.append("![Comparator delay and noise by corner](datasheet/comparator.png)")
+    return "\n\n".join(text)
+
+
+def offset(records, out):
+    if records.share is None:
+        return "The offset spread and its shares are " + missing("doc/records/offset_share.csv is missing") + "."
+    rows, groups = [], []
+    for item in records.share:
+        rows.append((item["group"].replace("_", " "), item["devices"], item["seeds"],
+                     item["sigma_mv"], item["share_pct"], item["view"]))
+        if item["group"] not in ("all_devices", "sum_of_groups", "no_device"):
+            groups.append((item["group"].replace("_", " "), number(item["share_pct"], "offset_share.csv")))
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 2.8))
+    reference = [number(item["offset_mv"], "offset_share_samples.csv") for item in records.samples or []
+                 if item["group"] == "all_devices"]
+    if reference:
+        left.hist(reference, bins=8, color="tab:blue")
+        left.set_xlabel("Offset, every device (mV)")
+        left.set_ylabel("Seeds")
+    right.barh([name for name, _ in groups], [share for _, share in groups], color="tab:orange")
+    right.set_xlabel("Share of the variance (%)")
+    right.tick_params(axis="y", labelsize=6)
+    save(figure, out / "offset.png")
+    seeds = next((item["seeds"] for item in records.share if item["group"] == "all_devices"), "")
+    return "\n\n".join([
+        "The comparator's offset on the schematic at tt_1v20_27, from comp_offset with the kit's "
+        "mismatch models. The group rows switch mismatch on in one device group at a time "
+        "(mm_ok=0 on every other device) and give each group's sigma and its share of the "
+        f"variance with every device on (seeds {seeds}). The sum row adds the groups' variances, "
+        "so it shows how far the groups add up to the whole. The run is `make offset-share`.",
+        table(["Group", "Devices", "Seeds", "Sigma (mV)", "Share (%)", "View"], rows),
+        "![Offset spread and each group's share](datasheet/offset.png)",
+    ])
+
+
+def power(records):
+    total = records.figure("power", "power_uw", "tt_1v20_27")
+    rows = [("VDD and VREF together", fmt(total["number"]) if total else missing("no power run"),
+             f"{total['view']}, {total['run']}" if total else "")]
+
+    # the split comes from the latest run that printed it, with its own total
+    split = [row for row in records.figures or [] if row["bench"] == "power" and row["where"] == "tt_1v20_27"
+             and row["name"] == "power_vdd_uw"]
+    if split:
+        label = split[-1]["run"]
+        for name, supply in (("power_vdd_uw", "VDD"), ("power_vref_uw", "VREF"), ("power_uw", "VDD and VREF together")):
+            hits = [row for row in records.figures if row["bench"] == "power" and row["run"] == label
+                    and row["name"] == name and row["where"] == "tt_1v20_27"]
+            rows.append((supply, fmt(hits[-1]["number"]) if hits else missing(f"run {label} printed no {name}"),
+                         f"{hits[-1]['view']}, {label}" if hits else ""))
+    else:
+        for supply in ("VDD", "VREF"):
+            rows.append((supply, missing("no recorded power run prints the split by supply"), ""))
+    return "\n\n".join([
+        "Power at tt_1v20_27 with 0 V input, averaged over the 256 clock cycles after the first 64.",
+        table(["Supply", "Power (µW)", "View, run"], rows),
+    ])
+
+
+def layout():
+    return ("binmod_core as drawn by layout/binmod_core.tcl, 131.8 by 21.2 µm. The input pairs are "
+            "common-centroid with dummies.\n\n![binmod_core layout](binmod_core_layout.png)")
+
+
+def build(records_folder, document, figures):
+    records = Records(records_folder)
+    figures.mkdir(parents=True, exist_ok=True)
+    sections = [
+        "# Binmod datasheet",
+        "This file is generated by `make datasheet` (scripts/datasheet.py) from doc/records/.",
+        describe(),
+        "## Pins\n\n" + pins(),
+        "## Operating conditions\n\n" + conditions(),
+        "## Conditions of the figures\n\n" + figure_conditions(records),
+        "## Results\n\nEvery row of the specification with its worst recorded value.\n\n" + results(records),
+        "## SNDR\n\n" + sndr_curves(records, figures),
+        "## Spectrum\n\n" + spectrum(records, figures),
+        "## DC transfer\n\n" + transfer(records, figures),
+        "## Comparator delay and noise\n\n" + comparator(records, figures),
+        "## Comparator offset\n\n" + offset(records, figures),
+        "## Power\n\n" + power(records),
+        "## Layout\n\n" + layout(),
+    ]
+    document.write_text("\n\n".join(sections) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--records", type=Path, default=ROOT / "doc" / "records")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.md")
+    args = parser.parse_args(argv)
+    try:
+        build(args.records, args.out, args.out.parent / "datasheet")
+    except RecordError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
