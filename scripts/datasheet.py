@@ -169,13 +169,13 @@ def pins():
         ("BS", "out", "bitstream, changes on the falling edge of CLK"),
         ("VDD", "supply", "1.08 to 1.32 V"),
         ("VREF", "supply", "1.0 V DAC reference from outside the IP"),
-        ("VSS", "ground", ""),
+        ("VSS", "ground", "ground of VDD and VREF"),
     ]
     decimator = [
         ("clk", "in", "the modulator clock, BS sampled on its rising edge"),
         ("rst_n", "in", "synchronous reset, active low"),
         ("bs", "in", "bitstream from BS"),
-        ("code[25:0]", "out", "sinc3 sum of 400³ weighted bits, 0 to 64,000,000"),
+        ("code[25:0]", "out", "bitstream weighted by the sinc3 kernel, 0 to 64,000,000"),
         ("valid", "out", "high for one clock with each new code"),
     ]
     return "\n\n".join([
@@ -387,9 +387,10 @@ def comparator(records, out):
                      f"{delay['view']}, {delay['run']}" if delay else "",
                      fmt(noise["number"]) if noise else missing("no comp_noise run"),
                      f"{noise['view']}, {noise['run']}" if noise else ""))
-    text = ["The comparator's delay from the evaluate edge at ±5 mV overdrive, worst polarity, and "
-            "its input-referred noise a decision. The noise is a .noise estimate that includes the "
-            "30 kΩ source resistance.",
+    text = ["The comparator's delay from the clock's rising edge to the latch output, at ±5 mV "
+            "overdrive after a 50 mV decision the other way, worst polarity, and its input-referred "
+            "noise a decision. The noise is a .noise estimate that includes the loop filter's "
+            "source resistance.",
             table(["Corner", "Delay (ns)", "View, run", "Noise (µV rms)", "View, run"], rows)]
     if any(value is not None for value in delays + noises):
         figure, (left, right) = plt.subplots(1, 2, figsize=(6.0, 2.6))

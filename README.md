@@ -114,6 +114,9 @@ make extract              # density and offset again with the extracted core
 make mismatch             # density at typical with 5 fixed mismatch seeds (schematic), each seed's error
 make rules                # LU.b and wide-metal spacing on build/binmod_core.gds
 make crossings            # density and the short benches at the crossing corners, outside CI
+make offset-share         # each device group's share of the offset sigma (schematic), outside CI
+make record RUN=build/signoff/binmod   # copy a finished run's figures into doc/records/
+make datasheet            # doc/datasheet.md and its figures from doc/records/ alone
 make check                # the tests: pytest, the layout rules, then signoff run on each configuration
 ```
 

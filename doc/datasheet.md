@@ -21,7 +21,7 @@ The modulator is the SPICE subcircuit binmod (spice/binmod.spice).
 | BS | out | bitstream, changes on the falling edge of CLK |
 | VDD | supply | 1.08 to 1.32 V |
 | VREF | supply | 1.0 V DAC reference from outside the IP |
-| VSS | ground |  |
+| VSS | ground | ground of VDD and VREF |
 
 The decimator is the SystemVerilog module binmod_sinc3 (rtl/binmod_sinc3.sv). Its ones-density is code / 64,000,000. After reset, valid stays low until the whole kernel holds bits taken after reset.
 
@@ -30,7 +30,7 @@ The decimator is the SystemVerilog module binmod_sinc3 (rtl/binmod_sinc3.sv). It
 | clk | in | the modulator clock, BS sampled on its rising edge |
 | rst_n | in | synchronous reset, active low |
 | bs | in | bitstream from BS |
-| code[25:0] | out | sinc3 sum of 400³ weighted bits, 0 to 64,000,000 |
+| code[25:0] | out | bitstream weighted by the sinc3 kernel, 0 to 64,000,000 |
 | valid | out | high for one clock with each new code |
 
 ## Operating conditions
@@ -137,7 +137,7 @@ The ones-density error against 0.5 + Vin / 2 V over DC inputs from -0.8 to +0.8 
 
 ## Comparator delay and noise
 
-The comparator's delay from the evaluate edge at ±5 mV overdrive, worst polarity, and its input-referred noise a decision. The noise is a .noise estimate that includes the 30 kΩ source resistance.
+The comparator's delay from the clock's rising edge to the latch output, at ±5 mV overdrive after a 50 mV decision the other way, worst polarity, and its input-referred noise a decision. The noise is a .noise estimate that includes the loop filter's source resistance.
 
 | Corner | Delay (ns) | View, run | Noise (µV rms) | View, run |
 |---|---|---|---|---|
