@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt_1v20_27", "ss_1v08_125", "ss_1v08_m40", "ff_1v32_m40"]
 DENSITY_INPUTS = {"d_m400": -0.4, "d_0": 0.0, "d_p400": 0.4}
 FULL_SCALE_V = 1.0
+OFFSET_STEP_MV = 0.25
 
 
 class RecordError(Exception):
@@ -414,12 +415,14 @@ def offset(records, out):
         rows.append((item["group"].replace("_", " "), item["devices"], item["seeds"],
                      item["sigma_mv"], item["share_pct"], item["view"]))
         if item["group"] not in ("all_devices", "sum_of_groups", "no_device"):
-            groups.append((item["group"].replace("_", " "), number(item["share_pct"], "offset_share.csv")))
+            groups.append((item["devices"], number(item["share_pct"], "offset_share.csv")))
     figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 2.8))
     reference = [number(item["offset_mv"], "offset_share_samples.csv") for item in records.samples or []
                  if item["group"] == "all_devices"]
     if reference:
-        left.hist(reference, bins=8, color="tab:blue")
+        step = OFFSET_STEP_MV
+        edges = [min(reference) - step / 2 + step * k for k in range(int((max(reference) - min(reference)) / step) + 2)]
+        left.hist(reference, bins=edges, color="tab:blue")
         left.set_xlabel("Offset, every device (mV)")
         left.set_ylabel("Seeds")
     right.barh([name for name, _ in groups], [share for _, share in groups], color="tab:orange")
@@ -433,6 +436,10 @@ def offset(records, out):
         "(mm_ok=0 on every other device) and give each group's sigma and its share of the "
         f"variance with every device on (seeds {seeds}). The sum row adds the groups' variances, "
         "so it shows how far the groups add up to the whole. The run is `make offset-share`.",
+        f"Note that comp_offset resolves the offset in steps of {OFFSET_STEP_MV} mV (the mean of two "
+        "crossings of a ramp that moves 0.5 mV a decision), so a group whose sigma is well below "
+        "that step reads as zero or as one step. A sigma from ten seeds is itself uncertain by "
+        "about a quarter, which is why the groups need not add up to exactly 100 %.",
         table(["Group", "Devices", "Seeds", "Sigma (mV)", "Share (%)", "View"], rows),
         "![Offset spread and each group's share](datasheet/offset.png)",
     ])

@@ -152,7 +152,26 @@ The dashed lines are the specification's 5 ns delay limit and the 200 µV noise 
 
 ## Comparator offset
 
-The offset spread and its shares are not recorded (doc/records/offset_share.csv is missing).
+The comparator's offset on the schematic at tt_1v20_27, from comp_offset with the kit's mismatch models. The group rows switch mismatch on in one device group at a time (mm_ok=0 on every other device) and give each group's sigma and its share of the variance with every device on (seeds 1-20). The sum row adds the groups' variances, so it shows how far the groups add up to the whole. The run is `make offset-share`.
+
+Note that comp_offset resolves the offset in steps of 0.25 mV (the mean of two crossings of a ramp that moves 0.5 mV a decision), so a group whose sigma is well below that step reads as zero or as one step. A sigma from ten seeds is itself uncertain by about a quarter, which is why the groups need not add up to exactly 100 %.
+
+| Group | Devices | Seeds | Sigma (mV) | Share (%) | View |
+|---|---|---|---|---|---|
+| input pmos | input PMOS M1, M7 | 1-10 | 0.1290 | 4.1 | schematic |
+| cross pmos | cross-coupled PMOS M2, M8 | 1-10 | 0.3175 | 24.7 | schematic |
+| precharge pmos | precharge PMOS M3, M9 | 1-10 | 0.1323 | 4.3 | schematic |
+| input nmos | input NMOS M4, M10 | 1-10 | 0.3828 | 35.9 | schematic |
+| cross nmos | cross-coupled NMOS M5, M11 | 1-10 | 0.2308 | 13.1 | schematic |
+| evaluate nmos | evaluate NMOS M6, M12 | 1-10 | 0.2495 | 15.2 | schematic |
+| buffers | buffers M13 to M20 | 1-10 | 0.2190 | 11.8 | schematic |
+| latch | NAND latch M21 to M28 | 1-10 | 0.0000 | 0.0 | schematic |
+| clock and flipflop | binmod_clkbuf and binmod_dff | 1-10 | 0.0001 | 0.0 | schematic |
+| sum of groups | root sum of squares of the groups | 1-10 | 0.6671 | 109.0 | schematic |
+| all devices | every device | 1-20 | 0.6388 | 100.0 | schematic |
+| no device | mm_ok=0 on every device | 1-2 | 0.0000 | 0.0 | schematic |
+
+![Offset spread and each group's share](datasheet/offset.png)
 
 ## Power
 
