@@ -1,0 +1,105 @@
+# Datasheet, recorded runs and the offset share study
+
+The datasheet (doc/datasheet.md) is built by `make datasheet` from the files in
+doc/records/ alone, so it needs no simulation and builds in a fresh clone in
+about a second. The records come from finished signoff runs through `make
+record RUN=<signoff run folder> EXTRA_RUNS="<signoff sim folders>"`, which
+copies the run's spec/table.md and spec/values.csv unchanged, collects every
+`name = value` line of every bench run's run.log, post.log and command.log into
+figures.csv with its bench, corner, view and run, copies the model's sndr.csv,
+dc_sweep.csv and, where the bench wrote them, peak_spectrum.csv and summary.txt
+at each corner, lists the configuration's rows in rows.csv, and names the runs
+in run.txt with the project's commit at record time and each run's verdict.
+A signoff run folder without report.json, table.md or values.csv, or a model
+folder without sndr.csv or dc_sweep.csv, stops the record with an error.
+
+The view of a figure is taken from the run's own cells.spice. A run whose cells
+hold Magic's extraction of binmod_core is "extracted core" (the core extracted,
+capacitance only, with the schematics of the other blocks), any other
+transistor run is "schematic", and the model bench's figures are "model".
+Note that signoff's values.csv says "schematic" in its netlist column for every
+row of a configuration of kind models, even where the core was extracted.
+
+CI rebuilds the datasheet and fails when doc/datasheet.md differs from the
+committed one. The PNGs are not compared, because their bytes follow the
+installed matplotlib. They are written with fixed sizes and no software tag,
+and two builds on this machine gave identical files.
+
+## Records in the repository
+
+| Run | Command | View | Figures used |
+|---|---|---|---|
+| binmod | `signoff run signoff/binmod.toml` in `.ci/run`, commit 448d9ad | extracted core | every transistor row, the density points, comparator delay |
+| model_x_C | `signoff sim signoff/binmod.toml model --corner C` for the four corners | model, comparator benches on the extracted core | SNDR, DC sweep, comparator noise |
+| agree_x_tt | `signoff sim signoff/binmod.toml agreement --corner tt_1v20_27` | model against extracted core | model_agreement at typical |
+| power_split | `signoff sim signoff/binmod.toml power --corner tt_1v20_27` | extracted core | power by supply |
+
+The model runs came from a model bench that wrote no peak_spectrum.csv or
+summary.txt, so the datasheet prints the spectrum at the peak as not recorded.
+No run of the decimator's benches is recorded, so its rows are not recorded
+either, and the agreement row stands at typical alone.
+
+The power deck now prints power_vdd_uw and power_vref_uw over the same window
+as power_uw, which it computes as before. The CI run above predates that, so
+its power row has the total only.
+
+## Offset share study
+
+`make offset-share` (scripts/offset_share.py) runs comp_offset on the
+schematic at tt_1v20_27 with the kit's mismatch models, switching mismatch on
+in one device group of binmod_core at a time. It first has `signoff sim
+signoff/binmod.toml comp_offset --corner tt_1v20_27 --schematic --samples 2`
+write its own mismatch deck (mos_tt_mismatch sections and `.option seed=N`),
+then runs copies of that deck with the seed changed and `mm_ok=0` added to
+every MOS instance outside the group. Every one of the 69 MOS instances of the
+deck (binmod_comp, binmod_dff and binmod_clkbuf) must fall in exactly one
+group. Two checks guard the method. Seeds 1 and 2 with every device on must
+give signoff's own values exactly, and with `mm_ok=0` on every device the
+offset must not change with the seed. Both held (-0.5425 and +0.2115 mV, and
+-0.0400 mV at both seeds).
+
+One run of the study (schematic, seeds 1 to 10 a group, 1 to 20 with every
+device) gave these figures:
+
+| Group | Devices | Sigma (mV) | Share of the variance (%) |
+|---|---|---|---|
+| input PMOS | M1, M7 | 0.129 | 4.1 |
+| cross-coupled PMOS | M2, M8 | 0.318 | 24.7 |
+| precharge PMOS | M3, M9 | 0.132 | 4.3 |
+| input NMOS | M4, M10 | 0.383 | 35.9 |
+| cross-coupled NMOS | M5, M11 | 0.231 | 13.1 |
+| evaluate NMOS | M6, M12 | 0.250 | 15.2 |
+| buffers | M13 to M20 | 0.219 | 11.8 |
+| NAND latch | M21 to M28 | 0.000 | 0.0 |
+| clock buffer and flip-flop | binmod_clkbuf, binmod_dff | 0.000 | 0.0 |
+| root sum of squares | | 0.667 | 109.0 |
+| every device, 20 seeds | | 0.639 | 100 |
+
+The input NMOS carries the largest share, as the comparator notes expect from
+its share of the gain at 0.30 V, and the cross-coupled PMOS comes second. The
+20-seed figure with every device is 0.64 mV on the schematic with the present
+ramps, against 0.67 mV with the earlier ramps and 0.76 mV on the extracted core
+in the CI run.
+
+Note that comp_offset resolves the offset in steps of 0.25 mV, the mean of two
+crossings of a fine ramp that moves 0.5 mV a decision. The samples cluster on
+that grid (-0.04, +0.21, -0.29 mV and so on), so a group whose sigma lies well
+below a step reads as zero or one step, and its share is only a bound. The
+input PMOS, for example, gave either -0.04 or +0.21 mV. With ten seeds a sigma
+is uncertain by about a quarter of itself, which covers the 9 % by which the
+groups overshoot the whole. A finer fine ramp would resolve the small groups,
+at about five times the run time.
+
+The study took 114 ngspice runs of about one minute each on one thread, three
+at a time, for 7501 s of CPU and 43 min of wall time, with other runs sharing
+the machine. `make record` takes 0.2 s and `make datasheet` about 1 s.
+
+## Failures met
+
+- The first study runs stopped with "Unable to find definition of model
+  sg13g2_lv_pmos_psp". Each run folder had a .spiceinit holding only
+  `set num_threads=1`, and ngspice reads that file in place of the one that
+  signoff writes, which loads the kit's OSDI models. The study now copies
+  signoff's own .spiceinit into every run folder.
+- `signoff sim --samples 1` is refused (it takes 0, or 2 or more), so the
+  study has signoff write two samples and checks both.
