@@ -268,7 +268,9 @@ def results(records):
         if not found:
             lines.append((name, f"{limit} {unit}".strip(), missing("no recorded run measured it"), "", "", "", ""))
             continue
-        worst = max(found) if row["max"] else min(found)
+        rank = {label: index for index, label in enumerate(records.order)}
+        sign = 1 if row["max"] else -1
+        worst = max(found, key=lambda item: (sign * item[0], -rank[item[2]]))
         status = records.values[worst[2]][1].get((row["about"], key_limit))
         lines.append((name, f"{limit} {unit}".strip(), fmt(worst[0], 4), worst[1], row_view(records, row["figure"]),
                       status_word(status) if status else "not recorded", worst[2]))

@@ -194,6 +194,11 @@ def main(argv=None):
         figure_rows.extend(found)
     spec_rows = rows_of(args.config)
 
+    # the project's state before anything here is rewritten
+    commit = git("rev-parse", "--short=12", "HEAD")
+    dirty = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
+             if not line[3:].startswith("doc/")]
+
     # a fresh records folder, keeping the offset study's own files
     out = args.out
     out.mkdir(parents=True, exist_ok=True)
@@ -225,8 +230,6 @@ def main(argv=None):
         writer.writerow(["row", "about", "figure", "min", "max", "unit", "stretch"])
         writer.writerows(spec_rows)
 
-    commit = git("rev-parse", "--short=12", "HEAD")
-    dirty = git("status", "--porcelain", "--untracked-files=no")
     now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [generated("the run folders below").rstrip("\n"),
              "# table.md and values.csv are the first run's, copied unchanged, and runs/ holds the others'",
