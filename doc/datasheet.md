@@ -60,7 +60,7 @@ Every figure is taken at one of four corners, with VREF at 1.0 V. The density-sh
 
 Each figure names its view. A model figure comes from the real-number model, fitted at its corner from the comparator and loop-filter benches. An extracted-core figure simulates binmod_core from its extracted layout (capacitance only) with the schematics of the other blocks. A schematic figure simulates every block from its schematic. Comparator and resistor noise are .noise estimates, because ngspice has no periodic noise analysis.
 
-The records were taken at commit 1c5f26c871b5 with uncommitted changes on 2026-12-25 16:03 UTC, from these runs:
+The records were taken at commit f08f855d0ddd with uncommitted changes on 2026-12-25 16:54 UTC, from these runs:
 
 | Run | Command | Verdict | Finished |
 |---|---|---|---|
@@ -69,6 +69,8 @@ The records were taken at commit 1c5f26c871b5 with uncommitted changes on 2026-1
 | model_x_ss_1v08_125 | signoff sim | no verdict | 2026-12-25 15:56 UTC |
 | model_x_ss_1v08_m40 | signoff sim | no verdict | 2026-12-25 15:57 UTC |
 | model_x_ff_1v32_m40 | signoff sim | no verdict | 2026-12-25 15:57 UTC |
+| agree_x_tt | signoff sim | no verdict | 2026-12-25 16:31 UTC |
+| power_split | signoff sim | no verdict | 2026-12-25 16:52 UTC |
 
 Note that benches/power.sp changed after run binmod, which used the earlier version.
 
@@ -85,7 +87,7 @@ Every row of the specification with its worst recorded value.
 | Ones-density shift at +400 mV between 1.08 and 1.32 V supply, at -40 and 125 C | ≤ 0.5 % FS | 0.06056 | ss_1v08_125 temp=-40 | extracted core | met | binmod |
 | Peak SNDR in 2.5 kHz, on the model, worst corner | ≥ 66 dB | 71.42 | ss_1v08_m40 | model | met | model_x_ss_1v08_m40 |
 | Power from VDD and VREF together, transistors at 1.2 V and 27 C | ≤ 80 uW | 21.18 | tt_1v20_27 | extracted core | met | binmod |
-| Model ones-density against transistors at -400, 0, +400 mV | ≤ 1 % FS | not recorded (no recorded run measured it) |  |  |  |  |
+| Model ones-density against transistors at -400, 0, +400 mV | ≤ 1 % FS | 0.0787 | tt_1v20_27 | model against extracted core | met | agree_x_tt |
 | Ones-density error at 0 V after a supply ramp from 0 V, transistors | ≤ 2 % FS | 0.06056 | ss_1v08_m40 | extracted core | met | binmod |
 | Worst ones-density error of the model over DC inputs from -0.8 to +0.8 V | ≤ 2 % FS | 0.0952 | ss_1v08_m40 | model | met | model_x_ss_1v08_m40 |
 | Sinc3 decimator against its reference model, mismatched codes | ≤ 0 | not recorded (no recorded run measured it) |  |  |  |  |
@@ -180,8 +182,9 @@ Power at tt_1v20_27 with 0 V input, averaged over the 256 clock cycles after the
 | Supply | Power (µW) | View, run |
 |---|---|---|
 | VDD and VREF together | 21.2 | extracted core, binmod |
-| VDD | not recorded (no recorded power run prints the split by supply) |  |
-| VREF | not recorded (no recorded power run prints the split by supply) |  |
+| VDD | 19.9 | extracted core, power_split |
+| VREF | 1.23 | extracted core, power_split |
+| VDD and VREF together | 21.2 | extracted core, power_split |
 
 ## Layout
 
