@@ -135,7 +135,7 @@ def git(*args):
     result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise RecordError(f"git {' '.join(args)}: {result.stderr.strip()}")
-    return result.stdout.strip()
+    return result.stdout.rstrip("\n")
 
 
 def stamp(path):
