@@ -60,7 +60,7 @@ Every figure is taken at one of four corners, with VREF at 1.0 V. The density-sh
 
 Each figure names its view. A model figure comes from the real-number model, fitted at its corner from the comparator and loop-filter benches. An extracted-core figure simulates binmod_core from its extracted layout (capacitance only) with the schematics of the other blocks. A schematic figure simulates every block from its schematic. Comparator and resistor noise are .noise estimates, because ngspice has no periodic noise analysis.
 
-The records were taken at commit f08f855d0ddd with uncommitted changes on 2026-12-25 16:54 UTC, from these runs:
+The records were taken at commit ace71fa79878 on 2026-12-25 16:54 UTC, from these runs:
 
 | Run | Command | Verdict | Finished |
 |---|---|---|---|
