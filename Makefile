@@ -16,7 +16,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 
-.PHONY: all netlist layout pex tran offset extract model agreement mismatch crossings decim decim-flow test rules check clean
+.PHONY: all netlist layout pex tran offset extract model agreement mismatch crossings offset-share record datasheet decim decim-flow test rules check clean
 
 all: netlist
 
@@ -93,6 +93,20 @@ crossings: netlist
 	  done; \
 	done; \
 	exit $$status
+
+# each device group's share of the offset, on the schematic, outside CI
+offset-share: netlist
+	$(PYTHON) scripts/offset_share.py --jobs 3
+
+# RUN is a finished signoff run, EXTRA_RUNS any signoff sim folders (model,
+# agreement, power) whose figures the datasheet shows
+RUN ?= build/signoff/binmod
+EXTRA_RUNS ?=
+record:
+	$(PYTHON) scripts/record_runs.py $(RUN) $(EXTRA_RUNS)
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 # pytest exits 5 when it collected no test, which must fail
 test:
