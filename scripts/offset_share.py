@@ -65,18 +65,22 @@ def template(out):
     return deck, (run / "cells.spice").read_text(), init.read_text(), offsets
 
 
-def mos_instances(cells):
-    """(subcircuit, instance) of every MOS line in the cells file."""
-    found, current = [], None
+def walk(cells):
+    """Each line of the cells file with its subcircuit, and whether it is a MOS instance."""
+    current = None
     for line in cells.splitlines():
         match = SUBCKT.match(line)
         if match:
             current = match.group(1)
         elif line.lower().startswith(".ends"):
             current = None
-        elif current and re.match(r"^X\S*\s.*\bsg13_(lv|hv)_[np]mos\b", line, re.I):
-            found.append((current, line.split()[0]))
-    return found
+        mos = bool(current and re.match(r"^X\S*\s.*\bsg13_(lv|hv)_[np]mos\b", line, re.I))
+        yield line, current, mos
+
+
+def mos_instances(cells):
+    """(subcircuit, instance) of every MOS line in the cells file."""
+    return [(subckt, line.split()[0]) for line, subckt, mos in walk(cells) if mos]
 
 
 def in_group(subckt, instance, members):
@@ -97,16 +101,10 @@ def check_groups(cells):
 
 def switch_off(cells, keep):
     """The cells with mm_ok=0 on every MOS instance that keep() rejects."""
-    lines, current = [], None
-    for line in cells.splitlines():
-        match = SUBCKT.match(line)
-        if match:
-            current = match.group(1)
-        elif line.lower().startswith(".ends"):
-            current = None
-        elif current and re.match(r"^X\S*\s.*\bsg13_(lv|hv)_[np]mos\b", line, re.I):
-            if not keep(current, line.split()[0]):
-                line += " mm_ok=0"
+    lines = []
+    for line, subckt, mos in walk(cells):
+        if mos and not keep(subckt, line.split()[0]):
+            line += " mm_ok=0"
         lines.append(line)
     return "\n".join(lines) + "\n"
 
