@@ -36,8 +36,9 @@ and its part stands on the pending list in signoff/pending.
      - blocks the specification
      - c1 and c2 are floating capacitors between p and n, each split into two
        halves with the plates swapped.
-     - Loop-filter schematic. The model bench at every corner is not built
-       yet.
+     - Loop-filter schematic. The model bench (sndr_peak) at every corner,
+       which reads c1 and c2 from the filter's devices at the corner as 2C a
+       side. The planted c2 fault drops the peak SNDR to 52.5 dB (model notes).
    * - DR3
      - A configuration of kind models runs no DRC, LVS or extraction, so the
        drawn core would go unchecked.
@@ -64,7 +65,10 @@ and its part stands on the pending list in signoff/pending.
        NMOS (W/L a sixtieth of the input PMOS's, 22.5 µm² at the scaled widths) and a wide, long
        input NMOS that carries most of the gain at 0.30 V.
      - comp_offset, 20 seeds at tt_1v20_27: sigma 0.67 mV on the schematic
-       (earlier ramps) and 0.76 mV on the extracted core (signoff run).
+       (earlier ramps) and 0.76 mV on the extracted core (signoff run). Each
+       device group's share from `make offset-share` (schematic, 10 seeds a
+       group) is in the datasheet: the input NMOS carries 36 % of the
+       variance and the cross-coupled NMOS 13 %.
    * - DR6
      - A density deck that starts from .op holds (Vin ± VREF)/2 across the
        filter, so the window opens on a transient.
@@ -88,21 +92,26 @@ and its part stands on the pending list in signoff/pending.
      - costs CI time
      - agreement is a bench of its own and the model bench runs no transistor
        transient.
-     - Not built yet (model and agreement).
+     - agreement and model are separate command benches. CI's wall time is in
+       the README with the run that gave it.
    * - DR9
      - The quantisation noise line held only at typical, and the resistor line
        left out r2.
      - costs margin
      - Each noise line is set at its worst corner. The resistor line holds
        rin, rfb, rsh and r2.
-     - lf_noise at every corner. The model at every corner is not built yet.
+     - lf_noise at every corner, which the model bench runs and feeds to the
+       model as white input noise, with comp_noise per decision.
    * - R1
      - The SNDR tone at 976.6 Hz puts its third harmonic at 2.93 kHz, outside
        the band, so odd-order distortion never enters the SNDR sum.
      - blocks the specification
      - The model's sweep uses bin 19 (579.8 Hz, third harmonic at 1739 Hz)
        and counts every harmonic up to 2.5 kHz.
-     - Not built yet (model). The rule stands with the model's pending entry.
+     - The model bench's amplitude sweep at every corner (tone at bin 19,
+       Hann window, bins 3 to 81 with the harmonics at 38, 57 and 76). The
+       measurement refuses a tone whose third harmonic leaves the band
+       (tests/test_spectrum.py).
    * - R2
      - comp_delay timed the latch output that changes. On the clock edge one
        latch output can move at once whatever the input, so the bench could
@@ -143,7 +152,9 @@ and its part stands on the pending list in signoff/pending.
        and 105, 114, 167 and 95 µV on the extracted core at tt_1v20_27,
        ss_1v08_125, ss_1v08_m40 and ff_1v32_m40. scripts/choose_lf.py with
        each corner's schematic noise projects 73.0 to 76.0 dB peak SNDR
-       (behavioural loop). The model bench (sndr_peak) is not built yet.
+       (behavioural loop). The model bench (sndr_peak), with each corner's
+       comp_noise and lf_noise on the extracted core, gives 71.4 to 74.8 dB
+       (model notes; README for the CI run).
    * - DR11
      - A planted offset fault on the input PMOS is missed, because at 0.30 V
        the input PMOS sits in triode and carries little of the gain.
@@ -186,7 +197,8 @@ and its part stands on the pending list in signoff/pending.
      - The OAI outputs are core ports OAIP and OAIN, and every bench probes
        ports.
      - comp_noise and comp_delay probe OAIP, OAIN, LP and LN on the extracted
-       core in signoff run. The model's command bench is not built yet.
+       core in signoff run, and the model and agreement benches run them on
+       the extracted core at every corner.
    * - DR16
      - The transfer and supply-shift budgets took a comparator offset at the
        input as it is, but it reaches the input divided by the first pole's
