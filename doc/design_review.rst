@@ -65,7 +65,10 @@ and its part stands on the pending list in signoff/pending.
        NMOS (W/L a sixtieth of the input PMOS's, 22.5 µm² at the scaled widths) and a wide, long
        input NMOS that carries most of the gain at 0.30 V.
      - comp_offset, 20 seeds at tt_1v20_27: sigma 0.67 mV on the schematic
-       (earlier ramps) and 0.76 mV on the extracted core (signoff run). Each
+       (earlier ramps), 0.76 mV on Magic's extraction of the core (CI run of
+       448d9ad) and 0.82 mV on the merged-finger extraction, whose devices
+       draw their mismatch once a device rather than once a finger (CI run of
+       b3be5ce). Each
        device group's share from `make offset-share` (schematic, 10 seeds a
        group) is in the datasheet: the input NMOS carries 36 % of the
        variance and the cross-coupled NMOS 13 %.

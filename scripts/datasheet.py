@@ -457,7 +457,10 @@ def power(records):
              and row["name"] == "power_vdd_uw"]
     if split:
         label = split[-1]["run"]
-        for name, supply in (("power_vdd_uw", "VDD"), ("power_vref_uw", "VREF"), ("power_uw", "VDD and VREF together")):
+        parts = [("power_vdd_uw", "VDD"), ("power_vref_uw", "VREF")]
+        if not total or total["run"] != label:
+            parts.append(("power_uw", "VDD and VREF together"))
+        for name, supply in parts:
             hits = [row for row in records.figures if row["bench"] == "power" and row["run"] == label
                     and row["name"] == name and row["where"] == "tt_1v20_27"]
             rows.append((supply, fmt(hits[-1]["number"]) if hits else missing(f"run {label} printed no {name}"),

@@ -48,7 +48,12 @@ def transistor_view(folder):
     return "extracted core" if EXTRACTED.search(cells.read_text(errors="replace")) else "schematic"
 
 
+LOGIC_VIEWS = {"decim_bench": "RTL, Icarus", "decim_reset": "RTL, Icarus", "decim_flow": "routed layout, OpenROAD"}
+
+
 def figure_view(bench, name, folder):
+    if bench in LOGIC_VIEWS:
+        return LOGIC_VIEWS[bench]
     view = transistor_view(folder)
     if bench == "model":
         return "model"

@@ -30,47 +30,64 @@ script and signed off on its extraction.
 
 The comparator core (binmod_core) is drawn and extracted, capacitance only,
 and every modulator bench in `signoff run` simulates that extraction with the
-schematics of the other blocks. The extracted figures below come from one run
-of `.ci/run` in a fresh clone of commit 448d9ad (2026-12-25), whose `signoff run
-signoff/binmod.toml` ended SIGNOFF OPEN and `signoff run
-signoff/binmod_core.toml` ended SIGNOFF PASS (KLayout's DRC, netgen's LVS and
-the delay row clean). Both planted faults were caught: the input NMOS at the
-symbol's default size gives an offset sigma of 137.8 mV on the extracted core
-(comparator_offset, 20 samples), and the substrate tie moved 30 µm away makes
-the rule script report LU.b: FAIL. The schematic figures come from
-`signoff sim signoff/binmod.toml BENCH --corner C` runs of the same circuits
-on the schematic (comparator notes, and the nominal run of `make mismatch`), and the projected SNDR from the behavioural loop
-(scripts/choose_lf.py). The model and the decimator are not built.
+schematics of the other blocks. The figures below come from one run of
+`.ci/run` in a fresh clone of commit b3be5ce (2026-12-25), unless a line says
+otherwise. `signoff run signoff/binmod.toml` ended SIGNOFF PASS, with every
+row met at every corner and the three planted faults of that configuration
+caught, and `signoff run signoff/binmod_core.toml` ended SIGNOFF PASS
+(KLayout's DRC, netgen's LVS, the delay row and the substrate-tie fault). The
+same figures, with the curves, are in the datasheet (doc/datasheet.md), which
+`make datasheet` rebuilds from the run's records in doc/records/.
 
 Corners in each cell: tt_1v20_27 / ss_1v08_125 / ss_1v08_m40 / ff_1v32_m40.
 
-| Figure | Limit | Schematic | Extracted core | Run |
+| Figure | Limit | Value | View | Run |
 |---|---|---|---|---|
-| Ones-density error at -400, 0, +400 mV (% FS) | ≤ 2 | 0.075 / not run / not run / not run (make mismatch, nominal run) | 0.087 / 0.069 / 0.063 / 0.081 | signoff run, density |
-| Density shift at +400 mV, 1.08 to 1.32 V, at -40 / 125 C (% FS) | ≤ 0.5 | not run | 0.024 / 0.030, 0.061 / 0.042, not a row corner, 0.012 / 0.012 | signoff run, density_shift |
-| Start-up error at 0 V after a 5 µs supply ramp (% FS) | ≤ 2 | not run | 0.030 / 0.012 / 0.061 / 0.018 | signoff run, startup |
-| Power from VDD and VREF at typical (µW) | ≤ 80 | 18.2 | 21.2 | signoff run, power |
-| Comparator delay at ±5 mV, worst polarity (ns) | ≤ 5 | 1.71 / 2.12 / 2.87 / 1.26 | 2.09 / 2.68 / 3.52 / 1.50 | signoff run, comp_delay (both configurations) |
-| Comparator delay, ff transistors at 125 C and 1.08 V (ns) | ≤ 5 | 1.40 | 1.72 | signoff run, comparator_delay_ff_hot |
-| Comparator offset sigma, 20 seeds at typical (mV) | ≤ 8 (stretch 4) | 0.67 (earlier ramps) | 0.76 | signoff run, comp_offset |
-| Comparator noise a decision, .noise estimate with the source term (µV rms) | 200 (noise budget) | 110 / 118 / 175 / 97 | 105 / 114 / 167 / 95 | signoff sim comp_noise |
-| Evaluate pulse CKE at VDD/2 (ns) | | 15.9 / 25.5 / 17.0 / 11.4 | | signoff sim dac_clk |
-| Peak SNDR in 2.5 kHz, projected (dB) | ≥ 66 (stretch 72) | 75.8 / 76.0 / 73.0 / 74.8, behavioural loop | | scripts/choose_lf.py with each corner's schematic comp_noise |
-| Peak SNDR, model (dB) | ≥ 66 | not built | | |
-| Decimator rows | | not built | | |
+| Ones-density error at -400, 0, +400 mV (% FS) | ≤ 2 | 0.063 / 0.069 / 0.063 / 0.081 | extracted core | density |
+| Density shift at +400 mV, 1.08 to 1.32 V, at -40 / 125 C (% FS) | ≤ 0.5 | 0.067 / 0.030, 0.067 / 0.030, not a row corner, 0.012 / 0.018 | extracted core | density_shift |
+| Start-up error at 0 V after a 5 µs supply ramp (% FS) | ≤ 2 | 0.030 / 0.012 / 0.061 / 0.018 | extracted core | startup |
+| Power from VDD and VREF at typical (µW) | ≤ 80 | 21.19 (VDD 19.96, VREF 1.23) | extracted core | power |
+| Comparator delay at ±5 mV, worst polarity (ns) | ≤ 5 | 2.09 / 2.68 / 3.52 / 1.50 | extracted core | comp_delay |
+| Comparator delay, ff transistors at 125 C and 1.08 V (ns) | ≤ 5 | 1.72 | extracted core | comparator_delay_ff_hot |
+| Comparator offset sigma, 20 seeds at typical (mV) | ≤ 8 (stretch 4) | 0.82 | extracted core | comp_offset |
+| Comparator noise a decision, .noise estimate with the source term (µV rms) | 200 (noise budget) | 105 / 114 / 167 / 95 | extracted core | model bench, comp_noise |
+| Peak SNDR in 2.5 kHz (dB) | ≥ 66 (stretch 72) | 75.5 / 72.4 / 71.5 / 75.0 | model | model |
+| Worst ones-density error, DC sweep -0.8 to +0.8 V (% FS) | ≤ 2 | 0.083 / 0.071 / 0.095 / 0.089 | model | model (stability) |
+| Model against transistors at -400, 0, +400 mV (% FS) | ≤ 1 | 0.079 / 0.085 / 0.036 / 0.036 | model, extracted core | agreement |
+| Decimator codes against the direct-form reference | 0 failures | 0 | RTL, Icarus | decim_bench |
+| Unknown decimator output bits after reset | 0 | 0 | RTL, Icarus | decim_reset |
+| Decimator setup / hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 235.34 / 0.127 | routed layout, OpenROAD | decim_flow |
+| Decimator detailed-route violations | 0 | 0 | routed layout, OpenROAD | decim_flow |
+
+The SNDR stretch row (72 dB) is missed at ss_1v08_m40, where the comparator's
+noise is 167 µV a decision, and stands on signoff/pending. It gates nothing.
+
+The model runs far faster than the transistors. In the agreement bench at
+tt_1v20_27 of the same CI run, the model under Verilator ran 485,900 cycles a
+second and the whole modulator on transistors, with the extracted core, 1.46
+cycles a second, a ratio of 332,000. The four model benches of the run ran
+their sweeps at 471,000 to 503,000 cycles a second.
+
+The planted faults were caught: c2 entered a thousand times too small gives a
+peak SNDR of 52.6 to 58.7 dB on the model (sndr_peak), the input NMOS left at
+the symbol's default size gives an offset sigma of 156.2 mV on the extracted
+core (comparator_offset), the third comb without its delay register gives 301
+failed codes (decimator_bench), and the substrate tie moved 30 µm away makes
+the rule script report LU.b: FAIL.
+
+The CI run took 42 min 42 s of wall time on eight cores (237 min of CPU), 29
+min of it in the spec check of signoff/binmod.toml and 12 min in its faults.
+The modulator benches simulate the extracted core with each device's fingers
+merged into one instance of m copies (`make pex`), which gives the same delay
+and power as Magic's netlist of 224 separate fingers and runs a 320-cycle
+transient in 3 min 37 s of CPU instead of 10 min 28 s (layout notes).
 
 The transfer's spread under mismatch comes from `make mismatch` (the density
 bench at tt_1v20_27 with five fixed mismatch seeds, schematic): the
 ones-density error runs from 0.117 to 0.202 % FS over the five seeds, against
-0.075 % FS without mismatch, and the density at 0 V from 0.49915 to 0.50145.
-One 320-cycle modulator transient with the extracted core takes 535 s of CPU
-on one thread at typical (the power deck, `signoff sim signoff/binmod.toml
-power --corner tt_1v20_27`, with other runs sharing the machine), against
-about 180 s on the schematic and the 150 s that the architecture budgets for
-the extracted core, because the extraction gives every finger of the core its
-own transistor (224 in all, against 52 in the schematic). The CI run above
-took 60 min of wall time on eight cores (415 min of CPU), 50 min of it in the spec check of signoff/binmod.toml.
-
+0.075 % FS without mismatch. The offset's share by device group comes from
+`make offset-share` (schematic, 10 seeds a group): the input NMOS carries 36 %
+of the variance, the cross-coupled PMOS 25 % and the cross-coupled NMOS 13 %.
 The crossings of the corners (slow and cold at 1.32 V, fast and hot at 1.08 V,
 and slow transistors against fast passives and the reverse) run outside CI in
 `make crossings`, on the schematic: the density error stays within 0.051 to
@@ -90,6 +107,8 @@ and slow transistors against fast passives and the reverse) run outside CI in
 | binmod_dac | cells/binmod_dac.sch | Q QB DACP DACN VREF VSS |
 | binmod_clkbuf | cells/binmod_clkbuf.sch | CLK CKE CKL VDD VSS |
 | binmod_lf | cells/binmod_lf.sch | INP INN DACP DACN OUTP OUTN VSS |
+| binmod_model | model/binmod_model.sv | clk vin (real, V) bs |
+| binmod_sinc3 | rtl/binmod_sinc3.sv | clk rst_n bs code[25:0] valid |
 
 Leaf cells are xschem schematics, netlisted into build/ by `make netlist`.
 layout/binmod_core.tcl draws binmod_core with the kit's Magic device
@@ -103,6 +122,15 @@ chosen and keeps every design failure met on the way with its cause and fix.
 The design review's findings and the test that covers each are in
 doc/design_review.rst.
 
+model/binmod_model.sv is the real-number model, a differential half circuit
+of the loop filter with the comparator, flip-flop and DAC around it. The model
+bench (scripts/model_bench.py) fits it at each corner from the corner's
+comparator, DAC and loop-filter decks, checks that Icarus and Verilator give
+the same bits, and sweeps it under Verilator (doc/notes/model.md).
+rtl/binmod_sinc3.sv is the sinc3 decimator, with its testbenches in benches/
+and its OpenROAD flow in flow/binmod_sinc3/ (doc/notes/decimator.md and
+decimator-flow.md).
+
 ## Using it
 
 ```
@@ -111,6 +139,11 @@ make tran CORNER=ss_1v08_125
 make offset SEEDS=20      # comparator mismatch bench (schematic)
 make layout               # draw binmod_core, Magic's DRC count
 make extract              # density and offset again with the extracted core
+make pex                  # Magic's extraction of the core with merged fingers, which the benches simulate
+make model CORNER=ff_1v32_m40   # fit the model at a corner, SNDR against amplitude and the DC sweep
+make agreement CORNER=tt_1v20_27   # noiseless model against the transistors at -400, 0, +400 mV
+make decim                # decimator bench and reset test under Icarus, then the OpenROAD flow
+make decim-flow           # the flow alone: slack at slow and fast, route violations
 make mismatch             # density at typical with 5 fixed mismatch seeds (schematic), each seed's error
 make rules                # LU.b and wide-metal spacing on build/binmod_core.gds
 make crossings            # density and the short benches at the crossing corners, outside CI
@@ -133,12 +166,14 @@ reported by name. The crossing corners and their results
 are in doc/notes/crossings.md.
 
 The checks need `signoff`, the sign-off command installed on the design
-machines, besides ngspice 45, xschem, Magic, netgen, KLayout and the IHP SG13G2
-PDK under PDK_ROOT. `signoff run signoff/binmod.toml` runs every bench at the
+machines, besides ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog,
+Verilator, Yosys, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, the
+IHP SG13G2 PDK under PDK_ROOT, and Python with NumPy, pytest and matplotlib. `signoff run signoff/binmod.toml` runs every bench at the
 four corners, with the extracted core, and holds each figure to the
 specification. `signoff run signoff/binmod_core.toml` checks the drawn core
 alone: KLayout's DRC deck, netgen's LVS against the schematic, and the
 comparator delay on its extraction. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, signoff/pending, which `make check` prints with the reason
-for each entry. CI (.ci/run) installs what it uses and calls `make check`.
+for each entry. CI (.ci/run) installs what it uses, rebuilds the datasheet
+from its records and fails if its text changes, and calls `make check`.

@@ -60,19 +60,11 @@ Every figure is taken at one of four corners, with VREF at 1.0 V. The density-sh
 
 Each figure names its view. A model figure comes from the real-number model, fitted at its corner from the comparator and loop-filter benches. An extracted-core figure simulates binmod_core from its extracted layout (capacitance only) with the schematics of the other blocks. A schematic figure simulates every block from its schematic. Comparator and resistor noise are .noise estimates, because ngspice has no periodic noise analysis.
 
-The records were taken at commit ace71fa79878 on 2026-12-25 16:54 UTC, from these runs:
+The records were taken at commit b3be5ce84693 with uncommitted changes on 2026-12-25 17:48 UTC, from these runs:
 
 | Run | Command | Verdict | Finished |
 |---|---|---|---|
-| binmod | signoff run | SIGNOFF OPEN | 2026-12-25 14:29 UTC |
-| model_x_tt_1v20_27 | signoff sim | no verdict | 2026-12-25 15:57 UTC |
-| model_x_ss_1v08_125 | signoff sim | no verdict | 2026-12-25 15:56 UTC |
-| model_x_ss_1v08_m40 | signoff sim | no verdict | 2026-12-25 15:57 UTC |
-| model_x_ff_1v32_m40 | signoff sim | no verdict | 2026-12-25 15:57 UTC |
-| agree_x_tt | signoff sim | no verdict | 2026-12-25 16:31 UTC |
-| power_split | signoff sim | no verdict | 2026-12-25 16:52 UTC |
-
-Note that benches/power.sp changed after run binmod, which used the earlier version.
+| binmod | signoff run | SIGNOFF PASS | 2026-12-25 17:45 UTC |
 
 ## Results
 
@@ -80,24 +72,24 @@ Every row of the specification with its worst recorded value.
 
 | Row | Limit | Worst | Where | View | Status | Run |
 |---|---|---|---|---|---|---|
-| Ones-density error at -400, 0, +400 mV, whole modulator at typical | ≤ 2 % FS | 0.08721 | tt_1v20_27 | extracted core | met | binmod |
-| Comparator delay at 5 mV overdrive, worst polarity, on extracted layout | ≤ 5 ns | 3.516 | ss_1v08_m40 | extracted core | met | binmod |
-| Comparator offset sigma before trim, 20 seeds, schematic at 1.2 V and 27 C | ≤ 8 mV | 0.7561 | tt_1v20_27, sigma of 20 samples | extracted core | met | binmod |
-| Ones-density error against 0.5 + Vin/2 V at -400, 0, +400 mV, transistors with the extracted core | ≤ 2 % FS | 0.08721 | tt_1v20_27 | extracted core | met | binmod |
-| Ones-density shift at +400 mV between 1.08 and 1.32 V supply, at -40 and 125 C | ≤ 0.5 % FS | 0.06056 | ss_1v08_125 temp=-40 | extracted core | met | binmod |
-| Peak SNDR in 2.5 kHz, on the model, worst corner | ≥ 66 dB | 71.42 | ss_1v08_m40 | model | met | model_x_ss_1v08_m40 |
-| Power from VDD and VREF together, transistors at 1.2 V and 27 C | ≤ 80 uW | 21.18 | tt_1v20_27 | extracted core | met | binmod |
-| Model ones-density against transistors at -400, 0, +400 mV | ≤ 1 % FS | 0.0787 | tt_1v20_27 | model against extracted core | met | agree_x_tt |
+| Ones-density error at -400, 0, +400 mV, whole modulator at typical | ≤ 2 % FS | 0.06298 | tt_1v20_27 | extracted core | met | binmod |
+| Comparator delay at 5 mV overdrive, worst polarity, on extracted layout | ≤ 5 ns | 3.517 | ss_1v08_m40 | extracted core | met | binmod |
+| Comparator offset sigma before trim, 20 seeds, schematic at 1.2 V and 27 C | ≤ 8 mV | 0.8188 | tt_1v20_27, sigma of 20 samples | extracted core | met | binmod |
+| Ones-density error against 0.5 + Vin/2 V at -400, 0, +400 mV, transistors with the extracted core | ≤ 2 % FS | 0.08115 | ff_1v32_m40 | extracted core | met | binmod |
+| Ones-density shift at +400 mV between 1.08 and 1.32 V supply, at -40 and 125 C | ≤ 0.5 % FS | 0.06662 | tt_1v20_27 temp=-40 | extracted core | met | binmod |
+| Peak SNDR in 2.5 kHz, on the model, worst corner | ≥ 66 dB | 71.5 | ss_1v08_m40 | model | met | binmod |
+| Power from VDD and VREF together, transistors at 1.2 V and 27 C | ≤ 80 uW | 21.19 | tt_1v20_27 | extracted core | met | binmod |
+| Model ones-density against transistors at -400, 0, +400 mV | ≤ 1 % FS | 0.0848 | ss_1v08_125 | model against extracted core | met | binmod |
 | Ones-density error at 0 V after a supply ramp from 0 V, transistors | ≤ 2 % FS | 0.06056 | ss_1v08_m40 | extracted core | met | binmod |
-| Worst ones-density error of the model over DC inputs from -0.8 to +0.8 V | ≤ 2 % FS | 0.0952 | ss_1v08_m40 | model | met | model_x_ss_1v08_m40 |
-| Sinc3 decimator against its reference model, mismatched codes | ≤ 0 | not recorded (no recorded run measured it) |  |  |  |  |
-| Unknown output bits after reset, Icarus | ≤ 0 | not recorded (no recorded run measured it) |  |  |  |  |
-| Worst setup slack at the slow and fast corners, 5 % derate, routed | ≥ 0 ns | not recorded (no recorded run measured it) |  |  |  |  |
-| Worst hold slack at the slow and fast corners, 5 % derate, routed | ≥ 0 ns | not recorded (no recorded run measured it) |  |  |  |  |
-| Detailed-route violations of the decimator | ≤ 0 | not recorded (no recorded run measured it) |  |  |  |  |
-| Peak SNDR in 2.5 kHz, on the model, worst corner (stretch) | ≥ 72 dB | 71.42 | ss_1v08_m40 | model | missed | model_x_ss_1v08_m40 |
-| Comparator offset sigma before trim, 20 seeds (stretch) | ≤ 4 mV | 0.7561 | tt_1v20_27, sigma of 20 samples | extracted core | met | binmod |
-| Comparator delay at 5 mV overdrive, ff transistors at 125 C and 1.08 V | ≤ 5 ns | 1.722 | ff_1v32_m40 temp=125 vdd=1.08 | extracted core | met | binmod |
+| Worst ones-density error of the model over DC inputs from -0.8 to +0.8 V | ≤ 2 % FS | 0.0952 | ss_1v08_m40 | model | met | binmod |
+| Sinc3 decimator against its reference model, mismatched codes | ≤ 0 | 0 | tt_1v20_27 | RTL, Icarus | met | binmod |
+| Unknown output bits after reset, Icarus | ≤ 0 | 0 | tt_1v20_27 | RTL, Icarus | met | binmod |
+| Worst setup slack at the slow and fast corners, 5 % derate, routed | ≥ 0 ns | 235.3 | tt_1v20_27 | routed layout, OpenROAD | met | binmod |
+| Worst hold slack at the slow and fast corners, 5 % derate, routed | ≥ 0 ns | 0.1269 | tt_1v20_27 | routed layout, OpenROAD | met | binmod |
+| Detailed-route violations of the decimator | ≤ 0 | 0 | tt_1v20_27 | routed layout, OpenROAD | met | binmod |
+| Peak SNDR in 2.5 kHz, on the model, worst corner (stretch) | ≥ 72 dB | 71.5 | ss_1v08_m40 | model | missed | binmod |
+| Comparator offset sigma before trim, 20 seeds (stretch) | ≤ 4 mV | 0.8188 | tt_1v20_27, sigma of 20 samples | extracted core | met | binmod |
+| Comparator delay at 5 mV overdrive, ff transistors at 125 C and 1.08 V | ≤ 5 ns | 1.723 | ff_1v32_m40 temp=125 vdd=1.08 | extracted core | met | binmod |
 
 ## SNDR
 
@@ -107,14 +99,16 @@ SNDR against the amplitude of a 579.8 Hz tone, on the model at each corner. The 
 
 | Corner | Peak SNDR (dB) | At (dBFS) | Run |
 |---|---|---|---|
-| tt_1v20_27 | 74.6 | -3 | model_x_tt_1v20_27 |
-| ss_1v08_125 | 72.11 | -3 | model_x_ss_1v08_125 |
-| ss_1v08_m40 | 71.42 | -6 | model_x_ss_1v08_m40 |
-| ff_1v32_m40 | 74.8 | -3 | model_x_ff_1v32_m40 |
+| tt_1v20_27 | 75.47 | -4 | binmod |
+| ss_1v08_125 | 72.39 | -3 | binmod |
+| ss_1v08_m40 | 71.5 | -4 | binmod |
+| ff_1v32_m40 | 75.03 | -3 | binmod |
 
 ## Spectrum
 
-The spectrum at the peak is not recorded (the model runs left no peak_spectrum.csv).
+The bitstream's spectrum at the peak SNDR, on the model at tt_1v20_27 (run binmod). The dashed line is the band edge.
+
+![Spectrum at the peak, model](datasheet/spectrum.png)
 
 ## DC transfer
 
@@ -125,13 +119,13 @@ The ones-density error against 0.5 + Vin / 2 V over DC inputs from -0.8 to +0.8 
 | Corner | Vin (mV) | Ones-density | Error (% FS) | View | Run |
 |---|---|---|---|---|---|
 | tt_1v20_27 | -400 | 0.30063 | +0.063 | extracted core | binmod |
-| tt_1v20_27 | +0 | 0.49988 | -0.012 | extracted core | binmod |
-| tt_1v20_27 | +400 | 0.69913 | -0.087 | extracted core | binmod |
+| tt_1v20_27 | +0 | 0.50006 | +0.006 | extracted core | binmod |
+| tt_1v20_27 | +400 | 0.69943 | -0.057 | extracted core | binmod |
 | ss_1v08_125 | -400 | 0.30069 | +0.069 | extracted core | binmod |
 | ss_1v08_125 | +0 | 0.50000 | +0.000 | extracted core | binmod |
 | ss_1v08_125 | +400 | 0.69955 | -0.045 | extracted core | binmod |
-| ss_1v08_m40 | -400 | 0.30021 | +0.021 | extracted core | binmod |
-| ss_1v08_m40 | +0 | 0.50000 | +0.000 | extracted core | binmod |
+| ss_1v08_m40 | -400 | 0.30014 | +0.015 | extracted core | binmod |
+| ss_1v08_m40 | +0 | 0.49952 | -0.048 | extracted core | binmod |
 | ss_1v08_m40 | +400 | 0.69937 | -0.063 | extracted core | binmod |
 | ff_1v32_m40 | -400 | 0.30027 | +0.027 | extracted core | binmod |
 | ff_1v32_m40 | +0 | 0.50012 | +0.012 | extracted core | binmod |
@@ -143,10 +137,10 @@ The comparator's delay from the clock's rising edge to the latch output, at ±5 
 
 | Corner | Delay (ns) | View, run | Noise (µV rms) | View, run |
 |---|---|---|---|---|
-| tt_1v20_27 | 2.09 | extracted core, binmod | 105 | extracted core, model_x_tt_1v20_27 |
-| ss_1v08_125 | 2.67 | extracted core, binmod | 114 | extracted core, model_x_ss_1v08_125 |
-| ss_1v08_m40 | 3.52 | extracted core, binmod | 167 | extracted core, model_x_ss_1v08_m40 |
-| ff_1v32_m40 | 1.5 | extracted core, binmod | 95.2 | extracted core, model_x_ff_1v32_m40 |
+| tt_1v20_27 | 2.09 | extracted core, binmod | 105 | extracted core, binmod |
+| ss_1v08_125 | 2.67 | extracted core, binmod | 114 | extracted core, binmod |
+| ss_1v08_m40 | 3.52 | extracted core, binmod | 167 | extracted core, binmod |
+| ff_1v32_m40 | 1.5 | extracted core, binmod | 95.2 | extracted core, binmod |
 
 The dashed lines are the specification's 5 ns delay limit and the 200 µV noise budget.
 
@@ -182,9 +176,8 @@ Power at tt_1v20_27 with 0 V input, averaged over the 256 clock cycles after the
 | Supply | Power (µW) | View, run |
 |---|---|---|
 | VDD and VREF together | 21.2 | extracted core, binmod |
-| VDD | 19.9 | extracted core, power_split |
-| VREF | 1.23 | extracted core, power_split |
-| VDD and VREF together | 21.2 | extracted core, power_split |
+| VDD | 20 | extracted core, binmod |
+| VREF | 1.23 | extracted core, binmod |
 
 ## Layout
 

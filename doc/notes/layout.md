@@ -229,3 +229,9 @@ capacitance to ten digits.
 
 The planted input-NMOS fault rebuilds the netlist, the layout and this file,
 so its extracted core carries the faulted device.
+
+The kit's mismatch model scales each instance's threshold spread with
+1/sqrt(m w l), so a merged device has the spread of its fingers together but
+draws it once. The 20 seeds of comparator_offset then give other samples:
+0.82 mV of sigma in the CI run of b3be5ce against 0.76 mV with Magic's netlist
+in the CI run of 448d9ad, well within the spread of a 20-sample estimate.
