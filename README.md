@@ -32,7 +32,9 @@ The comparator core (binmod_core) is drawn and extracted, capacitance only,
 and every modulator bench in `signoff run` simulates that extraction with the
 schematics of the other blocks. The figures below come from one run of
 `.ci/run` in a fresh clone of commit b3be5ce (2026-12-25), unless a line says
-otherwise. `signoff run signoff/binmod.toml` ended SIGNOFF PASS, with every
+otherwise. Later commits change the docs, the records and two labels of the
+datasheet scripts, and were checked in a fresh clone with pytest and the
+datasheet rebuild only. `signoff run signoff/binmod.toml` ended SIGNOFF PASS, with every
 row met at every corner and the three planted faults of that configuration
 caught, and `signoff run signoff/binmod_core.toml` ended SIGNOFF PASS
 (KLayout's DRC, netgen's LVS, the delay row and the substrate-tie fault). The
