@@ -123,9 +123,9 @@ DECIMATOR := rtl/binmod_sinc3.sv
 
 decim:
 	@mkdir -p build/icarus
-	sh scripts/icarus.sh decim_bench benches/decim_bench.sv $(DECIMATOR) model/binmod_model.sv | tee build/icarus/decim_bench.log
+	sh scripts/icarus.sh decim_bench benches/decim_random.sv benches/decim_bench.sv $(DECIMATOR) model/binmod_model.sv | tee build/icarus/decim_bench.log
 	@grep -q '^failures = 0$$' build/icarus/decim_bench.log || { echo "decim_bench failed"; exit 1; }
-	sh scripts/icarus.sh decim_reset benches/decim_reset.sv $(DECIMATOR) | tee build/icarus/decim_reset.log
+	sh scripts/icarus.sh decim_reset benches/decim_random.sv benches/decim_reset.sv $(DECIMATOR) | tee build/icarus/decim_reset.log
 	@grep -q '^unknown_outputs = 0$$' build/icarus/decim_reset.log || { echo "decim_reset failed"; exit 1; }
 	$(MAKE) decim-flow
 

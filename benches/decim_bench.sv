@@ -70,15 +70,8 @@ module decim_bench;
     return tap;
   endfunction
 
-  // xorshift32, our own generator so that the stream does not depend on the simulator
+  // seeded stream of our own generator
   logic [31:0] random_state = 32'h2545_f491;
-
-  function automatic logic [31:0] xorshift(input logic [31:0] x);
-    x = x ^ (x << 13);
-    x = x ^ (x >> 17);
-    x = x ^ (x << 5);
-    return x;
-  endfunction
 
   // bit history since reset release
   bit      history [1:CaseCycles + 8];
@@ -167,7 +160,7 @@ module decim_bench;
       Zeros: stimulus <= 1'b0;
       Ones:  stimulus <= 1'b1;
       Random: begin
-        random_state = xorshift(random_state);
+        random_state = decim_random::xorshift(random_state);
         stimulus <= random_state < RandomThreshold;
       end
       default: stimulus <= 1'b0;

@@ -16,21 +16,14 @@ module decim_reset;
 
   always #(Period / 2) clk = ~clk;
 
-  // xorshift32, our own generator so that the stream does not depend on the simulator
+  // seeded stream of our own generator
   logic [31:0] random_state = 32'h6d2b_79f5;
-
-  function automatic logic [31:0] xorshift(input logic [31:0] x);
-    x = x ^ (x << 13);
-    x = x ^ (x >> 17);
-    x = x ^ (x << 5);
-    return x;
-  endfunction
 
   // Drive bs unknown while reset is asserted, so that a register which
   // ignores the reset shows up as unknown output bits.
   always @(negedge clk) begin
     #5;
-    random_state = xorshift(random_state);
+    random_state = decim_random::xorshift(random_state);
     bs <= rst_n ? random_state[31] : 1'bx;
   end
 

@@ -25,6 +25,7 @@ sys.path.insert(0, str(ROOT))
 from binmod_meas import MeasureError  # noqa: E402
 from binmod_meas import density as transistor_density  # noqa: E402
 from binmod_meas import spectrum  # noqa: E402
+from binmod_meas.figures import figures as printed_figures  # noqa: E402
 
 MODEL_SOURCES = [ROOT / "model" / "binmod_model_tb.sv", ROOT / "model" / "binmod_model.sv"]
 TOP = "binmod_model_tb"
@@ -45,8 +46,6 @@ SEED = 1
 
 # agreement: the transistor deck's three inputs and its 320 cycles
 AGREEMENT_INPUTS = {"m400": -0.4, "0": 0.0, "p400": 0.4}
-
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 
 class BenchError(Exception):
@@ -71,11 +70,7 @@ def run_deck(name, deck, folder, needed):
     (work / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice stopped on {name} with exit {result.returncode} (see {work / 'run.log'})")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = {name: float(value) for name, value in printed_figures(result.stdout)}
     missing = [key for key in needed if key not in figures]
     if missing:
         raise BenchError(f"{name} printed no {', '.join(missing)} (see {work / 'run.log'})")

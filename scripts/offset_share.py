@@ -14,6 +14,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from binmod_meas.figures import figures as printed_figures  # noqa: E402
+
 CORNER = "tt_1v20_27"
 VIEW = "schematic"
 
@@ -32,7 +36,6 @@ GROUPS = [
     ("clock_and_flipflop", "binmod_clkbuf and binmod_dff", {"binmod_clkbuf": "*", "binmod_dff": "*"}),
 ]
 
-FIGURE = re.compile(r"^\s*offset_mv\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
 RUN_SECONDS = 900
 
@@ -110,7 +113,7 @@ def switch_off(cells, keep):
 
 
 def read_offset(log):
-    values = [float(match.group(1)) for match in map(FIGURE.match, log.read_text().splitlines()) if match]
+    values = [float(value) for name, value in printed_figures(log.read_text()) if name == "offset_mv"]
     if not values:
         raise StudyError(f"{log} has no offset_mv")
     value = values[-1]

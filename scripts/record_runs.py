@@ -14,10 +14,13 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from binmod_meas.figures import figures as printed_figures  # noqa: E402
+
 LOGS = ("run.log", "post.log", "command.log")
 MODEL_FILES = ("sndr.csv", "dc_sweep.csv")
 MODEL_OPTIONAL = ("peak_spectrum.csv", "summary.txt")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 EXTRACTED = re.compile(r"^\*.*\bextracted by (magic|the project)\b", re.I | re.M)
 
 
@@ -70,10 +73,7 @@ def log_figures(folder):
     found = []
     for log in (folder / name for name in LOGS):
         if log.is_file():
-            for line in log.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    found.append((match.group(1), match.group(2)))
+            found += printed_figures(log.read_text(errors="replace"))
     return found
 
 

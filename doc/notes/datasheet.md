@@ -27,21 +27,14 @@ and two builds on this machine gave identical files.
 
 ## Records in the repository
 
-| Run | Command | View | Figures used |
-|---|---|---|---|
-| binmod | `signoff run signoff/binmod.toml` in `.ci/run`, commit 448d9ad | extracted core | every transistor row, the density points, comparator delay |
-| model_x_C | `signoff sim signoff/binmod.toml model --corner C` for the four corners | model, comparator benches on the extracted core | SNDR, DC sweep, comparator noise |
-| agree_x_tt | `signoff sim signoff/binmod.toml agreement --corner tt_1v20_27` | model against extracted core | model_agreement at typical |
-| power_split | `signoff sim signoff/binmod.toml power --corner tt_1v20_27` | extracted core | power by supply |
-
-The model runs came from a model bench that wrote no peak_spectrum.csv or
-summary.txt, so the datasheet prints the spectrum at the peak as not recorded.
-No run of the decimator's benches is recorded, so its rows are not recorded
-either, and the agreement row stands at typical alone.
-
-The power deck now prints power_vdd_uw and power_vref_uw over the same window
-as power_uw, which it computes as before. The CI run above predates that, so
-its power row has the total only.
+doc/records/ holds one run, the whole `signoff run signoff/binmod.toml` of a
+`.ci/run` in a fresh clone, which run.txt names with its commit. That run has
+every figure the datasheet shows on the extracted core, the model and the
+decimator, and its power deck prints power_vdd_uw and power_vref_uw over the
+same window as power_uw. The offset share study's files are its own
+(below). While the model and decimator were being built, the first records
+also held separate `signoff sim` runs of the model, the agreement and the
+power split, and printed the spectrum and the decimator rows as not recorded.
 
 ## Offset share study
 

@@ -70,6 +70,17 @@ second on one thread under Verilator in the four runs above, which ran at once,
 and each model bench took about 8 minutes of wall time, nearly all of it in
 comp_offset and the other decks.
 
+## The SNDR stretch row
+
+The stretch row (72 dB, which gates nothing) is missed at ss_1v08_m40 alone,
+at 71.5 dB in the CI run of b3be5ce. There the comparator's noise estimate is
+167 µV a decision, against 95 to 114 µV at the other corners, which read 72.4
+to 75.5 dB. No attempt at the stretch row was made in this work, so it stands
+on signoff/pending with that figure. The comparator notes show what closing
+it would cost: at ss_1v08_m40 its noise fell only from 189 to 175 µV (schematic)
+between 17 and 18 times the first cut's widths, more slowly than the square
+root of the scale, and the power at typical grows with the width.
+
 ## Planted fault
 
 tests/faults/c2_small.patch enters the eight cap_cmim of c2 with l in
