@@ -1,8 +1,8 @@
 // Binmod model testbench: a sine or a DC input, the bitstream to a file
 `timescale 1ns / 1ps
 
-// Verilator's -G and Icarus's -P reach only the top level, so the model's
-// parameters are repeated here and passed down.
+// Both simulators set parameters from the command line at the top level
+// only (-G, -P), so the model's parameters are repeated here and passed down.
 module binmod_model_tb #(
   parameter real RIN = 600.0e3,
   parameter real RFB = 600.0e3,

@@ -109,3 +109,7 @@ at 1.36 % FS.
    agreement bench stopped (`signoff sim signoff/binmod.toml agreement
    --corner ss_1v08_m40`). The deck now counts BS and DACP edges from the
    third CLK fall on.
+4. A comment line in the model's testbench that began with the word
+   Verilator was read by Verilator as a pragma (BADVLTPRAGMA), so the model
+   did not compile and the model and agreement benches failed at every
+   corner in a CI run of 0655e0a. The comment is reworded.
