@@ -32,9 +32,13 @@ The comparator core (binmod_core) is drawn and extracted, capacitance only,
 and every modulator bench in `signoff run` simulates that extraction with the
 schematics of the other blocks. The figures below come from one run of
 `.ci/run` in a fresh clone of commit b3be5ce (2026-12-25), unless a line says
-otherwise. Later commits change the docs, the records and two labels of the
-datasheet scripts, and were checked in a fresh clone with pytest and the
-datasheet rebuild only. `signoff run signoff/binmod.toml` ended SIGNOFF PASS, with every
+otherwise. A second `.ci/run` in a fresh clone of 5cd050b, which adds one
+parser for printed figures, one generator package for the decimator benches,
+two labels of the datasheet scripts and docs, exited 0 in 42 min 24 s (235 min
+of CPU) with both configurations at SIGNOFF PASS and every row value equal to
+b3be5ce's. It had no shared folder beside it, so its lock check was N/A. A
+first try at that commit failed the model and agreement benches, because
+Verilator read a comment as a pragma (model notes). `signoff run signoff/binmod.toml` ended SIGNOFF PASS, with every
 row met at every corner and the three planted faults of that configuration
 caught, and `signoff run signoff/binmod_core.toml` ended SIGNOFF PASS
 (KLayout's DRC, netgen's LVS, the delay row and the substrate-tie fault). The
