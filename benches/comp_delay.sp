@@ -5,7 +5,7 @@ vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
 vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
 rclk clk_src clk 100
-xclk clk cke ckl vdd 0 binmod_clkbuf
+xclk clk done cke ckl vdd 0 binmod_clkbuf
 
 * Inputs at the loop filter's output common mode, through rz. The modulator sets
 * 0.30 V with rsh, and the comparator only works with its input PMOS well on.
@@ -22,7 +22,7 @@ rinn inn_src inn 30k
 cinp inp 0 10f
 cinn inn 0 10f
 
-xcore inp inn cke ckl oaip oain lp ln q qb vdd 0 binmod_core
+xcore inp inn cke ckl oaip oain lp ln done q qb vdd 0 binmod_core
 
 * DAC pre-driver and BS pin on Q, pre-driver on QB
 cq q 0 25f
@@ -31,7 +31,7 @@ cqb qb 0 5f
 * the control block cannot read parameters
 vref_dd ref_dd 0 {vdd}
 
-.save v(clk) v(ckl) v(lp) v(ln) v(q) v(ref_dd) v(diff) v(inp) v(inn)
+.save v(clk) v(cke) v(ckl) v(lp) v(ln) v(q) v(ref_dd) v(diff) v(inp) v(inn)
 
 .control
 tran 10p 2.2u 0 0.1n
@@ -132,6 +132,24 @@ end
 let delay_minus5_ns = (delay_minus5 - t_rise2) * 1e9
 let delay_plus5_ns = (delay_plus5 - t_rise4) * 1e9
 print delay_minus5_ns delay_plus5_ns
+
+* The evaluate pulse must outlast the decision, or the latch could be left
+* half set when the OAI pair precharges. A missed measure keeps the preset 0.
+let cke_fall2 = 0
+let cke_fall4 = 0
+meas tran cke_fall2 when v(cke)=$&half fall=1 from=$&t_rise2 to=$&t_end2
+meas tran cke_fall4 when v(cke)=$&half fall=1 from=$&t_rise4 to=$&t_end4
+let cke_after_minus5_ns = (cke_fall2 - delay_minus5) * 1e9
+let cke_after_plus5_ns = (cke_fall4 - delay_plus5) * 1e9
+print cke_after_minus5_ns cke_after_plus5_ns
+if cke_fall2 < delay_minus5
+  let valid = 0
+  echo "comp_delay: CKE fell before LP and LN reached their final levels at -5 mV"
+end
+if cke_fall4 < delay_plus5
+  let valid = 0
+  echo "comp_delay: CKE fell before LP and LN reached their final levels at +5 mV"
+end
 
 if valid > 0
   let delay_ns = delay_minus5_ns

@@ -5,7 +5,7 @@ vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
 vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
 rclk clk_src clk 100
-xclk clk cke ckl vdd 0 binmod_clkbuf
+xclk clk done cke ckl vdd 0 binmod_clkbuf
 
 * Inputs through the filter's output resistance, r2 and rz of binmod_lf with
 * their far ends on ideal sources. Four decisions at +2 mV, then four at -2 mV.
@@ -18,7 +18,7 @@ xrzp inp_src inp 0 rppd w=0.5e-6 l=58.80e-6 b=0
 xr2n inn_src inn 0 rppd w=0.5e-6 l=58.37e-6 b=19
 xrzn inn_src inn 0 rppd w=0.5e-6 l=58.80e-6 b=0
 
-xcore inp inn cke ckl oaip oain lp ln q qb vdd 0 binmod_core
+xcore inp inn cke ckl oaip oain lp ln done q qb vdd 0 binmod_core
 cq q 0 25f
 cqb qb 0 5f
 

@@ -24,7 +24,7 @@ xrzn inn_src inn 0 rppd w=0.5e-6 l=58.80e-6 b=0
 * clock: held high for .noise, stepped for the transient
 vcke cke 0 dc {vdd} pulse(0 {vdd} 10n 100p 100p 40n 100n)
 vckl ckl 0 dc 0
-xcore inp inn cke ckl oaip oain lp ln q qb vdd 0 binmod_core
+xcore inp inn cke ckl oaip oain lp ln done q qb vdd 0 binmod_core
 cq q 0 25f
 cqb qb 0 5f
 

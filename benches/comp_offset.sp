@@ -5,7 +5,7 @@ vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
 vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
 rclk clk_src clk 100
-xclk clk cke ckl vdd 0 binmod_clkbuf
+xclk clk done cke ckl vdd 0 binmod_clkbuf
 
 * Inputs at the loop filter's output common mode through rz. The coarse ramp
 * crosses +-300 mV in 12 mV steps, so a core far off still finds its threshold.
@@ -21,7 +21,7 @@ rinn inn_src inn 30k
 cinp inp 0 10f
 cinn inn 0 10f
 
-xcore inp inn cke ckl oaip oain lp ln q qb vdd 0 binmod_core
+xcore inp inn cke ckl oaip oain lp ln done q qb vdd 0 binmod_core
 cq q 0 25f
 cqb qb 0 5f
 

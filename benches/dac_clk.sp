@@ -9,11 +9,12 @@ rdd vdd_src vdd 1
 * clock: 2 MHz, 1 ns edges from 100 Ohm
 vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
 rclk clk_src clk 100
-xclk clk cke ckl vdd 0 binmod_clkbuf
+* DONE held low, so CKE ends on the delay line's time-out
+xclk clk 0 cke ckl vdd 0 binmod_clkbuf
 
 * the comparator core loads CKE and CKL, inputs at the loop filter's 0.30 V
 vcore_in core_in 0 0.30
-xload core_in core_in cke ckl oaip oain lp ln q_core qb_core vdd 0 binmod_core
+xload core_in core_in cke ckl oaip oain lp ln done_core q_core qb_core vdd 0 binmod_core
 cq_core q_core 0 25f
 cqb_core qb_core 0 5f
 

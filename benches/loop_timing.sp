@@ -9,7 +9,7 @@ rref vref_in vref 10
 * 2 MHz clock, 1 ns edges, 100 Ohm
 vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
 rclk clk_src clk 100
-xclk clk cke ckl vdd 0 binmod_clkbuf
+xclk clk done cke ckl vdd 0 binmod_clkbuf
 
 * Core inputs at 0.30 V through 30 kOhm, +-50 mV in turn, so that BS toggles
 * at every CLK fall. Decisions at 100, 600, 1100 and 1600 ns.
@@ -21,7 +21,7 @@ rinp inp_src inp 30k
 rinn inn_src inn 30k
 cinp inp 0 10f
 cinn inn 0 10f
-xcore inp inn cke ckl oaip oain lp ln bs qb vdd 0 binmod_core
+xcore inp inn cke ckl oaip oain lp ln done bs qb vdd 0 binmod_core
 cbs bs 0 20f
 
 * the DAC drives the loop filter, inputs at 0.6 V through 1 kOhm

@@ -13,6 +13,7 @@ C {opin.sym} 1300 -420 0 0 {name=p8 lab=OAIP}
 C {opin.sym} 1300 -390 0 0 {name=p9 lab=OAIN}
 C {opin.sym} 1300 -360 0 0 {name=p4 lab=LP}
 C {opin.sym} 1300 -330 0 0 {name=p5 lab=LN}
+C {opin.sym} 1300 -240 0 0 {name=p10 lab=DONE}
 C {iopin.sym} 1300 -300 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 1300 -270 0 0 {name=p7 lab=VSS}
 T {P side. Every width here is 18 times the first cut's, lengths unchanged, so that comp_noise with the source resistance stays under 200 uV at ss_1v08_m40 (175 uV at 18, 189 uV at 17).} -100 -240 0 0 0.3 0.3 {}
@@ -166,3 +167,65 @@ C {lab_pin.sym} 680 940 0 0 {name=l109 lab=resetn}
 C {lab_pin.sym} 720 910 0 1 {name=l110 lab=latn}
 C {lab_pin.sym} 720 940 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 720 970 0 1 {name=l112 lab=VSS}
+T {Done. DONE = !setn resetn !LN + !resetn setn !LP, one OAI333 gate. It rises only once one set input is low, the other high and the latch holds that side, so the common-mode fall at the start of evaluation, with both set inputs low, cannot raise it.} -100 1060 0 0 0.2 0.2 {}
+T {Small devices, to load the buffers and the latch lightly. The input that changes last sits next to DONE in each stack.} -100 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1180 0 0 {name=M29 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1180 0 0 {name=l113 lab=outn_b}
+C {lab_pin.sym} 20 1150 0 1 {name=l114 lab=VDD}
+C {lab_pin.sym} 20 1180 0 1 {name=l115 lab=VDD}
+C {lab_pin.sym} 20 1210 0 1 {name=l116 lab=set_stack1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=M30 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1280 0 0 {name=l117 lab=setn}
+C {lab_pin.sym} 20 1250 0 1 {name=l118 lab=set_stack1}
+C {lab_pin.sym} 20 1280 0 1 {name=l119 lab=VDD}
+C {lab_pin.sym} 20 1310 0 1 {name=l120 lab=set_stack2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1380 0 0 {name=M31 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1380 0 0 {name=l121 lab=LN}
+C {lab_pin.sym} 20 1350 0 1 {name=l122 lab=set_stack2}
+C {lab_pin.sym} 20 1380 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 20 1410 0 1 {name=l124 lab=DONE}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1180 0 0 {name=M32 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1180 0 0 {name=l125 lab=outp_b}
+C {lab_pin.sym} 620 1150 0 1 {name=l126 lab=VDD}
+C {lab_pin.sym} 620 1180 0 1 {name=l127 lab=VDD}
+C {lab_pin.sym} 620 1210 0 1 {name=l128 lab=reset_stack1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1280 0 0 {name=M33 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1280 0 0 {name=l129 lab=resetn}
+C {lab_pin.sym} 620 1250 0 1 {name=l130 lab=reset_stack1}
+C {lab_pin.sym} 620 1280 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 620 1310 0 1 {name=l132 lab=reset_stack2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1380 0 0 {name=M34 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1380 0 0 {name=l133 lab=LP}
+C {lab_pin.sym} 620 1350 0 1 {name=l134 lab=reset_stack2}
+C {lab_pin.sym} 620 1380 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 620 1410 0 1 {name=l136 lab=DONE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1500 0 0 {name=l137 lab=setn}
+C {lab_pin.sym} 20 1470 0 1 {name=l138 lab=DONE}
+C {lab_pin.sym} 20 1500 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 20 1530 0 1 {name=l140 lab=done_low}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=M36 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 1500 0 0 {name=l141 lab=outn_b}
+C {lab_pin.sym} 220 1470 0 1 {name=l142 lab=DONE}
+C {lab_pin.sym} 220 1500 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 220 1530 0 1 {name=l144 lab=done_low}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1500 0 0 {name=l145 lab=LN}
+C {lab_pin.sym} 420 1470 0 1 {name=l146 lab=DONE}
+C {lab_pin.sym} 420 1500 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 420 1530 0 1 {name=l148 lab=done_low}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1600 0 0 {name=l149 lab=resetn}
+C {lab_pin.sym} 20 1570 0 1 {name=l150 lab=done_low}
+C {lab_pin.sym} 20 1600 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 20 1630 0 1 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 1600 0 0 {name=l153 lab=outp_b}
+C {lab_pin.sym} 220 1570 0 1 {name=l154 lab=done_low}
+C {lab_pin.sym} 220 1600 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 220 1630 0 1 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=M40 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1600 0 0 {name=l157 lab=LP}
+C {lab_pin.sym} 420 1570 0 1 {name=l158 lab=done_low}
+C {lab_pin.sym} 420 1600 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 420 1630 0 1 {name=l160 lab=VSS}

@@ -13,6 +13,7 @@ C {opin.sym} 700 -420 0 0 {name=p11 lab=OAIP}
 C {opin.sym} 700 -390 0 0 {name=p12 lab=OAIN}
 C {opin.sym} 700 -360 0 0 {name=p5 lab=LP}
 C {opin.sym} 700 -330 0 0 {name=p6 lab=LN}
+C {opin.sym} 700 -180 0 0 {name=p13 lab=DONE}
 C {opin.sym} 700 -300 0 0 {name=p7 lab=Q}
 C {opin.sym} 700 -270 0 0 {name=p8 lab=QB}
 C {iopin.sym} 700 -240 0 0 {name=p9 lab=VDD}
@@ -25,6 +26,7 @@ C {lab_pin.sym} 100 -60 0 1 {name=l30 lab=OAIP}
 C {lab_pin.sym} 100 -20 0 1 {name=l31 lab=OAIN}
 C {lab_pin.sym} 100 20 0 1 {name=l4 lab=LP}
 C {lab_pin.sym} 100 60 0 1 {name=l5 lab=LN}
+C {lab_pin.sym} -100 60 0 0 {name=l14 lab=DONE}
 C {lab_pin.sym} 0 -100 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 0 100 0 1 {name=l7 lab=VSS}
 C {binmod_dff.sym} 400 0 0 0 {name=x2}

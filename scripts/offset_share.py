@@ -33,6 +33,7 @@ GROUPS = [
     ("evaluate_nmos", "evaluate NMOS M6, M12", {COMPARATOR: ["XM6", "XM12"]}),
     ("buffers", "buffers M13 to M20", {COMPARATOR: [f"XM{n}" for n in range(13, 21)]}),
     ("latch", "NAND latch M21 to M28", {COMPARATOR: [f"XM{n}" for n in range(21, 29)]}),
+    ("done_gate", "DONE gate M29 to M40", {COMPARATOR: [f"XM{n}" for n in range(29, 41)]}),
     ("clock_and_flipflop", "binmod_clkbuf and binmod_dff", {"binmod_clkbuf": "*", "binmod_dff": "*"}),
 ]
 

@@ -3,10 +3,10 @@
 .subckt binmod VINP VINN CLK BS VDD VREF VSS
 
 * clock phases
-xclk CLK cke ckl VDD VSS binmod_clkbuf
+xclk CLK done cke ckl VDD VSS binmod_clkbuf
 
 * comparator and retiming flip-flop, BS is the flip-flop's Q
-xcore outp outn cke ckl oaip oain lp ln BS qb VDD VSS binmod_core
+xcore outp outn cke ckl oaip oain lp ln done BS qb VDD VSS binmod_core
 
 * feedback DAC on the reference
 xdac BS qb dacp dacn VREF VSS binmod_dac

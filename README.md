@@ -107,11 +107,11 @@ and slow transistors against fast passives and the reverse) run outside CI in
 | Block | Source | Ports |
 |---|---|---|
 | binmod | spice/binmod.spice | VINP VINN CLK BS VDD VREF VSS |
-| binmod_core | cells/binmod_core.sch | INP INN CKE CKL OAIP OAIN LP LN Q QB VDD VSS |
-| binmod_comp | cells/binmod_comp.sch | INP INN CLK OAIP OAIN LP LN VDD VSS |
+| binmod_core | cells/binmod_core.sch | INP INN CKE CKL OAIP OAIN LP LN DONE Q QB VDD VSS |
+| binmod_comp | cells/binmod_comp.sch | INP INN CLK OAIP OAIN LP LN DONE VDD VSS |
 | binmod_dff | cells/binmod_dff.sch | D CLK Q QB VDD VSS |
 | binmod_dac | cells/binmod_dac.sch | Q QB DACP DACN VREF VSS |
-| binmod_clkbuf | cells/binmod_clkbuf.sch | CLK CKE CKL VDD VSS |
+| binmod_clkbuf | cells/binmod_clkbuf.sch | CLK DONE CKE CKL VDD VSS |
 | binmod_lf | cells/binmod_lf.sch | INP INN DACP DACN OUTP OUTN VSS |
 | binmod_model | model/binmod_model.sv | clk vin (real, V) bs |
 | binmod_sinc3 | rtl/binmod_sinc3.sv | clk rst_n bs code[25:0] valid |
