@@ -292,6 +292,8 @@ end
 if balance_valid = 0
   echo "comp_pulse: the balanced decision left LP and LN invalid at its sampling edge"
 end
+let buffer_threshold_p_v = $threshold_p
+let buffer_threshold_n_v = $threshold_n
 if valid * done_ok * balance_valid * pulses_ok > 0
   print buffer_threshold_p_v buffer_threshold_n_v dip_margin_mv
   print done_to_cke_ps cke_pulse_ns decision_ns

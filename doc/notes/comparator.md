@@ -20,6 +20,7 @@ is the falling edge of the modulator clock, 250 ns after the decision.
 | CKL | flip-flop clock from binmod_clkbuf | |
 | OAIP, OAIN | OAI outputs, for the noise and model benches | same |
 | LP, LN | latch outputs | same |
+| DONE | decision taken, to binmod_clkbuf | same |
 | Q, QB | flip-flop outputs, to the DAC and BS | |
 | VDD, VSS | supplies | same |
 
@@ -79,25 +80,171 @@ The losing OAI output is held high by its PMOS pair against its own input
 NMOS, which conducts in subthreshold at 0.30 V. With CKE following the clock,
 that current flowed through the whole 250 ns high phase and took 6.7 of the
 first cut's 8.4 µW, and at eighteen times the widths it would scale to about
-120 µW. binmod_clkbuf therefore makes CKE = CLK AND NOT(CLK delayed):
+120 µW. So CKE is a short pulse that starts on the CLK rise and ends as soon
+as the latch holds the decision, with a delay line as the time-out.
+
+### DONE
+
+DONE rises once exactly one set input is low and the latch already holds
+that side's decision:
+
+DONE = !setn·resetn·!LN + !resetn·setn·!LP
+
+Both set inputs can fall for a moment while the two OAI outputs drop together
+at the start of evaluation, so the NAND of the set inputs would end the pulse
+before the pair has decided. The term !LN (or !LP) makes DONE wait for the
+latch, and the first buffers' outputs stand in for resetn and setn, which
+are their inverses. DONE never comes from OAIP or OAIN, because the pair
+must see the same load in both latch states. The whole function is one
+OAI333 gate in binmod_comp, M29 to M40, with small devices that load the
+buffers and the latch by about a tenth of what they already drive.
+
+| Device | Gate | Drain / source | W / L (µm) |
+|---|---|---|---|
+| M29 PMOS | outn_b | set_stack1 / VDD | 1.5 / 0.13 |
+| M30 PMOS | setn | set_stack2 / set_stack1 | 1.5 / 0.13 |
+| M31 PMOS | LN | DONE / set_stack2 | 1.5 / 0.13 |
+| M32 PMOS | outp_b | reset_stack1 / VDD | 1.5 / 0.13 |
+| M33 PMOS | resetn | reset_stack2 / reset_stack1 | 1.5 / 0.13 |
+| M34 PMOS | LP | DONE / reset_stack2 | 1.5 / 0.13 |
+| M35, M36, M37 NMOS | setn, outn_b, LN | DONE / done_low | 0.5 / 0.13 each |
+| M38, M39, M40 NMOS | resetn, outp_b, LP | done_low / VSS | 0.5 / 0.13 each |
+
+Every device has one finger and its body on VDD or VSS. The latch output
+sits next to DONE in each PMOS stack, because it is the last input to change
+when the decision flips the latch.
+
+### Clock buffer
+
+binmod_clkbuf makes CKE = CLK AND NOT(CLK delayed) AND armed:
 
 - M1/M2 buffer the clock pin into clkb, and M3/M4 make clkd, a buffered CLK.
 - M7 (0.3 / 6 µm PMOS) charges the node dly and the MOS capacitor M9
   (2 / 2 µm) slowly after CLK rises, and M8 discharges it fast after CLK falls,
   so the delay line is ready long before the next rise. M10/M11 square up the
-  slow edge into dlyb.
-- The NAND M12 to M15 of clkd and dlyb drives M16/M17 (16 µm PMOS, 8 µm NMOS),
-  sized for the 108 µm of precharge PMOS and evaluate NMOS gate on CKE.
+  slow edge into dlyb. This is the time-out.
+- The arming latch is two NOR2 gates. armed = NOR(DONE, disarmed) (M20 to
+  M23) and disarmed = NOR(clkb, armed) (M24 to M27). CLK low sets armed, and
+  DONE clears it through M22, a 2 µm NMOS, which is the path that ends the
+  pulse. When CKE falls the OAI outputs precharge, setn and resetn go high and
+  DONE falls, but armed stays low until CLK is low again, so there is exactly
+  one pulse a cycle. CLK is low at power-up, which arms the latch.
+- The NAND3 of clkd, dlyb and armed (M12 to M15 with M18 and M19) drives
+  M16/M17 (16 µm PMOS, 8 µm NMOS), sized for the 108 µm of precharge PMOS and
+  evaluate NMOS gate on CKE. clkd is on top of the NMOS stack, since it is
+  the input that raises CKE.
 - CKL comes from clkd through M5/M6, so it still rises at the clock's fall
-  and no longer depends on CKE.
+  and does not depend on CKE.
 
-The delay line is made of long devices so that the pulse tracks the
+| Device | Gate | Drain / source | W / L (µm) |
+|---|---|---|---|
+| M18 PMOS | armed | ckeb / VDD | 3 / 0.13 |
+| M19 NMOS | armed | nand_low / VSS | 6 / 0.13, ng 2 |
+| M15 NMOS (source moved) | dlyb | nand_mid / nand_low | 6 / 0.13, ng 2 |
+| M20 PMOS | DONE | armed_pullup / VDD | 1 / 0.13 |
+| M21 PMOS | disarmed | armed / armed_pullup | 1 / 0.13 |
+| M22 NMOS | DONE | armed / VSS | 2 / 0.13 |
+| M23 NMOS | disarmed | armed / VSS | 0.5 / 0.13 |
+| M24 PMOS | clkb | disarmed_pullup / VDD | 1 / 0.13 |
+| M25 PMOS | armed | disarmed / disarmed_pullup | 1 / 0.13 |
+| M26 NMOS | clkb | disarmed / VSS | 0.5 / 0.13 |
+| M27 NMOS | armed | disarmed / VSS | 0.5 / 0.13 |
+
+The delay line is made of long devices so that the time-out tracks the
 comparator over the process corners. It is longest at ss_1v08_125 and
-shortest at ff_1v32_m40. At ss_1v08_m40, where the comparator is slowest, the
-pulse is 5.9 times the decision time.
+shortest at ff_1v32_m40.
+
+### Figures
+
+Every figure here is from the schematic of every block, with no wire loads
+on the core. comp_delay now also fails unless CKE falls after LP and LN have
+reached their final levels in both 5 mV decisions, and it prints that
+margin (cke_after_minus5_ns, cke_after_plus5_ns). A hand run of its deck at
+tt_1v20_27 with DONE replaced by a pulse that ends CKE 0.1 ns early printed
+the failure and no delay_ns. The ff_hot column is ff transistors at 125 C
+and 1.08 V, with the fast corner's passives.
+
+| Figure | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 | ff_hot |
+|---|---|---|---|---|---|
+| Delay at ±5 mV, worst polarity (ns) | 1.765 | 2.202 | 2.947 | 1.296 | 1.455 |
+| CKE fall after the final level, worse polarity (ns) | 0.277 | 0.432 | 0.437 | 0.183 | 0.271 |
+
+These come from `signoff sim signoff/binmod.toml comp_delay --corner C
+--schematic --out build/signoff/comp_delay.C`, which runs the ff_hot point
+with each corner (`--at temp=125,vdd=1.08` through the comparator_delay_ff_hot
+row). The delay line's pulse adds one NMOS to the NAND stack and DONE adds
+load, so the delays are 0.03 to 0.08 ns longer than with the fixed pulse.
+
+comp_pulse (benches/comp_pulse.sp, `signoff sim signoff/binmod.toml
+comp_pulse --corner C --schematic`) runs six decisions: -50 mV, a balanced
+one, +50, -5, -50 and +5 mV. It takes each first buffer's threshold from a
+DC sweep of a second binmod_core on its own supply whose OAIP and OAIN ports
+are forced by one source, so the buffers have the netlist's own sizes and
+loads. The threshold is the input at which the buffer's output crosses its
+input. The lowest losing OAI output while CKE is high is compared with it.
+The same second core loads a second clock buffer whose DONE is tied low,
+which gives the delay line's own pulse. The balanced decision's input is the
+comparator's threshold after a -50 mV decision, found in the deck by twelve
+short runs of successive approximation over ±3 mV.
+
+At ss_1v08_m40 (`signoff sim signoff/binmod.toml comp_pulse --corner
+ss_1v08_m40 --schematic --out build/signoff/comp_pulse.ss_1v08_m40`):
+
+| Figure | comp_pulse figure | ss_1v08_m40 |
+|---|---|---|
+| First buffer threshold, P and N side (V) | buffer_threshold_p_v, buffer_threshold_n_v | 0.493, 0.493 |
+| Lowest losing OAI output in the common-mode fall, 5 mV decisions (V) | oaip_dip_v, oain_dip_v | 0.542, 0.542 |
+| Margin of the dip over the threshold (mV) | dip_margin_mv | 48.8 |
+| DONE rise to CKE fall, worst decision (ps) | done_to_cke_ps | 362 |
+| CKE pulse, worst decision (ns) | cke_pulse_ns | 2.81 |
+| Decision at 5 mV, CKE rise to the final level (ns) | decision_ns | 2.35 |
+| Delay line's own pulse, DONE never arriving (ns) | timeout_pulse_ns | 17.0 |
+| Time-out over the decision (ns, ratio) | timeout_margin_ns, timeout_ratio | 14.6, 7.2 |
+| Comparator threshold after a -50 mV decision (mV) | balance_mv | 0.0007 |
+| Balanced decision, CKE rise to DONE and pulse (ns) | balance_done_ns, balance_pulse_ns | 5.37, 5.73 |
+
+The balanced decision took 5.4 ns, twice a 5 mV decision, and DONE ended it
+(balance_on_timeout = 0) with LP at 1.080 V and LN at 66 µV at its sampling
+edge. A noiseless simulation at the input found to 1.5 µV still resolves
+within a few regeneration time constants, so this deck does not reach the
+time-out with a balanced input. The time-out itself is the delay line's
+pulse above, 7.2 times the decision. The deck fails (prints none of its
+summary figures) when a decided output is not valid at its sampling edge,
+when DONE does not rise inside a decided pulse, when the balanced decision
+leaves LP and LN invalid, or when a cycle has no CKE pulse or two.
+
+At tt_1v20_27 the losing output fell to 0.594 V against a threshold of
+0.465 V (a margin of 129 mV), DONE to CKE fall was 234 ps and the pulse
+1.66 ns, from a shortened hand run of the same deck (three search steps)
+before its final fix. comp_pulse has not yet run through signoff at the
+other corners.
+
+### Power
+
+`signoff sim signoff/binmod.toml power_split --corner tt_1v20_27
+--schematic` runs benches/power_split.sp, the modulator at 0 V over the
+same 256-cycle window as the power bench, with the four leaves instantiated
+directly and a supply source for each. The loop filter has no supply, so
+its share is in the DAC's VREF and in the input sources.
+
+| Consumer | Fixed pulse | Self-timed pulse |
+|---|---|---|
+| Core, VDD (µW) | 15.8 | 5.47 |
+| Clock buffer, VDD (µW) | 1.3 | 1.29 |
+| DAC on VREF (µW) | 1.25 | 1.25 |
+| Sum of the supplies (µW) | 18.3 | 8.01 |
+| Input sources into the loop filter (µW), not in the power row | | 0.60 |
+
+The power bench itself (`signoff sim signoff/binmod.toml power --corner
+tt_1v20_27 --schematic`) gave 8.00 µW, 6.76 µW from VDD and 1.25 µW from
+VREF, against 18.3 µW with the fixed pulse. The core's 5.5 µW is about the
+5.8 µA a cycle that the ideal 4 ns pulse gave, so nearly all of the losing
+side's current after the decision is gone.
 
 ## Results on the schematic
 
+The figures in this section were taken with the fixed evaluate pulse, before
+DONE; the self-timed pulse's own figures are under Evaluate pulse above.
 Each figure comes from `signoff sim signoff/binmod.toml BENCH --corner C` on
 the schematic of every block, with no wire loads on the core. The comparator
 benches drive the core at a 0.30 V common mode, comp_delay and comp_offset
@@ -291,3 +438,11 @@ the others are from `signoff sim` runs of the benches at the time.
   shortened (12 mV coarse steps, 0.5 mV fine steps), which halved it. Four
   samples at tt_1v20_27 read a sigma of 0.80 mV with the old ramps and
   0.98 mV with the new ones (`--samples 4`, extracted).
+- The first comp_pulse checked for a second CKE pulse with a measure that
+  should find nothing, and signoff rejects a deck in which a measure fails.
+  The deck now compares the last CKE rise in each cycle with the first, and
+  measures DONE's rise only where DONE went above VDD/2.
+- comp_pulse's threshold search lost its bounds after the first run: every
+  tran opens a new plot, and vectors of the old plot are out of reach. The
+  bounds, the trial value and the buffer thresholds are now kept in plain
+  control variables.
