@@ -219,6 +219,20 @@ At tt_1v20_27 the losing output fell to 0.594 V against a threshold of
 before its final fix. comp_pulse has not yet run through signoff at the
 other corners.
 
+comp_kickback with the self-timed pulse (`signoff sim signoff/binmod.toml
+comp_kickback --corner C --schematic --out build/signoff/comp_kickback.C`):
+
+| Figure | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 |
+|---|---|---|---|---|
+| Peak differential kick at the inputs (mV) | 35.8 | 32.9 | 35.3 | 39.5 |
+| Peak common-mode kick (mV) | 35.6 | 40.0 | 23.5 | 36.3 |
+| Kick left at the next decision (µV) | 0.43 | 0.14 | 0.07 | 1.08 |
+
+The precharge now follows the decision within a nanosecond, so its kick
+adds to the decision's and the differential peak is 0.3 to 7.8 mV higher
+than with the fixed pulse. What is left at the next decision is smaller at
+three corners and stays near a microvolt.
+
 ### Power
 
 `signoff sim signoff/binmod.toml power_split --corner tt_1v20_27
@@ -237,9 +251,9 @@ its share is in the DAC's VREF and in the input sources.
 
 The power bench itself (`signoff sim signoff/binmod.toml power --corner
 tt_1v20_27 --schematic`) gave 8.00 µW, 6.76 µW from VDD and 1.25 µW from
-VREF, against 18.3 µW with the fixed pulse. The core's 5.5 µW is about the
-5.8 µA a cycle that the ideal 4 ns pulse gave, so nearly all of the losing
-side's current after the decision is gone.
+VREF, against 18.3 µW with the fixed pulse. The core's mean current is now
+4.6 µA, below the 5.8 µA that an ideal 4 ns pulse gave, so the losing
+side's current after the decision is all but gone.
 
 ## Results on the schematic
 
