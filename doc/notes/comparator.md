@@ -231,7 +231,7 @@ comp_kickback --corner C --schematic --out build/signoff/comp_kickback.C`):
 The precharge now follows the decision within a nanosecond, so its kick
 adds to the decision's and the differential peak is 0.3 to 7.8 mV higher
 than with the fixed pulse. What is left at the next decision is smaller at
-three corners and stays near a microvolt.
+two corners, larger at the other two, and at most 1.1 µV.
 
 ### Power
 
