@@ -31,7 +31,7 @@ def missing(reason):
 # reading the records
 
 def read_csv(path, header):
-    """Rows of a record as dicts, comment lines skipped. None when the file is absent."""
+    """Rows of a record as dicts of the header's columns, comment lines skipped. None when the file is absent."""
     if not path.is_file():
         return None
     lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
@@ -39,12 +39,14 @@ def read_csv(path, header):
         raise RecordError(f"{path.name} is empty")
     reader = csv.reader(io.StringIO("\n".join(lines)))
     found = next(reader)
-    if found != header:
-        raise RecordError(f"{path.name} has the header {found}, expected {header}")
+
+    # later columns (the model's SNDR at each seed) are kept but not read
+    if found[:len(header)] != header:
+        raise RecordError(f"{path.name} has the header {found}, expected {header} first")
     rows = []
     for number, row in enumerate(reader, start=2):
-        if len(row) != len(header):
-            raise RecordError(f"{path.name} line {number} has {len(row)} fields, expected {len(header)}")
+        if len(row) != len(found):
+            raise RecordError(f"{path.name} line {number} has {len(row)} fields, expected {len(found)}")
         rows.append(dict(zip(header, row)))
     return rows
 

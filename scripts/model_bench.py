@@ -9,6 +9,7 @@ SIGNOFF_HEADER and SIGNOFF_NETLIST for the corner.
 """
 
 import argparse
+import json
 import os
 import re
 import shutil
@@ -40,9 +41,11 @@ AMPLITUDES_DBFS = [-60, -50, -40, -30, -20, -15, -10, -8, -6, -5, -4, -3, -2, -1
 DC_INPUTS = [round(-0.8 + 0.05 * k, 2) for k in range(33)]
 DC_WINDOW = 16384
 
-# Icarus and Verilator must give the same bits for the same seed
+# Icarus and Verilator must give the same bits for the same seed. The
+# amplitude sweep runs at every seed, the DC sweep at the first.
 PORTABILITY_CYCLES = 2048
 SEED = 1
+SEEDS = [1, 2, 3, 4]
 
 # agreement: the transistor deck's three inputs and its 320 cycles
 AGREEMENT_INPUTS = {"m400": -0.4, "0": 0.0, "p400": 0.4}
@@ -253,26 +256,29 @@ def report(parameters, sources, lines):
 
 # the model under Verilator and Icarus
 
-def build(parameters, folder):
+def build(parameters, folder, seed=SEED, icarus=True):
+    """The model at one seed under Verilator, and under Icarus when asked for."""
     overrides = {key: f"{value:.10g}" for key, value in parameters.items()}
-    overrides["SEED"] = str(SEED)
-    verilator = folder / "verilator"
+    overrides["SEED"] = str(seed)
+    verilator = folder / f"verilator_seed{seed}"
     command = ["verilator", "--binary", "--timing", "-O3", "-Wall", "-Wno-BLKSEQ", "-Wno-PROCASSINIT",
                "--top-module", TOP, "-Mdir", str(verilator), "-o", "model",
                *[f"-G{key}={value}" for key, value in overrides.items()], *map(str, MODEL_SOURCES)]
     result = subprocess.run(command, capture_output=True, text=True)
-    (folder / "verilator.log").write_text(result.stdout + result.stderr)
+    (folder / f"verilator_seed{seed}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"Verilator failed (see {folder / 'verilator.log'})")
+        raise BenchError(f"Verilator failed (see {folder / f'verilator_seed{seed}.log'})")
+    if not icarus:
+        return [str(verilator / "model")], None
 
-    icarus = folder / "icarus.vvp"
-    command = ["iverilog", "-g2012", "-o", str(icarus), "-s", TOP,
+    vvp = folder / "icarus.vvp"
+    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", TOP,
                *[f"-P{TOP}.{key}={value}" for key, value in overrides.items()], *map(str, MODEL_SOURCES)]
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / "icarus.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"Icarus failed (see {folder / 'icarus.log'})")
-    return [str(verilator / "model")], ["vvp", "-n", str(icarus)]
+    return [str(verilator / "model")], ["vvp", "-n", str(vvp)]
 
 
 def simulate(simulator, folder, name, cycles, amplitude=0.0, dc=0.0):
@@ -297,39 +303,68 @@ def portability(verilator, icarus, folder):
         raise BenchError(f"Icarus and Verilator differ in {differ} of {PORTABILITY_CYCLES} bits for seed {SEED}")
 
 
+def sndr_sweep(models, folder):
+    """SNDR at every amplitude for each seed's model, and its mean over the seeds."""
+    table, busy, cycles_run = [], 0.0, 0
+    for level in AMPLITUDES_DBFS:
+        amplitude = spectrum.FULL_SCALE * 10 ** (level / 20)
+        runs = []
+        for seed, model in models.items():
+            bits, elapsed = simulate(model, folder, f"sine_{-level}_seed{seed}", SETTLE + POINTS, amplitude)
+            busy += elapsed
+            cycles_run += SETTLE + POINTS
+            runs.append(spectrum.sndr(spectrum.bits_to_volts(bits[SETTLE:]), TONE_BIN))
+        table.append((level, float(np.mean(runs)), runs))
+    return table, busy, cycles_run
+
+
+def peak(table, column=None):
+    """Amplitude and SNDR of the highest point, of the mean or of one seed's column."""
+    rows = [(level, mean if column is None else runs[column]) for level, mean, runs in table]
+    return max(rows, key=lambda row: row[1])
+
+
+def build_seeds(parameters, folder):
+    verilator, icarus = build(parameters, folder, SEED)
+    models = {SEED: verilator}
+    for seed in SEEDS:
+        if seed != SEED:
+            models[seed], _ = build(parameters, folder, seed, icarus=False)
+    return models, icarus
+
+
 def model_bench(folder):
     parameters, sources = fit(folder, noise=True)
     summary = []
     report(parameters, sources, summary)
-    verilator, icarus = build(parameters, folder)
+    (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    models, icarus = build_seeds(parameters, folder)
+    verilator = models[SEED]
     portability(verilator, icarus, folder)
 
-    # SNDR against amplitude
-    table, busy, cycles_run = [], 0.0, 0
-    for level in AMPLITUDES_DBFS:
-        amplitude = spectrum.FULL_SCALE * 10 ** (level / 20)
-        bits, elapsed = simulate(verilator, folder, f"sine_{-level}", SETTLE + POINTS, amplitude)
-        busy += elapsed
-        cycles_run += SETTLE + POINTS
-        table.append((level, spectrum.sndr(spectrum.bits_to_volts(bits[SETTLE:]), TONE_BIN)))
+    # SNDR against amplitude, the mean of the seeds at each point
+    table, busy, cycles_run = sndr_sweep(models, folder)
     with open(folder / "sndr.csv", "w") as out:
-        out.write("amplitude_dbfs,sndr_db\n")
-        for level, value in table:
-            out.write(f"{level},{value:.3f}\n")
-    summary.append("SNDR against amplitude (model, 2.5 kHz band, tone at 579.8 Hz):")
-    for level, value in table:
-        summary.append(f"  {level:4d} dBFS  {value:6.2f} dB")
+        out.write("amplitude_dbfs,sndr_db," + ",".join(f"sndr_seed{seed}_db" for seed in models) + "\n")
+        for level, mean, runs in table:
+            out.write(f"{level},{mean:.3f}," + ",".join(f"{value:.3f}" for value in runs) + "\n")
+    summary.append(f"SNDR against amplitude (model, 2.5 kHz band, tone at 579.8 Hz, seeds {' '.join(map(str, models))}):")
+    for level, mean, runs in table:
+        summary.append(f"  {level:4d} dBFS  mean {mean:6.2f} dB  " + " ".join(f"{value:6.2f}" for value in runs))
     print("\n".join(summary[-len(table) - 1:]))
-    for level, value in table:
-        print(f"sndr_{'m' if level < 0 else ''}{abs(level)}_db = {value:.3f}")
-    peak_level, peak = max(table, key=lambda row: row[1])
+    for level, mean, _ in table:
+        print(f"sndr_{'m' if level < 0 else ''}{abs(level)}_db = {mean:.3f}")
+    peak_level, peak_sndr = peak(table)
+    single_level, single = peak(table, list(models).index(SEED))
     print(f"sndr_peak_dbfs = {peak_level}")
-    print(f"sndr_peak_db = {peak:.3f}")
+    print(f"sndr_peak_db = {peak_sndr:.3f}")
+    print(f"sndr_peak_single_dbfs = {single_level}")
+    print(f"sndr_peak_single_db = {single:.3f}")
 
     # spectrum at the peak, for the datasheet
-    bits = spectrum.read_bits(folder / f"sine_{-peak_level}.bits", SETTLE + POINTS)
+    bits = spectrum.read_bits(folder / f"sine_{-peak_level}_seed{SEED}.bits", SETTLE + POINTS)
     with open(folder / "peak_spectrum.csv", "w") as out:
-        out.write(f"# model, {peak_level} dBFS at 579.8 Hz, Hann window, 65536 points\n")
+        out.write(f"# model, seed {SEED}, {peak_level} dBFS at 579.8 Hz, Hann window, 65536 points\n")
         out.write("frequency_hz,level_dbfs\n")
         for frequency, level in spectrum.reduced_spectrum(spectrum.bits_to_volts(bits[SETTLE:])):
             out.write(f"{frequency:.1f},{level:.2f}\n")
@@ -348,7 +383,8 @@ def model_bench(folder):
             out.write(f"{vin:.2f},{measured:.6f},{error:.4f}\n")
     worst = max(rows, key=lambda row: abs(row[2]))
     summary.append(f"DC sweep: worst error {worst[2]:+.4f} % FS at {worst[0]:+.2f} V over {len(rows)} inputs")
-    summary.append(f"peak SNDR {peak:.2f} dB at {peak_level} dBFS")
+    summary.append(f"peak SNDR {peak_sndr:.2f} dB at {peak_level} dBFS (mean of {len(models)} seeds), "
+                   f"{single:.2f} dB at {single_level} dBFS (seed {SEED} alone)")
     print(summary[-2])
     (folder / "summary.txt").write_text("\n".join(summary) + "\n")
     print(f"sweep_error_pct = {abs(worst[2]):.4f}")
@@ -358,7 +394,7 @@ def model_bench(folder):
 def agreement_bench(folder):
     parameters, sources = fit(folder, noise=False)
     report(parameters, sources, [])
-    verilator, _ = build(parameters, folder)
+    verilator, _ = build(parameters, folder, icarus=False)
 
     _, elapsed = run_deck("density", ROOT / "benches" / "density.sp", folder, [])
     transistor = transistor_density.density(folder / "density")

@@ -63,6 +63,25 @@ def test_missing_records_say_not_recorded(records):
     assert noise_row.count("not recorded") == 2
 
 
+def test_sndr_record_with_seed_columns(records):
+    path = records / "model" / "tt_1v20_27" / "sndr.csv"
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("amplitude_dbfs"):
+            line += ",sndr_seed1_db,sndr_seed2_db"
+        elif line and not line.startswith("#"):
+            line += f",{line.split(',')[1]},0.0"
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    code, text = build(records)
+    assert code == 0
+    assert "not recorded (no model run recorded sndr.csv)" not in section(text, "SNDR")
+
+    path.write_text(path.read_text().replace("amplitude_dbfs,sndr_db,", "amplitude_dbfs,sndr_mean_db,"))
+    code, _ = build(records)
+    assert code == 1
+
+
 def test_missing_offset_study_says_not_recorded(records):
     (records / "offset_share.csv").unlink()
     code, text = build(records)

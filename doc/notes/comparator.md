@@ -62,11 +62,26 @@ schematic, core without wire loads):
 | 16 | 200.0 | 1.85 |
 | 17 | 189 | 1.83 |
 | 18 | 175 | 1.79 |
+| 22 | 165 | 1.80 |
+| 26 | 145 | 1.77 |
 
 The noise falls more slowly than the square root of the scale, because the
 fixed wiring and the source resistance weigh less on the wider devices, so
-the pair regenerates faster and the noise band 1/(2·t_int) widens. Scale 18
-leaves 12 % of margin under the 200 µV budget at ss_1v08_m40.
+the pair regenerates faster and the noise band 1/(2·t_int) widens. The rows
+for 22 and 26 come from the comp_noise deck run by the model bench at that
+scale (`signoff sim signoff/binmod.toml model --corner ss_1v08_m40
+--schematic`), and at 26 also from comp_noise alone, which gave the same
+145.3 µV.
+
+Scale 18 stays. With the four-seed model bench it gives 73.1 dB at
+ss_1v08_m40 on the schematic and 72.4 dB on the extracted core, and both
+larger scales were tried for the 72.5 dB target (model notes, "The SNDR
+stretch row"). They gain on the schematic (73.9 dB at 22, 74.4 dB at 26) but
+lose on the extracted core (72.0 and 70.8 dB), because the longer row adds
+wiring to the flip-flop's clock phases and the clock-to-DAC delay of a one
+and a zero drift apart (model notes, "Failures met"). At 26 the drawn core
+is 3908 µm², the delay at ss_1v08_m40 2.83 ns on the schematic, and the kick
+left at the next decision 30.7 µV at ss_1v08_125.
 
 The flip-flop is a transmission-gate master-slave with local clock inverters
 and keepers. Q and QB have their own output inverters (1.2 µm PMOS, 0.6 µm
