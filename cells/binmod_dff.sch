@@ -12,23 +12,23 @@ C {opin.sym} 1300 -360 0 0 {name=p3 lab=Q}
 C {opin.sym} 1300 -330 0 0 {name=p4 lab=QB}
 C {iopin.sym} 1300 -300 0 0 {name=p5 lab=VDD}
 C {iopin.sym} 1300 -270 0 0 {name=p6 lab=VSS}
-T {local clock phases} -100 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Local clock phases. The master sits at one end of the core and the slave at the other, so ckn, ckp and the master output m2 each carry 55 to 80 fF of wire on the extracted core. The clock inverters, the master output inverter and the slave gate are four times the first cut, because with minimum devices a one reached the DAC 0.43 ns later than a zero at ss_1v08_m40.} -100 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -160 0 0 {name=l1 lab=CLK}
 C {lab_pin.sym} 20 -190 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -160 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -130 0 1 {name=l4 lab=ckn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 0 {name=l5 lab=CLK}
 C {lab_pin.sym} 20 -90 0 1 {name=l6 lab=ckn}
 C {lab_pin.sym} 20 -60 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -160 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -160 0 0 {name=M3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -160 0 0 {name=l9 lab=ckn}
 C {lab_pin.sym} 220 -190 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 220 -160 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 220 -130 0 1 {name=l12 lab=ckp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=M4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -60 0 0 {name=l13 lab=ckn}
 C {lab_pin.sym} 220 -90 0 1 {name=l14 lab=ckp}
 C {lab_pin.sym} 220 -60 0 1 {name=l15 lab=VSS}
@@ -44,12 +44,12 @@ C {lab_pin.sym} -20 240 0 0 {name=l21 lab=ckp}
 C {lab_pin.sym} 20 210 0 1 {name=l22 lab=D}
 C {lab_pin.sym} 20 240 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 20 270 0 1 {name=l24 lab=m1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 140 0 0 {name=M7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 140 0 0 {name=M7 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 140 0 0 {name=l25 lab=m1}
 C {lab_pin.sym} 220 110 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 220 140 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 220 170 0 1 {name=l28 lab=m2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 0 {name=M8 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 240 0 0 {name=l29 lab=m1}
 C {lab_pin.sym} 220 210 0 1 {name=l30 lab=m2}
 C {lab_pin.sym} 220 240 0 1 {name=l31 lab=VSS}
@@ -76,22 +76,22 @@ C {lab_pin.sym} 620 210 0 1 {name=l46 lab=m3}
 C {lab_pin.sym} 620 240 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 620 270 0 1 {name=l48 lab=m1}
 T {slave, open while CLK is high} -100 360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M13 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 440 0 0 {name=l49 lab=ckp}
 C {lab_pin.sym} 20 410 0 1 {name=l50 lab=m2}
 C {lab_pin.sym} 20 440 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 470 0 1 {name=l52 lab=s1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=M14 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 540 0 0 {name=l53 lab=ckn}
 C {lab_pin.sym} 20 510 0 1 {name=l54 lab=m2}
 C {lab_pin.sym} 20 540 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 20 570 0 1 {name=l56 lab=s1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=M15 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 440 0 0 {name=l57 lab=s1}
 C {lab_pin.sym} 220 410 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 220 440 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 220 470 0 1 {name=l60 lab=s2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 540 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 540 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 540 0 0 {name=l61 lab=s1}
 C {lab_pin.sym} 220 510 0 1 {name=l62 lab=s2}
 C {lab_pin.sym} 220 540 0 1 {name=l63 lab=VSS}

@@ -175,20 +175,20 @@ set dff binmod_dff
 set prow [list \
     $comp.m24 $comp.m23 $comp.m16 $comp.m14 \
     $dff.m1 $dff.m3 $dff.m6 $dff.m7 $dff.m9 $dff.m12 \
-    $comp.m29 $comp.m30 $comp.m31 \
+    $comp.m32 $comp.m33 $comp.m34 \
     $comp.m21 $comp.m22 $comp.m15 $comp.m13 $comp.m3 $comp.m2 \
     [list pair $comp.m1 $comp.m7] \
     $comp.m8 $comp.m9 $comp.m17 $comp.m19 $comp.m26 $comp.m25 \
-    $comp.m34 $comp.m33 $comp.m32 \
+    $comp.m31 $comp.m30 $comp.m29 \
     $dff.m14 $dff.m15 $dff.m17 $dff.m20 $dff.m21 $dff.m23 \
     $comp.m18 $comp.m20 $comp.m27 $comp.m28]
 set nrow [list \
     $dff.m2 $dff.m4 $dff.m5 $dff.m8 $dff.m10 $dff.m11 \
-    $comp.m35 $comp.m36 $comp.m37 \
+    $comp.m38 $comp.m39 $comp.m40 \
     $comp.m6 $comp.m5 \
     [list pair $comp.m4 $comp.m10] \
     $comp.m11 $comp.m12 \
-    $comp.m40 $comp.m39 $comp.m38 \
+    $comp.m37 $comp.m36 $comp.m35 \
     $dff.m13 $dff.m16 $dff.m18 $dff.m19 $dff.m22 $dff.m24]
 
 set placed {}
@@ -448,10 +448,9 @@ foreach pin $pins {
 # outputs run, so each net of a pair has its twin's neighbours. The latch
 # outputs are kept a track away from the OAI nets, because their swing after
 # each decision would otherwise couple back into the next one.
-set channel [list {x1/latp x1/latn} LP x1/setn x1/outp_b x1/mp x1/sp INP \
-    OAIP OAIN INN x1/sn x1/mn x1/outn_b x1/resetn LN]
-set pairs [list {LP LN} {x1/setn x1/resetn} {x1/outp_b x1/outn_b} {x1/mp x1/mn} \
-    {x1/sp x1/sn} {INP INN} {OAIP OAIN}]
+set channel [list {x1/latp x1/latn} LP x1/setn x1/mp x1/sp INP \
+    OAIP OAIN INN x1/sn x1/mn x1/resetn LN {x1/outp_b x1/outn_b}]
+set pairs [list {LP LN} {x1/setn x1/resetn} {x1/mp x1/mn} {x1/sp x1/sn} {INP INN} {OAIP OAIN}]
 set track_gap 0.9
 set partner [dict create]
 foreach pair $pairs {
