@@ -83,12 +83,12 @@ mismatch: netlist
 	  printf 'seed %s: ' $${run##*_}; grep -h '^error_pct = ' $$run/*.log || { echo "no error_pct"; exit 1; }; \
 	done
 
-# signoff run skips a bench that no row uses, so lf_noise and dac_clk run
+# signoff run skips a bench that no row uses, so lf_noise, dac_ron and dac_clk run
 # through signoff sim at each crossing
 crossings: netlist
 	@status=0; signoff run $(CROSSINGS) -j $(JOBS) || status=1; \
 	for corner in $(CROSSING_CORNERS); do \
-	  for bench in lf_noise dac_clk; do \
+	  for bench in lf_noise dac_ron dac_clk; do \
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner || status=1; \
 	  done; \
 	done; \

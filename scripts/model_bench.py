@@ -205,10 +205,10 @@ def fit(folder, noise):
         parameters[key] = lf[role]
         sources[key] = f"binmod_lf device {role}, simulated alone"
 
-    figures, _ = run_deck("dac_clk", ROOT / "benches" / "dac_clk.sp", folder,
+    figures, _ = run_deck("dac_ron", ROOT / "benches" / "dac_ron.sp", folder,
                           ["ron_n_dacp", "ron_p_dacp", "ron_n_dacn", "ron_p_dacn"])
     parameters["RON"] = np.mean([figures[key] for key in ("ron_n_dacp", "ron_p_dacp", "ron_n_dacn", "ron_p_dacn")])
-    sources["RON"] = "dac_clk, mean of ron_n_dacp, ron_p_dacp, ron_n_dacn, ron_p_dacn"
+    sources["RON"] = "dac_ron, mean of ron_n_dacp, ron_p_dacp, ron_n_dacn, ron_p_dacn"
 
     figures, _ = run_deck("loop_timing", ROOT / "benches" / "loop_timing.sp", folder,
                           ["clk_to_dac_one_ns", "clk_to_dac_zero_ns"])

@@ -75,7 +75,7 @@ A hand AC run of binmod_lf with the static DAC gave a gain from the input to x1 
 
 ## DAC and clock buffer
 
-benches/dac_clk.sp measures the DAC driver's on-resistance by AC at DACP and DACN of two static DACs (Q high and Q low) on a stiff reference, each loaded by a loop filter. It also times a third DAC, driven by Q and QB edges of 100 ps through 200 Ω, and the clock buffer, driven by a 2 MHz clock with 1 ns edges through 100 Ω, with 10 fF on CKE and on CKL. The figures below are from `signoff sim signoff/binmod.toml dac_clk --corner C` on the schematic.
+benches/dac_ron.sp measures the DAC driver's on-resistance by AC at DACP and DACN of two static DACs (Q high and Q low) on a stiff reference, each loaded by a loop filter. benches/dac_clk.sp times a third DAC, driven by Q and QB edges of 100 ps through 200 Ω, and the clock buffer, driven by a 2 MHz clock with 1 ns edges through 100 Ω, with 10 fF on CKE and on CKL. The figures below are from `signoff sim signoff/binmod.toml dac_clk --corner C` on the schematic, before the on-resistance moved to its own deck, which the model bench runs without the 1.2 µs transient of the edges.
 
 | Corner | NMOS on (Ω) | PMOS on (Ω) | Worst, share of 600 kΩ | DAC delay (ns) | Rise-fall skew (ps) |
 |---|---|---|---|---|---|

@@ -32,7 +32,7 @@ corner and fits every parameter from them.
 |---|---|
 | rin, rfb, rsh, r2, rz, c1, c2 | each device of binmod_lf simulated alone (10 mV across it about 0.30 V for R, 1 kHz AC for C), placed by the nets it joins, both halves averaged |
 | cp1, cp2 | the grounded parasitics of binmod_lf plus the substrate capacitance of the resistors on x1 and z |
-| Ron | dac_clk, mean of the four on-resistances |
+| Ron | dac_ron, mean of the four on-resistances |
 | clock-to-DAC delays | loop_timing, CLK fall through the clock buffer, the flip-flop and the DAC to DACP at VREF/2, each direction |
 | offset | comp_offset without mismatch |
 | delay | comp_delay |
@@ -161,6 +161,17 @@ layout and extraction (`make layout pex`, no Magic DRC errors).
    gave 71.96 dB at ss_1v08_m40 and 72.69 dB at ss_1v08_125, with an
    asymmetry of 0.57 and 0.58 ns. Only ss_1v08_m40 was run on the schematic
    at this scale, and comp_kickback was not run. Core 3635 µm².
+4. Eighteen times with the flip-flop mended and the self-timed pulse. The
+   flip-flop's clock inverters, its master output inverter and its slave
+   gate are four times the first cut (item 5 of Failures met), and the core
+   now ends its evaluate pulse on DONE (comparator notes). loop_timing on the
+   extracted core at ss_1v08_m40 then gives 2.06 ns for a one and 1.88 ns
+   for a zero, against 4.34 and 3.91 ns before. The extracted core gives
+   75.63, 74.81, 73.27 and 75.06 dB (single run 76.06, 73.85, 72.90 and
+   75.34 dB), over 72.5 dB at every corner (`signoff sim signoff/binmod.toml
+   model --corner C` at e0d446d, the four corners run
+   together). The fitted comparator noise is 105, 114, 167 and 93 µV and the
+   delay 2.29, 2.98, 3.81 and 1.63 ns.
 
 The noise and delay at twenty-six times in item 2 come from the comp_noise
 and comp_delay decks that the model bench runs at each corner, and at
@@ -169,10 +180,11 @@ ss_1v08_m40 --schematic` (145.3 µV) and the same command for comp_delay
 (2.83 ns), which agree. Item 3's figures come from the model bench's decks.
 
 The comparator stays at eighteen times. It reaches 72.5 dB on the schematic at
-every corner, and it is the best of the three scales on the extracted core,
+every corner, and it was the best of the three scales on the extracted core,
 where a larger comparator lengthens the core and with it the asymmetry that
-limits the peak. The last 0.08 dB at ss_1v08_m40 on the extracted core is the
-flip-flop's to recover, not the comparator's. No loop-filter change was
+limited the peak. Once the flip-flop drives its own wire (item 4), eighteen
+times reaches 72.5 dB on the extracted core at every corner too, so the
+larger comparator and the power and area it would cost are not needed. No loop-filter change was
 tried, because the filter cannot shape an error that enters with the DAC, and
 its budget has only 5 pF and 0.62 MΩ left. The comparator's scale pays again
 once the asymmetry is removed (75.6 against 73.5 dB at ss_1v08_m40 in the
