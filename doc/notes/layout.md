@@ -21,10 +21,10 @@ tap beside its row.
 | Region, top to bottom | Contents |
 |---|---|
 | n-well tap, VDD on Metal1 | along the PMOS; substrate taps with VSS on Metal1 at both ends |
-| Upper row | comparator and flip-flop PMOS in one n-well; latch and first-buffer NMOS at the two ends, outside the well |
-| Over the upper row | Metal3 tracks for CKE, CKL, Q, QB and the flip-flop's inner nets |
-| Channel | Metal3 tracks for the comparator's own nets, 13 tracks |
-| Lower row | input NMOS pair, cross-coupled and evaluate NMOS, flip-flop NMOS |
+| Upper row | comparator, DONE gate and flip-flop PMOS in one n-well; latch and first-buffer NMOS at the two ends, outside the well |
+| Over the upper row | Metal3 tracks for CKE, CKL, DONE, Q, QB, the DONE gate's inner nets and the flip-flop's inner nets |
+| Channel | Metal3 tracks for the comparator's own nets, 14 tracks |
+| Lower row | input NMOS pair, cross-coupled and evaluate NMOS, DONE gate NMOS, flip-flop NMOS |
 | Substrate tap, VSS on Metal1 | along the lower row |
 
 The comparator is mirrored about x = 0, with both input pairs in the middle
@@ -32,7 +32,14 @@ of their rows. The flip-flop's master stands at the left end and its slave at
 the right end, so the cell stays symmetric in outline. The input NMOS pair
 (2 × 144 µm at 1 µm) sets the lower row's length, so the latch and
 first-buffer NMOS moved to the ends of the upper row, which balances the two
-rows at 125 and 129 µm.
+rows at 134 and 138 µm.
+
+The DONE gate (M29 to M40) stands between the latch and the flip-flop in both
+rows, each PMOS stack and each NMOS half on the side of the nets it reads
+most. The set stack (gates outn_b, setn and LN) sits on the N side and the
+reset stack (outp_b, resetn and LP) on the P side, so only setn and resetn,
+which the strong second buffers drive, cross the cell. The first buffers'
+outputs stay short and share one track, as before.
 
 Upper-row pins reach their track on Metal2 and lower-row pins on Metal4, so
 the two rows never share a vertical layer and any pin can reach any track.
@@ -42,9 +49,8 @@ pairs and M5/M11) the via sits under the middle finger instead. The upper
 row uses no Metal3, so the nets that the comparator's matching does not
 depend on run over it.
 
-The cell measures 131.8 × 21.2 µm. The area that signoff reports
-(binmod_core.area_um2) is 2798.5 µm², within the core's area budget of
-3000 µm².
+The cell measures 140.9 × 21.8 µm, 3065 µm² by the script's own count,
+within the core's area budget of 4500 µm².
 
 ## Matching
 
@@ -90,7 +96,7 @@ Metal3 track.
 | Port | Layer | Where |
 |---|---|---|
 | INP, INN, OAIP, OAIN, LP, LN | Metal3 | channel |
-| CKE, CKL, Q, QB | Metal3 | over the upper row |
+| CKE, CKL, DONE, Q, QB | Metal3 | over the upper row |
 | VDD | Metal1 | n-well tap |
 | VSS | Metal1 | lower substrate tap |
 
@@ -197,6 +203,25 @@ The tie fault was run by `signoff run signoff/binmod_core.toml --only faults`
    stops on 56 errors and the rule script would never see a GDS. The GDS
    target only draws, and the `layout` target adds the DRC count; the tie
    fault builds the GDS alone and lets `make rules` judge it.
+7. The first drawing of the DONE gate put both PMOS stacks and both NMOS
+   halves beside the latch of the side whose set input they read, so the
+   first buffers' outputs (outp_b, outn_b), which the weak long PMOS of the
+   first buffer pulls up, each needed a track across the whole cell. The
+   extracted core then gave 4.49 ns of delay at ss_1v08_m40 (`signoff sim
+   signoff/binmod.toml comp_delay --corner ss_1v08_m40`), against 2.95 ns on
+   the schematic. Each stack now stands on the side of the nets it reads
+   most, so only setn and resetn cross the cell, and the delay there is
+   3.81 ns.
+8. The flip-flop's master and slave sit at the two ends of the core, so its
+   clock phases (ckn, ckp) and the master's output (m2) each carry 55 to
+   80 fF of wire. With the first cut's minimum devices, a one reached DACP
+   4.34 ns after the clock fall and a zero 3.91 ns, against 1.07 and 1.08 ns
+   on the schematic (loop_timing at ss_1v08_m40 in the model bench), and the
+   model lost about a decibel of peak SNDR to that difference (model notes).
+   The clock inverters, the master's output inverter and the slave's
+   transmission gate are now four times the first cut, and loop_timing on
+   the extracted core at ss_1v08_m40 gives 2.06 and 1.88 ns (`signoff sim
+   signoff/binmod.toml loop_timing --corner ss_1v08_m40`).
 
 ## Merged fingers for simulation
 
