@@ -33,8 +33,10 @@ loads, because its layout is extracted.
 The comparator is sized for noise. Every width of the OAI pair (M1 to M12),
 its buffers (M13 to M20) and the NAND latch (M21 to M28) is 18 times the
 first cut's, with the lengths unchanged, so every ratio and the delay stay
-close to the first cut's. The flip-flop is not scaled. Fingers are 2.7 to
-4.8 µm wide on a 10 nm grid, which the kit's device generators need, and the
+close to the first cut's. The flip-flop is not scaled with them, but its
+clock inverters, master output inverter and slave gate are four times the
+first cut, because they drive wire across the whole drawn core (layout
+notes). Fingers are 2.7 to 4.8 µm wide on a 10 nm grid, which the kit's device generators need, and the
 input pairs have an even finger count so that the layout can split each
 device into two halves for its common-centroid pattern.
 
@@ -248,6 +250,48 @@ adds to the decision's and the differential peak is 0.3 to 7.8 mV higher
 than with the fixed pulse. What is left at the next decision is smaller at
 two corners, larger at the other two, and at most 1.1 µV.
 
+### On the extracted core
+
+With the core drawn and extracted (layout notes), comp_pulse at every corner
+and at ff transistors, 125 C and 1.08 V (`signoff sim signoff/binmod.toml
+comp_pulse --corner C --out build/signoff/pulse.C`, the last with `--corner
+ff_1v32_m40 --at temp=125 --at vdd=1.08`, at commit e0d446d) gives:
+
+| Figure | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 | ff, 125 C, 1.08 V |
+|---|---|---|---|---|---|
+| First buffer threshold (V) | 0.465 | 0.424 | 0.493 | 0.495 | 0.364 |
+| Lowest losing OAI output in the common-mode fall (V) | 0.582 | 0.458 | 0.533 | 0.680 | 0.392 |
+| Margin of the dip over the threshold (mV) | 116 | 34 | 41 | 185 | 28 |
+| Decision at 5 mV, CKE rise to the final level (ns) | 1.88 | 2.42 | 3.21 | 1.33 | 1.52 |
+| DONE rise to CKE fall (ps) | 341 | 548 | 659 | 213 | 297 |
+| CKE pulse (ns) | 2.99 | 4.18 | 5.09 | 2.02 | 2.52 |
+| Delay line's own pulse (ns) | 15.9 | 25.5 | 17.0 | 11.4 | 22.2 |
+| Time-out over the decision (ns, ratio) | 14.0, 8.5 | 23.1, 10.5 | 13.8, 5.3 | 10.1, 8.6 | 20.7, 14.6 |
+| Balanced decision, CKE pulse (ns) | 5.40 | 7.68 | 8.20 | 3.80 | 5.73 |
+
+The thinnest margin of the dip is 28 mV at ff transistors, 125 C and 1.08 V,
+where the first buffer's threshold is lowest, and 34 mV at ss_1v08_125. Even
+a first buffer that tripped there could not end the pulse, because DONE also
+waits for the other set input to stay high and for the latch.
+
+The balanced decision still ends on DONE at every corner, in 3.8 to 8.2 ns,
+with LP and LN valid at the sampling edge. The time-out case that the plan
+asks for (a balanced decision that only the delay line ends) could not be
+made in a noiseless simulation: at the threshold found to 1.5 µV the pair
+still resolves within a few regeneration time constants, and a 17 ns
+decision at ss_1v08_m40 would need the input within about 1e-20 V of the
+threshold. It stands on the pending list. The delay line's own pulse is 5.3
+to 14.6 times the decision.
+
+comp_kickback on the extracted core (`signoff sim signoff/binmod.toml
+comp_kickback --corner C --out build/signoff/kick.C`, commit e0d446d):
+
+| Figure | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 |
+|---|---|---|---|---|
+| Peak differential kick at the inputs (mV) | 53.4 | 47.7 | 49.8 | 57.7 |
+| Peak common-mode kick (mV) | 40.9 | 43.3 | 28.2 | 42.2 |
+| Kick left at the next decision (µV) | 0.32 | 0.18 | 0.06 | 1.00 |
+
 ### Power
 
 `signoff sim signoff/binmod.toml power_split --corner tt_1v20_27
@@ -263,6 +307,12 @@ its share is in the DAC's VREF and in the input sources.
 | DAC on VREF (µW) | 1.25 | 1.25 |
 | Sum of the supplies (µW) | 18.3 | 8.01 |
 | Input sources into the loop filter (µW), not in the power row | | 0.60 |
+
+On the extracted core (`signoff sim signoff/binmod.toml power_split --corner
+tt_1v20_27`, commit e0d446d) the core takes 8.63 µW, the clock buffer 1.38 µW
+and VREF 1.23 µW, 11.24 µW in all, and the power bench gives 11.24 µW
+(10.00 µW from VDD), against 21.2 µW with the fixed pulse. The core's wiring
+adds 3.2 µW to its schematic figure. The plan's target was 17 µW extracted.
 
 The power bench itself (`signoff sim signoff/binmod.toml power --corner
 tt_1v20_27 --schematic`) gave 8.00 µW, 6.76 µW from VDD and 1.25 µW from
