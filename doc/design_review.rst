@@ -4,7 +4,9 @@ Design review
 The Binmod architecture was reviewed before design work by working concrete
 cases through it at the worst corner. A second reading of the architecture and
 the specification added four cases (R1 to R4 below), and a second round after
-the first modulator ran on transistors added DR10 to DR16. Each finding is kept here with its fix and the
+the first modulator ran on transistors added DR10 to DR16. A third round, on the
+self-timed evaluate pulse, the peak SNDR at the slow cold corner and CI's CPU
+time, added DR17 to DR20. Each finding is kept here with its fix and the
 test or run that covers it. A finding whose part is not built yet is marked so,
 and its part stands on the pending list in signoff/pending.
 
@@ -211,3 +213,55 @@ and its part stands on the pending list in signoff/pending.
      - density and density_shift at every corner on the extracted core;
        make mismatch at typical, five seeds on the schematic: 0.117 to
        0.202 % FS.
+   * - DR17
+     - DONE taken as the NAND of the two set inputs fires while both OAI
+       outputs fall together at the start of evaluation, before the pair has
+       decided, so the latch would follow mismatch instead of the input. The
+       first buffers trip about 70 mV under the pair's balance points at the
+       slow corners.
+     - blocks the specification
+     - DONE = !setn·resetn·!LN + !resetn·setn·!LP, one OAI333 gate in
+       binmod_comp on the buffer and latch outputs, never on OAIP or OAIN.
+       It clears an arming latch in binmod_clkbuf that CLK low sets again,
+       so there is one CKE pulse a cycle, and the delay line stays as the
+       time-out.
+     - comp_delay at every corner fails when CKE falls before LP and LN reach
+       their final levels. comp_pulse prints the lowest OAI output in the
+       common-mode fall against each first buffer's threshold at the four
+       corners and at ff transistors, 125 C and 1.08 V: the margin is 116,
+       34, 41, 185 and 28 mV on the extracted core (comparator notes). The
+       balanced decision still ends on DONE, because a noiseless simulation
+       cannot hold the pair at balance through the time-out; that case stands
+       on the pending list.
+   * - DR18
+     - CI took 237 min of CPU and 42 min of wall time on 8 cores, about two
+       hours on two, past CI's limit. Simulator settings do not buy it back.
+     - blocks CI
+     - trtol 3 and the 5 ns step limit stay. comp_offset finds each
+       threshold by successive approximation instead of ramps, and the model
+       bench takes the DAC's on-resistance from a short AC deck (dac_ron)
+       instead of the edge transient.
+     - CI's CPU and wall time from GNU time in a fresh clone, and the CPU
+       table by bench from that run (modulator notes, README).
+   * - DR19
+     - The budgets missed their own targets: the noise lines summed to
+       130 µV (71.7 dB at -3 dBFS) and the power lines to 16 µW against 15 µW.
+     - costs margin
+     - The model sets the noise line. The pulse that ends with the decision
+       takes the losing side's current away, so the comparator stays at
+       eighteen times the first cut. The flip-flop's clock and master output
+       drive the wire across the drawn core, which had made a one reach the
+       DAC 0.43 ns after a zero and cost about a decibel.
+     - The model bench at every corner on the extracted core: 75.6, 74.8,
+       73.3 and 75.1 dB (four seeds). power at typical: 11.2 µW extracted,
+       against the 17 µW target. comp_delay: 2.29 ns at typical and 3.81 ns
+       at ss_1v08_m40 extracted, under the 2.5 and 4 ns targets.
+   * - DR20
+     - The peak SNDR was the best of 15 single runs, each uncertain by about
+       half a decibel, so scatter alone could meet or miss a stretch row half
+       a decibel away.
+     - costs margin
+     - The model bench takes the mean SNDR of four seeds at each amplitude
+       before it takes the peak, and prints the single-run peak beside it.
+     - The model bench at every corner, with sndr_peak_db (four seeds) and
+       sndr_peak_single_db recorded side by side (model notes, datasheet).

@@ -275,9 +275,8 @@ a first buffer that tripped there could not end the pulse, because DONE also
 waits for the other set input to stay high and for the latch.
 
 The balanced decision still ends on DONE at every corner, in 3.8 to 8.2 ns,
-with LP and LN valid at the sampling edge. The time-out case that the plan
-asks for (a balanced decision that only the delay line ends) could not be
-made in a noiseless simulation: at the threshold found to 1.5 µV the pair
+with LP and LN valid at the sampling edge. A balanced decision that only
+the delay line ends could not be made in a noiseless simulation: at the threshold found to 1.5 µV the pair
 still resolves within a few regeneration time constants, and a 17 ns
 decision at ss_1v08_m40 would need the input within about 1e-20 V of the
 threshold. It stands on the pending list. The delay line's own pulse is 5.3
