@@ -142,6 +142,9 @@ if valid > 0
 else
   echo "comp_delay: a decision was not complementary, valid and correct at its sampling edge"
 end
+
+* own CPU time, for the CPU table
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

@@ -94,6 +94,9 @@ if lp_plus > half
 else
   echo "comp_kickback: +2 mV decided low"
 end
+
+* own CPU time, for the CPU table
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

@@ -59,6 +59,9 @@ alter vdm dc = 0
 noise v(oaip, oain) vdm dec 20 1k $f_limit
 let noise_uv = 1e6 * onoise_total / $gain_value
 echo "noise_uv = $&noise_uv (uV rms a decision, a .noise estimate with the source resistance)"
+
+* own CPU time, for the CPU table
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

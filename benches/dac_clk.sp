@@ -116,6 +116,9 @@ print cke_rise_ps cke_fall_ps ckl_rise_ps ckl_fall_ps
 meas tran cke_pulse trig v(cke) val=$&hdd rise=2 targ v(cke) val=$&hdd fall=2
 let cke_pulse_ns = cke_pulse * 1e9
 print cke_pulse_ns
+
+* own CPU time, for the CPU table
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

@@ -52,6 +52,9 @@ alterparam vin=0.4
 reset
 tran 20n 160.5u 0 5n
 write density_p400.raw v(clk) v(bs) v(vdd)
+
+* own CPU time, for the CPU table
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

@@ -44,6 +44,9 @@ alterparam high=1
 reset
 tran 20n 160.5u 0 5n
 write shift_high.raw v(clk) v(bs) v(vdd)
+
+* own CPU time, for the CPU table
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

@@ -31,6 +31,9 @@ setplot noise2
 let noise_nv = inoise_total * 1e9
 echo "noise_nv is the rms input-referred noise of the loop filter and DAC from 1 Hz to 2.5 kHz, a .noise estimate with the DAC static"
 print noise_nv
+
+* own CPU time, for the CPU table
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

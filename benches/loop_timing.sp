@@ -59,6 +59,9 @@ let clk_to_dac_one_ns = (tdac_one - tclk_one) * 1e9
 let clk_to_dac_zero_ns = (tdac_zero - tclk_zero) * 1e9
 print clk_to_bs_one_ns clk_to_bs_zero_ns
 print clk_to_dac_one_ns clk_to_dac_zero_ns
+
+* own CPU time, for the CPU table
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

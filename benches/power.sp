@@ -58,6 +58,9 @@ let power_vdd_uw = power_vdd_avg*1e6
 let power_vref_uw = power_vref_avg*1e6
 echo "power_vdd_uw = $&power_vdd_uw"
 echo "power_vref_uw = $&power_vref_uw"
+
+* own CPU time, for the CPU table
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

@@ -31,6 +31,9 @@ cbs bs 0 20f
 .control
 tran 20n 160.5u 0 5n
 write startup.raw v(clk) v(bs) v(vdd)
+
+* own CPU time, for the CPU table
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

@@ -118,7 +118,7 @@ def read_offset(log):
         raise StudyError(f"{log} has no offset_mv")
     value = values[-1]
     if abs(value) >= 300:
-        raise StudyError(f"{log}: offset_mv {value} is the ramp's bound, not a threshold")
+        raise StudyError(f"{log}: offset_mv {value} is the bench's bound, not a threshold")
     return value
 
 

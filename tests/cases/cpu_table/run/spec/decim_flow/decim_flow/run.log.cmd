@@ -1,0 +1,1 @@
+python3 scripts/decim_flow.py

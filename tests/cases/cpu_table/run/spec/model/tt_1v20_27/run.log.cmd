@@ -1,0 +1,1 @@
+python3 scripts/model_bench.py model

@@ -131,9 +131,9 @@ The offset samples at tt_1v20_27 ran from -1.79 to +0.91 mV with a mean of
 18. It is largest at ss_1v08_m40, where the input NMOS carries the least
 gain. The offset figures in the table come from runs with a 2 ns step limit
 and the earlier ramps of comp_offset (±150 mV coarse in 3 mV steps, ±6 mV
-fine in 0.2 mV steps). The bench now ramps across ±300 mV in 12 mV steps and
-then ±9 mV in 0.5 mV steps (design failures below), and the offset row in
-`signoff run` uses that bench on the extracted core.
+fine in 0.2 mV steps). The bench has since moved to a successive
+approximation search (offset search, below), and the offset row in `signoff
+run` uses it on the extracted core.
 
 The kick is large while the pair regenerates, but it settles through the
 source resistance long before the next decision. What is left there changes
@@ -168,6 +168,143 @@ a fresh clone), the noise from `signoff sim signoff/binmod.toml comp_noise
 The offset samples ran from -0.78 to +1.70 mV with a mean of +0.30 mV. The
 wiring (746 fF in all, signoff's binmod_core.wiring_fF) adds 0.24 to 0.65 ns
 of delay and 3.0 µW of power against the schematic.
+
+## Offset search
+
+comp_offset finds the comparator's threshold by successive approximation,
+in a loop of short transients that the deck's .control block runs one after
+another. alterparam and reset keep the sample's mismatch from one trial to
+the next. The core is driven through 30 kΩ a side at 0.30 V, as in the other
+comparator benches, and the search runs on whole codes of 2 · 300 mV / 2^14
+= 37 µV, because ngspice's shell variables hold only six digits.
+
+1. Seven coarse trials narrow ±300 mV to a 4.7 mV bracket. Each one is a
+   125 ns transient with the input at the trial level from the operating
+   point on, and it reads the first decision at 100 ns. The latch state
+   before that decision is not known, so a coarse decision can be wrong by
+   half the hysteresis, which is far below the 10 mV guard.
+2. Two fine searches then start from the coarse bracket widened by the guard
+   on each side. In the rising search every trial follows a low decision,
+   and in the falling search a high one: the input starts 30 mV below (or
+   above) the bracket, the comparator decides at 100 ns, and the input then
+   steps to the trial level at 120 ns and settles for about ten time
+   constants before the trial decision at 600 ns. offset_mv is the mean of
+   the two thresholds and hysteresis_mv their difference.
+
+A fine search that never changes its decision has found its threshold
+outside the window. It is then run again from the window's edge to the end
+of the range, and the log says so. A threshold beyond ±300 mV gives the
+bound as offset_mv with an echo, as the ramps did. A start decision that
+goes the wrong way is counted and echoed. Each threshold ends in a bracket
+of 37 µV, so it is known to ±18 µV, and no measure is expected to fail, so
+the bench has no may_fail.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| search_range | 0.3 V | half the input range searched |
+| search_bits | 14 | codes over the range, 2^14 |
+| coarse_bits | 7 | coarse trials, shared by both thresholds |
+| guard | 10 mV | widening of the coarse bracket on each side |
+
+Note that ngspice fixes the count of a repeat loop when it reads the loop
+around it, so a count set inside a foreach is lost. The fine passes allow
+the full 14 trials and skip them once the bracket is one code wide.
+
+### Search against ramps
+
+The ramps (the bench before this change, ±300 mV at 12 mV a decision, then
+18 mV up and down at 0.5 mV a decision, 62 µs of transient) and the search
+were run on the same 20 seeds at tt_1v20_27, one sample at a time, on the
+extracted core (`signoff sim signoff/binmod.toml comp_offset
+--corner tt_1v20_27 --samples 20 -j 1`, and the ramp deck under another
+bench name in a scratch copy of the configuration) and on the schematic
+(the same with `--schematic`). Offsets in mV:
+
+| Seed | Ramps, extracted | Search, extracted | Ramps, schematic | Search, schematic |
+|---|---|---|---|---|
+| 1 | +0.220 | +0.018 | -0.543 | -0.568 |
+| 2 | +0.725 | +0.531 | +0.211 | +0.275 |
+| 3 | -0.281 | -0.201 | -0.793 | -0.677 |
+| 4 | -0.283 | -0.385 | -0.543 | -0.568 |
+| 5 | +0.728 | +0.787 | -0.793 | -0.732 |
+| 6 | +2.205 | +2.325 | -0.291 | -0.165 |
+| 7 | +0.727 | +0.677 | -0.542 | -0.568 |
+| 8 | +0.730 | +0.824 | +0.211 | +0.146 |
+| 9 | +1.256 | +1.080 | +0.212 | +0.385 |
+| 10 | +0.221 | +0.165 | +0.715 | +0.696 |
+| 11 | -0.029 | +0.018 | -0.292 | -0.330 |
+| 12 | -1.035 | -1.062 | -0.543 | -0.549 |
+| 13 | +0.223 | +0.348 | +0.720 | +0.916 |
+| 14 | +0.474 | +0.458 | +0.212 | +0.330 |
+| 15 | +0.724 | +0.531 | +0.210 | +0.165 |
+| 16 | +0.987 | +0.989 | -1.796 | -1.849 |
+| 17 | +0.727 | +0.677 | +0.462 | +0.421 |
+| 18 | -0.784 | -0.751 | +0.211 | +0.183 |
+| 19 | +1.703 | +1.611 | -1.044 | -1.044 |
+| 20 | -0.783 | -0.641 | +0.212 | +0.421 |
+| Sigma | 0.819 | 0.807 | 0.639 | 0.669 |
+| Mean | +0.423 | +0.400 | -0.190 | -0.156 |
+
+The two methods agree within the ramps' own resolution. The fine ramp
+moved 0.5 mV a decision and saw each crossing at the first decision past
+the threshold, so its offsets fell on a grid of about 0.25 mV and its
+hysteresis read 0.21 or 0.71 mV. The search finds 0 or 37 µV, so the latch
+keeps less than one code of its last decision.
+
+| Method | CPU a sample, extracted core | CPU a sample, schematic |
+|---|---|---|
+| Ramps | 84.5 s (1691 s for 20 samples) | 74.8 to 75.8 s, mean 75.1 s |
+| Search | 28.4 to 32.3 s, mean 30.0 s | 25.7 to 29.2 s, mean 27.4 s |
+
+The ramps' CPU time on the extracted core is the whole command's user and
+system time from GNU time divided by the 20 samples, and each sample's wall
+time was 83 to 86 s. Every other figure is ngspice's own CPU time from the
+sample's ngspice_cpu.txt (modulator notes, CPU time).
+
+### Without mismatch
+
+The model bench runs comp_offset without mismatch at every corner (`signoff
+sim signoff/binmod.toml comp_offset --corner C --samples 0`, extracted
+core):
+
+| Corner | offset_mv | hysteresis_mv | CPU (s) |
+|---|---|---|---|
+| tt_1v20_27 | +0.110 | 0.037 | 29.7 |
+| ss_1v08_125 | +0.055 | 0 | 24.4 |
+| ss_1v08_m40 | +0.238 | 0 | 29.0 |
+| ff_1v32_m40 | +0.146 | 0.037 | 32.3 |
+
+The earlier ramps gave 0.12 mV with 0.08 mV of hysteresis at tt_1v20_27
+(layout notes). A cheaper search without mismatch could drop one of the two
+fine searches, about 12 s a run, or about 1.6 min of CPU over the model
+bench's eight runs in CI. That is not worth a second mode of the deck, so
+the model bench runs the same search, and the parameters above stay
+ordinary .param lines of the deck.
+
+### Planted fault
+
+With the input NMOS at the symbol's default size
+(tests/faults/comp_input_default_size.patch applied to a copy of the
+project, `make netlist layout pex` there, then `signoff sim
+signoff/binmod.toml comp_offset --corner tt_1v20_27 --samples 20 -j 1`),
+the offset sigma was 156.5 mV over the 20 seeds, far above the 8 mV limit,
+so the row fails as the fault entry expects. Two samples (seeds 9 and 10)
+lie below -300 mV and printed that bound, and the others ran from -271 to
++158 mV. Their hysteresis was -5.6 to -9.0 mV: with the small input NMOS
+the pair decides against its last decision, as the first cut did (design
+failures below), and the mean of the two searches removes it. The run took
+10.47 min of ngspice CPU, 26 to 35 s a sample. Two samples of the ramps on
+the same faulted core read -228.5 and +121.8 mV against the search's
+-228.4 and +123.8 mV, at 92 and 90 s of CPU (`--samples 2`, the ramp deck
+as above).
+
+With a 3 mV guard, three of the first five faulted samples found their
+thresholds outside the window, because a coarse decision after an unknown
+state erred by up to half that hysteresis, and their searches ran again up
+to the range's end at 46 to 50 s a sample. The guard is now 10 mV, which
+costs one fine trial a side, about 3 s a sample on the clean core, and no
+faulted sample needed the second pass. The offsets on the clean core were
+the same with either guard.
 
 ## Noise estimate
 
@@ -271,6 +408,11 @@ the others are from `signoff sim` runs of the benches at the time.
   The same deck ran with a 2 ns step limit or with trtol at 7 (hand runs of
   that sample's deck). comp_offset now runs at a 2 ns step limit, and the
   offset figures above come from that setting.
+- The first search deck read each decision at its transient's stop time
+  (125 and 625 ns). At ff_1v32_m40 without mismatch the measure found no
+  point there in three coarse trials, so signoff voided the run
+  (`signoff sim signoff/binmod.toml comp_offset --corner ff_1v32_m40
+  --samples 0`). The deck now reads each decision 1 ns before the stop.
 - comp_delay stepped its input 150 ns before each decision. On the scaled
   core, 30 kΩ and the input capacitance settle with a time constant of 40 to
   60 ns, so the core saw -1.28 mV instead of -5 mV at tt_1v20_27 and

@@ -80,8 +80,10 @@ that grid (-0.04, +0.21, -0.29 mV and so on), so a group whose sigma lies well
 below a step reads as zero or one step, and its share is only a bound. The
 input PMOS, for example, gave either -0.04 or +0.21 mV. With ten seeds a sigma
 is uncertain by about a quarter of itself, which covers the 9 % by which the
-groups overshoot the whole. A finer fine ramp would resolve the small groups,
-at about five times the run time.
+groups overshoot the whole. These figures come from the ramps. comp_offset
+now finds each threshold by successive approximation to 37 µV (comparator
+notes, offset search), which would resolve the small groups, but the study
+has not been run again with it.
 
 The study took 114 ngspice runs of about one minute each on one thread, three
 at a time, for 7501 s of CPU and 43 min of wall time, with other runs sharing

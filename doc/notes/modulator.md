@@ -101,6 +101,53 @@ comparator's decisions and the clock edges, where the steps fall to a few
 ps. The full configuration runs 29 modulator transients, about 12 minutes of
 wall time on eight cores.
 
+## CPU time
+
+ngspice 45 prints no CPU time of its own in a batch run with a .control
+block (`rusage` gives the elapsed time only), so every deck ends its
+.control block with `shell python3 $ROOT/scripts/ngspice_cpu.py`. The script
+finds the ngspice process among its parents and writes that process's user
+and system seconds into ngspice_cpu.txt in the run folder, as
+`ngspice_cpu_s 26.39`. A deck that returns early (comp_offset at its bound)
+runs the same line before its `quit`. The decimator flow prints its
+children's CPU time as flow_cpu_s.
+
+scripts/cpu_table.py reads a finished run folder and prints CPU minutes by
+bench and corner, with the samples of a corner summed, each fault's runs on
+lines of their own and a total:
+
+    python3 scripts/cpu_table.py build/signoff/binmod
+
+It only counts. It exits non-zero with the reason when a deck's run folder
+has no ngspice_cpu.txt, when that file or a flow_cpu_s line can't be read,
+or when a run folder has no run.log, because a run that stopped early
+leaves exactly those gaps. It does not see:
+
+- signoff's own work: netlists, the kit's model sections, extraction, DRC
+  and LVS, and the post scripts (binmod_meas);
+- a command bench's children other than the flow's, that is the model
+  bench's Verilator and Icarus runs, its own fixture decks, and the Icarus
+  decimator benches. The model bench copies the project's decks as they
+  stand, and signoff replaces $ROOT only in its own runs, so ngspice prints
+  'ROOT: no such variable' in those copies (as a hand run of the line
+  showed) and writes no record. Such runs are listed under the table as not
+  counted.
+
+It was tried on the folders of `signoff sim` runs of comp_offset with 20
+samples at tt_1v20_27 (comparator notes, offset search). GNU time measured
+the user and system time of each whole command:
+
+| Run | cpu_table (min) | GNU time (min) |
+|---|---|---|
+| Extracted core | 10.01 | 10.09 |
+| Schematic, `--schematic` | 9.14 | 9.22 |
+| Extracted core with the planted comp_input_default_size fault | 10.47 | 10.55 |
+
+The difference of about 5 s is signoff's own share. The table of a whole
+CI run will be made from CI's own folder, whose fault runs have not been
+read yet, so the grouping of fault lines rests on the folder name before
+spec/.
+
 ## Design failures met
 
 - The first CI run with the extracted core stopped every density and
