@@ -9,7 +9,7 @@ from pathlib import Path
 
 CPU_FILE = "ngspice_cpu.txt"
 CPU_LINE = re.compile(r"^ngspice_cpu_s (\d+(?:\.\d*)?)$")
-FLOW_CPU = re.compile(r"^flow_cpu_s = (\d+(?:\.\d*)?)\s*$")
+COMMAND_CPU = re.compile(r"^(?:flow|command)_cpu_s = (\d+(?:\.\d*)?)\s*$")
 SAMPLE = re.compile(r"^(.*)_sample_\d+$")
 
 
@@ -34,14 +34,14 @@ def command_seconds(run):
     log = run / "run.log"
     if not log.is_file():
         raise TableError(f"{run}: no run.log")
-    lines = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("flow_cpu_s")]
+    lines = [line for line in log.read_text(errors="replace").splitlines() if line.startswith(("flow_cpu_s", "command_cpu_s"))]
     if len(lines) > 1:
-        raise TableError(f"{log}: {len(lines)} flow_cpu_s lines")
+        raise TableError(f"{log}: {len(lines)} lines of its own CPU")
     if not lines:
         return None
-    match = FLOW_CPU.match(lines[0])
+    match = COMMAND_CPU.match(lines[0])
     if not match:
-        raise TableError(f"{log}: can't read {lines[0]!r} as 'flow_cpu_s = SECONDS'")
+        raise TableError(f"{log}: can't read {lines[0]!r} as its own CPU in seconds")
     return float(match.group(1))
 
 

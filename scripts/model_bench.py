@@ -12,6 +12,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -57,18 +58,33 @@ class BenchError(Exception):
 
 # ngspice decks at the corner
 
+# CPU of the decks run so far, which record their own in their folders
+DECK_CPU = [0.0]
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def report_cpu():
+    """CPU of the bench's children other than its ngspice decks: Verilator, Icarus and the model runs."""
+    print(f"command_cpu_s = {children_cpu() - DECK_CPU[0]:.0f}")
+
 def run_deck(name, deck, folder, needed):
     """One of the project's decks with signoff's header and cells, its 'name = value' lines."""
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
-    lines = Path(deck).read_text().splitlines()
+    lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
     text = [lines[0],
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}",
             *lines[1:]]
     (work / "run.sp").write_text("\n".join(text) + "\n")
     started = time.monotonic()
+    before = children_cpu()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
+    DECK_CPU[0] += children_cpu() - before
     elapsed = time.monotonic() - started
     (work / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -439,6 +455,7 @@ def main():
             model_bench(folder)
         else:
             agreement_bench(folder)
+        report_cpu()
     except (BenchError, MeasureError) as error:
         print(f"model_bench {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -36,7 +36,7 @@ def test_unseen_runs_listed():
 @pytest.mark.parametrize("case, reason", [
     ("missing", "no ngspice_cpu.txt"),
     ("garbled", "can't read"),
-    ("flow_garbled", "flow_cpu_s = SECONDS"),
+    ("flow_garbled", "as its own CPU in seconds"),
     ("no_log", "no run.log"),
 ])
 def test_unreadable_fails(case, reason):
