@@ -83,15 +83,16 @@ mismatch: netlist
 	  printf 'seed %s: ' $${run##*_}; grep -h '^error_pct = ' $$run/*.log || { echo "no error_pct"; exit 1; }; \
 	done
 
-# signoff run skips a bench that no row uses, so lf_noise, dac_ron and dac_clk run
-# through signoff sim at each crossing
+# signoff run skips a bench that no row uses, so comp_pulse, lf_noise, dac_ron and dac_clk run
+# through signoff sim at each crossing, the six crossings at once
 crossings: netlist
 	@status=0; signoff run $(CROSSINGS) -j $(JOBS) || status=1; \
-	for corner in $(CROSSING_CORNERS); do \
-	  for bench in lf_noise dac_ron dac_clk; do \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner || status=1; \
-	  done; \
+	pids=; for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CROSSINGS) comp_pulse lf_noise dac_ron dac_clk --corner $$corner \
+	    --out build/signoff/crossings.$$corner > build/signoff/crossings.$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CROSSING_CORNERS); do tail -n 3 build/signoff/crossings.$$corner.log; done; \
 	exit $$status
 
 # each device group's share of the offset, on the schematic, outside CI
