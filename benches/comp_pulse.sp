@@ -300,6 +300,9 @@ if valid * done_ok * balance_valid * pulses_ok > 0
   print timeout_pulse_ns timeout_margin_ns timeout_ratio
   print balance_mv balance_pulse_ns balance_on_timeout
 end
+
+* own CPU time, for the CPU table
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

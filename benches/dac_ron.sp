@@ -42,6 +42,9 @@ if ron_mismatch_n > ron_mismatch
 end
 print ron_n_dacp ron_p_dacp ron_n_dacn ron_p_dacn
 print ron_worst ron_mismatch
+
+* own CPU time, for the CPU table
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

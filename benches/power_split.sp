@@ -65,6 +65,9 @@ echo "power_clkbuf_uw = $&power_clkbuf_uw"
 echo "power_vref_uw = $&power_vref_uw"
 echo "power_input_uw = $&power_input_uw"
 echo "power_uw = $&power_uw"
+
+* own CPU time, for the CPU table
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

@@ -31,9 +31,10 @@ def deck_seconds(run):
 
 def command_seconds(run):
     """What a command bench's own log says of its children, or None."""
-    log = run / "run.log"
-    if not log.is_file():
-        raise TableError(f"{run}: no run.log")
+    logs = [run / name for name in ("command.log", "run.log") if (run / name).is_file()]
+    if not logs:
+        raise TableError(f"{run}: no command.log or run.log")
+    log = logs[0]
     lines = [line for line in log.read_text(errors="replace").splitlines() if line.startswith(("flow_cpu_s", "command_cpu_s"))]
     if len(lines) > 1:
         raise TableError(f"{log}: {len(lines)} lines of its own CPU")
@@ -64,15 +65,15 @@ def collect(folder):
     seconds = defaultdict(float)
     runs = defaultdict(int)
     unseen = []
-    marks = ("run.log", "run.log.cmd", "run.sp")
+    marks = ("run.log", "run.log.cmd", "run.sp", "command.log", "command.log.cmd")
     folders = sorted({path.parent for mark in marks for path in folder.rglob(mark)})
     if not folders:
         raise TableError(f"{folder}: no run folder anywhere")
     for run in folders:
-        if not (run / "run.log").is_file():
+        if not (run / "run.log").is_file() and not (run / "command.log").is_file():
             raise TableError(f"{run}: no run.log")
         key = place(folder, run)
-        direct = (run / "run.log.cmd").is_file()
+        direct = (run / "run.log.cmd").is_file() or (run / "command.log.cmd").is_file()
         if (run / "run.sp").is_file():
             # Decks that a command bench writes itself carry no CPU line.
             if not direct and not (run / CPU_FILE).is_file():

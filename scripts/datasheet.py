@@ -4,6 +4,7 @@
 import argparse
 import csv
 import io
+import math
 import re
 import sys
 from pathlib import Path
@@ -411,6 +412,53 @@ def comparator(records, out):
     return "\n\n".join(text)
 
 
+PULSE_FIGURES = [
+    ("decision_ns", "Decision at 5 mV, CKE rise to the final level (ns)"),
+    ("done_to_cke_ps", "DONE rise to CKE fall (ps)"),
+    ("cke_pulse_ns", "CKE pulse (ns)"),
+    ("timeout_pulse_ns", "Delay line's own pulse, the time-out (ns)"),
+    ("timeout_ratio", "Time-out over the decision"),
+    ("dip_margin_mv", "Lowest OAI output in the common-mode fall over the first buffer's threshold (mV)"),
+]
+
+
+def pulse(records):
+    header, rows, views = ["Figure"] + CORNERS, [], set()
+    for name, label in PULSE_FIGURES:
+        cells = [label]
+        for corner in CORNERS:
+            hit = records.figure("comp_pulse", name, corner)
+            cells.append(fmt(hit["number"]) if hit else missing("no comp_pulse run"))
+            if hit:
+                views.add(f"{hit['view']}, {hit['run']}")
+        rows.append(cells)
+    return "\n\n".join([
+        "The comparator evaluates only from the clock's rise until its latch holds the decision. "
+        "DONE ends the pulse, and the delay line is the time-out for a decision that does not end.",
+        table(header, rows),
+        "From " + ("; ".join(sorted(views)) if views else missing("no comp_pulse run")) + ".",
+    ])
+
+
+def merit(records):
+    """Schreier's figure of merit at typical: peak SNDR plus 10 log10 of the band over the power."""
+    sndr = records.figure("model", "sndr_peak_db", "tt_1v20_27")
+    power_uw = records.figure("power", "power_uw", "tt_1v20_27")
+    if not sndr or not power_uw:
+        return missing("no model or power run at tt_1v20_27")
+    band = 2500.0
+    value = sndr["number"] + 10 * math.log10(band / (power_uw["number"] * 1e-6))
+    return "\n\n".join([
+        "Schreier's figure of merit, peak SNDR + 10·log10(bandwidth / power), at tt_1v20_27.",
+        table(["Term", "Value", "View, run"], [
+            ("Peak SNDR, mean of four noise seeds (dB)", fmt(sndr["number"], 4), f"{sndr['view']}, {sndr['run']}"),
+            ("Bandwidth (Hz)", f"{band:.0f}", "specification"),
+            ("Power from VDD and VREF (µW)", fmt(power_uw["number"], 4), f"{power_uw['view']}, {power_uw['run']}"),
+            ("Figure of merit (dB)", fmt(value, 4), "computed from the two runs above"),
+        ]),
+    ])
+
+
 def offset(records, out):
     if records.share is None:
         return "The offset spread and its shares are " + missing("doc/records/offset_share.csv is missing") + "."
@@ -477,7 +525,7 @@ def power(records):
 
 
 def layout():
-    return ("binmod_core as drawn by layout/binmod_core.tcl, 131.8 by 21.2 µm. The input pairs are "
+    return ("binmod_core as drawn by layout/binmod_core.tcl, 140.9 by 21.8 µm. The input pairs are "
             "common-centroid with dummies.\n\n![binmod_core layout](binmod_core_layout.png)")
 
 
@@ -499,7 +547,9 @@ def build(records_folder, document, figures):
         "## DC transfer\n\n" + transfer(records, figures),
         "## Comparator delay and noise\n\n" + comparator(records, figures),
         "## Comparator offset\n\n" + offset(records, figures),
+        "## Evaluate pulse\n\n" + pulse(records),
         "## Power\n\n" + power(records),
+        "## Figure of merit\n\n" + merit(records),
         "## Layout\n\n" + layout(),
     ]
     document.write_text("\n\n".join(sections) + "\n")

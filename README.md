@@ -100,7 +100,7 @@ and slow transistors against fast passives and the reverse) run outside CI in
 0.099 % FS and the comparator delay within 1.40 to 2.87 ns
 (doc/notes/crossings.md).
 
-![binmod_core as drawn, 131.8 by 21.2 µm](doc/binmod_core_layout.png)
+![binmod_core as drawn, 140.9 by 21.8 µm](doc/binmod_core_layout.png)
 
 ## Blocks
 
