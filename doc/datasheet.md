@@ -169,6 +169,21 @@ Note that comp_offset resolves the offset in steps of 0.25 mV (the mean of two c
 
 ![Offset spread and each group's share](datasheet/offset.png)
 
+## Evaluate pulse
+
+The comparator evaluates only from the clock's rise until its latch holds the decision. DONE ends the pulse, and the delay line is the time-out for a decision that does not end.
+
+| Figure | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 |
+|---|---|---|---|---|
+| Decision at 5 mV, CKE rise to the final level (ns) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
+| DONE rise to CKE fall (ps) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
+| CKE pulse (ns) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
+| Delay line's own pulse, the time-out (ns) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
+| Time-out over the decision | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
+| Lowest OAI output in the common-mode fall over the first buffer's threshold (mV) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
+
+From not recorded (no comp_pulse run).
+
 ## Power
 
 Power at tt_1v20_27 with 0 V input, averaged over the 256 clock cycles after the first 64.
@@ -179,8 +194,19 @@ Power at tt_1v20_27 with 0 V input, averaged over the 256 clock cycles after the
 | VDD | 20 | extracted core, binmod |
 | VREF | 1.23 | extracted core, binmod |
 
+## Figure of merit
+
+Schreier's figure of merit, peak SNDR + 10·log10(bandwidth / power), at tt_1v20_27.
+
+| Term | Value | View, run |
+|---|---|---|
+| Peak SNDR, mean of four noise seeds (dB) | 75.47 | model, binmod |
+| Bandwidth (Hz) | 2500 | specification |
+| Power from VDD and VREF (µW) | 21.19 | extracted core, binmod |
+| Figure of merit (dB) | 156.2 | computed from the two runs above |
+
 ## Layout
 
-binmod_core as drawn by layout/binmod_core.tcl, 131.8 by 21.2 µm. The input pairs are common-centroid with dummies.
+binmod_core as drawn by layout/binmod_core.tcl, 140.9 by 21.8 µm. The input pairs are common-centroid with dummies.
 
 ![binmod_core layout](binmod_core_layout.png)
