@@ -119,19 +119,21 @@ lines of their own and a total:
     python3 scripts/cpu_table.py build/signoff/binmod
 
 It only counts. It exits non-zero with the reason when a deck's run folder
-has no ngspice_cpu.txt, when that file or a flow_cpu_s line can't be read,
+has no ngspice_cpu.txt, when that file or a command's own CPU line can't be read,
 or when a run folder has no run.log, because a run that stopped early
 leaves exactly those gaps. It does not see:
 
 - signoff's own work: netlists, the kit's model sections, extraction, DRC
   and LVS, and the post scripts (binmod_meas);
-- a command bench's children other than the flow's, that is the model
-  bench's Verilator and Icarus runs, its own fixture decks, and the Icarus
-  decimator benches. The model bench copies the project's decks as they
-  stand, and signoff replaces $ROOT only in its own runs, so ngspice prints
-  'ROOT: no such variable' in those copies (as a hand run of the line
-  showed) and writes no record. Such runs are listed under the table as not
-  counted.
+- the model bench's fixture deck for the loop filter's devices, which it
+  writes itself.
+
+The model and agreement benches substitute $ROOT in the decks they copy, so
+those decks record their own CPU in folders of their own below the bench,
+and the bench prints the rest of its children's CPU (Verilator, Icarus and
+the model runs) as command_cpu_s. The decimator flow prints its children's
+as flow_cpu_s. The Icarus decimator benches print neither, and are listed
+under the table as not counted.
 
 It was tried on the folders of `signoff sim` runs of comp_offset with 20
 samples at tt_1v20_27 (comparator notes, offset search). GNU time measured
