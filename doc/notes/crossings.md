@@ -25,8 +25,10 @@ shortest against its delay. Fast transistors meet slow passives at 125 C,
 where the input NMOS conducts most at its 0.30 V common mode and rppd is
 highest. VREF is 1.0 V at every corner.
 
-`signoff run` skips a bench that no row uses, so the target runs lf_noise and
-dac_clk through `signoff sim` at each corner after the run.
+`signoff run` skips a bench that no row uses, so the target runs comp_pulse,
+lf_noise, dac_ron and dac_clk through `signoff sim` after the run, at the six
+corners at once, each corner in its own folder
+(build/signoff/crossings.CORNER).
 
 ## Results
 
