@@ -44,50 +44,41 @@ in one device group of binmod_core at a time. It first has `signoff sim
 signoff/binmod.toml comp_offset --corner tt_1v20_27 --schematic --samples 2`
 write its own mismatch deck (mos_tt_mismatch sections and `.option seed=N`),
 then runs copies of that deck with the seed changed and `mm_ok=0` added to
-every MOS instance outside the group. Every one of the 69 MOS instances of the
-deck (binmod_comp, binmod_dff and binmod_clkbuf) must fall in exactly one
-group. Two checks guard the method. Seeds 1 and 2 with every device on must
-give signoff's own values exactly, and with `mm_ok=0` on every device the
-offset must not change with the seed. Both held (-0.5425 and +0.2115 mV, and
--0.0400 mV at both seeds).
+every MOS instance outside the group. Every one of the 91 MOS instances of the
+deck (binmod_comp with its DONE gate, binmod_dff and binmod_clkbuf) must fall
+in exactly one group. Two checks guard the method. Seeds 1 and 2 with every
+device on must give signoff's own values exactly, and with `mm_ok=0` on every
+device the offset must not change with the seed. Both held in the run below.
 
-One run of the study (schematic, seeds 1 to 10 a group, 1 to 20 with every
-device) gave these figures:
+One run of the study (`make offset-share` at commit e0da915, schematic, seeds
+1 to 10 a group, 1 to 20 with every device, comp_offset by successive
+approximation) gave these figures:
 
 | Group | Devices | Sigma (mV) | Share of the variance (%) |
 |---|---|---|---|
-| input PMOS | M1, M7 | 0.129 | 4.1 |
-| cross-coupled PMOS | M2, M8 | 0.318 | 24.7 |
-| precharge PMOS | M3, M9 | 0.132 | 4.3 |
-| input NMOS | M4, M10 | 0.383 | 35.9 |
-| cross-coupled NMOS | M5, M11 | 0.231 | 13.1 |
-| evaluate NMOS | M6, M12 | 0.250 | 15.2 |
-| buffers | M13 to M20 | 0.219 | 11.8 |
+| input PMOS | M1, M7 | 0.025 | 0.2 |
+| cross-coupled PMOS | M2, M8 | 0.338 | 33.3 |
+| precharge PMOS | M3, M9 | 0.150 | 6.6 |
+| input NMOS | M4, M10 | 0.313 | 28.5 |
+| cross-coupled NMOS | M5, M11 | 0.210 | 12.9 |
+| evaluate NMOS | M6, M12 | 0.220 | 14.1 |
+| buffers | M13 to M20 | 0.068 | 1.4 |
 | NAND latch | M21 to M28 | 0.000 | 0.0 |
+| DONE gate | M29 to M40 | 0.000 | 0.0 |
 | clock buffer and flip-flop | binmod_clkbuf, binmod_dff | 0.000 | 0.0 |
-| root sum of squares | | 0.667 | 109.0 |
-| every device, 20 seeds | | 0.639 | 100 |
+| root sum of squares | | 0.576 | 97.0 |
+| every device, 20 seeds | | 0.585 | 100 |
 
-The input NMOS carries the largest share, as the comparator notes expect from
-its share of the gain at 0.30 V, and the cross-coupled PMOS comes second. The
-20-seed figure with every device is 0.64 mV on the schematic with the present
-ramps, against 0.67 mV with the earlier ramps and 0.76 mV on the extracted core
-in the CI run.
+The cross-coupled PMOS and the input NMOS carry most of the variance. The
+search resolves 37 µV, so the input PMOS and the buffers now read as the
+small shares they are, where the earlier ramps, with their 0.25 mV grid, had
+given them 4 % and 12 %. The groups add up to 97 % of the whole, within the
+uncertainty of ten seeds. The latch, the DONE gate, the clock buffer and the
+flip-flop act only after the pair has decided, so they add no offset.
 
-Note that comp_offset resolves the offset in steps of 0.25 mV, the mean of two
-crossings of a fine ramp that moves 0.5 mV a decision. The samples cluster on
-that grid (-0.04, +0.21, -0.29 mV and so on), so a group whose sigma lies well
-below a step reads as zero or one step, and its share is only a bound. The
-input PMOS, for example, gave either -0.04 or +0.21 mV. With ten seeds a sigma
-is uncertain by about a quarter of itself, which covers the 9 % by which the
-groups overshoot the whole. These figures come from the ramps. comp_offset
-now finds each threshold by successive approximation to 37 µV (comparator
-notes, offset search), which would resolve the small groups, but the study
-has not been run again with it.
-
-The study took 114 ngspice runs of about one minute each on one thread, three
-at a time, for 7501 s of CPU and 43 min of wall time, with other runs sharing
-the machine. `make record` takes 0.2 s and `make datasheet` about 1 s.
+The study took 124 ngspice runs, three at a time, for 4706 s of CPU and
+34 min of wall time, with other runs sharing the machine. `make record`
+takes 0.2 s and `make datasheet` about 1 s.
 
 ## Failures met
 
