@@ -72,6 +72,10 @@ def collect(folder):
     for run in folders:
         if not (run / "run.log").is_file() and not (run / "command.log").is_file():
             raise TableError(f"{run}: no run.log")
+        if "spec" not in run.relative_to(folder).parts:
+            # a fault's own build and sub-run logs, signoff's work
+            unseen.append(run.relative_to(folder))
+            continue
         key = place(folder, run)
         direct = (run / "run.log.cmd").is_file() or (run / "command.log.cmd").is_file()
         if (run / "run.sp").is_file():
