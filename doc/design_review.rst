@@ -242,7 +242,12 @@ and its part stands on the pending list in signoff/pending.
        bench takes the DAC's on-resistance from a short AC deck (dac_ron)
        instead of the edge transient.
      - CI's CPU and wall time from GNU time in a fresh clone, and the CPU
-       table by bench from that run (modulator notes, README).
+       table by bench from that run (modulator notes, README). Not met:
+       .ci/run of f909abc took 286 min of CPU and 51 min of wall time on 8
+       cores. The offset search halved comp_offset's CPU, but each modulator
+       transient now costs about 28 % more with the self-timed pulse's 22
+       transistors, and the 41 transients take 228 min. The gap stands on
+       the pending list.
    * - DR19
      - The budgets missed their own targets: the noise lines summed to
        130 µV (71.7 dB at -3 dBFS) and the power lines to 16 µW against 15 µW.
@@ -252,10 +257,11 @@ and its part stands on the pending list in signoff/pending.
        eighteen times the first cut. The flip-flop's clock and master output
        drive the wire across the drawn core, which had made a one reach the
        DAC 0.43 ns after a zero and cost about a decibel.
-     - The model bench at every corner on the extracted core: 75.6, 74.8,
-       73.3 and 75.1 dB (four seeds). power at typical: 11.2 µW extracted,
-       against the 17 µW target. comp_delay: 2.29 ns at typical and 3.81 ns
-       at ss_1v08_m40 extracted, under the 2.5 and 4 ns targets.
+     - The model bench at every corner on the extracted core in CI's run of
+       f909abc: 75.7, 74.8, 73.3 and 74.8 dB (four seeds). power at
+       typical: 11.24 µW extracted, against the 17 µW target. comp_delay:
+       2.29 ns at typical and 3.81 ns at ss_1v08_m40 extracted, under the 2.5
+       and 4 ns targets.
    * - DR20
      - The peak SNDR was the best of 15 single runs, each uncertain by about
        half a decibel, so scatter alone could meet or miss a stretch row half

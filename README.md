@@ -8,9 +8,11 @@ flip-flop retimes the decision, and inverter DACs on a 1.0 V reference close
 the loop. It turns a differential input of ±1.0 V full scale into a bitstream
 at 2 MHz whose ones-density is 0.5 + Vin/2 V.
 
-The comparator is sized for noise, and the clock buffer gives it a short
-evaluate pulse on each clock rise, so it draws current only while it decides.
-The comparator and the flip-flop form binmod_core, which is drawn by a Magic
+The comparator is sized for noise, and it draws current only while it
+decides. The clock buffer starts an evaluate pulse on each clock rise, and
+the comparator ends it with DONE a few gate delays after its latch holds the
+decision, with a delay line in the clock buffer as the time-out. The
+comparator and the flip-flop form binmod_core, which is drawn by a Magic
 script and signed off on its extraction.
 
 ```
@@ -20,8 +22,8 @@ script and signed off on its extraction.
  DACP ─rfb─┤         rz          ├───────►│ 2 x OAI21    lp               │ Q
           rsh   c1    c2 (diff)  │        │ cross-coupled ──► D  retime Q ├──┬──► BS
  DACN ─rfb─┤         rz          ├───────►│ + NAND latch ln   on CLK fall │  │
-          rsh         │          │        └───────▲───────────────▲───────┘  │ QB
- VINN ─rin─┴───────r2─┴──────────┘                │ cke           │ ckl      │
+          rsh         │          │        └──┬────▲───────────────▲───────┘  │ QB
+ VINN ─rin─┴───────r2─┴──────────┘      done │    │ cke           │ ckl      │
            x1n        outn                 binmod_clkbuf ◄── CLK             │
  DACP, DACN ◄── binmod_dac (pre-driver and driver on VREF) ◄── Q, QB ────────┘
 ```
@@ -31,74 +33,101 @@ script and signed off on its extraction.
 The comparator core (binmod_core) is drawn and extracted, capacitance only,
 and every modulator bench in `signoff run` simulates that extraction with the
 schematics of the other blocks. The figures below come from one run of
-`.ci/run` in a fresh clone of commit b3be5ce (2026-12-25), unless a line says
-otherwise. A second `.ci/run` in a fresh clone of 5cd050b, which adds one
-parser for printed figures, one generator package for the decimator benches,
-two labels of the datasheet scripts and docs, exited 0 in 42 min 24 s (235 min
-of CPU) with both configurations at SIGNOFF PASS and every row value equal to
-b3be5ce's. It had no shared folder beside it, so its lock check was N/A. A
-first try at that commit failed the model and agreement benches, because
-Verilator read a comment as a pragma (model notes). `signoff run signoff/binmod.toml` ended SIGNOFF PASS, with every
-row met at every corner and the three planted faults of that configuration
-caught, and `signoff run signoff/binmod_core.toml` ended SIGNOFF PASS
-(KLayout's DRC, netgen's LVS, the delay row and the substrate-tie fault). The
-same figures, with the curves, are in the datasheet (doc/datasheet.md), which
-`make datasheet` rebuilds from the run's records in doc/records/.
+`.ci/run` in a fresh clone of commit f909abc (2026-12-25) with an empty HOME
+and the shared folder beside it, unless a line says otherwise. It exited 0.
+`signoff run signoff/binmod.toml` ended SIGNOFF PASS, with every row met at
+every corner and the three planted faults of that configuration caught, and
+`signoff run signoff/binmod_core.toml` ended SIGNOFF PASS (KLayout's DRC,
+netgen's LVS, the delay row and the substrate-tie fault). The same figures,
+with the curves, are in the datasheet (doc/datasheet.md), which `make
+datasheet` rebuilds from the run's records in doc/records/.
 
 Corners in each cell: tt_1v20_27 / ss_1v08_125 / ss_1v08_m40 / ff_1v32_m40.
 
 | Figure | Limit | Value | View | Run |
 |---|---|---|---|---|
-| Ones-density error at -400, 0, +400 mV (% FS) | ≤ 2 | 0.063 / 0.069 / 0.063 / 0.081 | extracted core | density |
-| Density shift at +400 mV, 1.08 to 1.32 V, at -40 / 125 C (% FS) | ≤ 0.5 | 0.067 / 0.030, 0.067 / 0.030, not a row corner, 0.012 / 0.018 | extracted core | density_shift |
-| Start-up error at 0 V after a 5 µs supply ramp (% FS) | ≤ 2 | 0.030 / 0.012 / 0.061 / 0.018 | extracted core | startup |
-| Power from VDD and VREF at typical (µW) | ≤ 80 | 21.19 (VDD 19.96, VREF 1.23) | extracted core | power |
-| Comparator delay at ±5 mV, worst polarity (ns) | ≤ 5 | 2.09 / 2.68 / 3.52 / 1.50 | extracted core | comp_delay |
-| Comparator delay, ff transistors at 125 C and 1.08 V (ns) | ≤ 5 | 1.72 | extracted core | comparator_delay_ff_hot |
-| Comparator offset sigma, 20 seeds at typical (mV) | ≤ 8 (stretch 4) | 0.82 | extracted core | comp_offset |
-| Comparator noise a decision, .noise estimate with the source term (µV rms) | 200 (noise budget) | 105 / 114 / 167 / 95 | extracted core | model bench, comp_noise |
-| Peak SNDR in 2.5 kHz (dB) | ≥ 66 (stretch 72) | 75.5 / 72.4 / 71.5 / 75.0 | model | model |
-| Worst ones-density error, DC sweep -0.8 to +0.8 V (% FS) | ≤ 2 | 0.083 / 0.071 / 0.095 / 0.089 | model | model (stability) |
-| Model against transistors at -400, 0, +400 mV (% FS) | ≤ 1 | 0.079 / 0.085 / 0.036 / 0.036 | model, extracted core | agreement |
+| Ones-density error at -400, 0, +400 mV (% FS) | ≤ 2 | 0.087 / 0.075 / 0.099 / 0.093 | extracted core | density |
+| Density shift at +400 mV, 1.08 to 1.32 V, at -40 / 125 C (% FS) | ≤ 0.5 | 0.018 / 0.000, 0.042 / 0.018, not a row corner, 0.030 / 0.000 | extracted core | density_shift |
+| Start-up error at 0 V after a 5 µs supply ramp (% FS) | ≤ 2 | 0.000 / 0.006 / 0.018 / 0.036 | extracted core | startup |
+| Power from VDD and VREF at typical (µW) | ≤ 80 | 11.24 (VDD 10.00, VREF 1.23) | extracted core | power |
+| Comparator delay at ±5 mV, worst polarity (ns) | ≤ 5 | 2.29 / 2.98 / 3.81 / 1.63 | extracted core | comp_delay |
+| Comparator delay, ff transistors at 125 C and 1.08 V (ns) | ≤ 5 | 1.92 | extracted core | comparator_delay_ff_hot |
+| Comparator offset sigma, 20 seeds at typical (mV) | ≤ 8 (stretch 4) | 1.01 | extracted core | comp_offset |
+| Comparator noise a decision, .noise estimate with the source term (µV rms) | 200 (noise budget) | 105 / 114 / 167 / 93 | extracted core | model bench, comp_noise |
+| Peak SNDR in 2.5 kHz, mean of four noise seeds (dB) | ≥ 66 (stretch 72) | 75.7 / 74.8 / 73.3 / 74.8 | model | model |
+| Peak SNDR in 2.5 kHz, one seed (dB) | | 75.8 / 74.4 / 72.6 / 75.6 | model | model |
+| Worst ones-density error, DC sweep -0.8 to +0.8 V (% FS) | ≤ 2 | 0.071 / 0.053 / 0.101 / 0.077 | model | model (stability) |
+| Model against transistors at -400, 0, +400 mV (% FS) | ≤ 1 | 0.061 / 0.061 / 0.042 / 0.061 | model, extracted core | agreement |
 | Decimator codes against the direct-form reference | 0 failures | 0 | RTL, Icarus | decim_bench |
 | Unknown decimator output bits after reset | 0 | 0 | RTL, Icarus | decim_reset |
 | Decimator setup / hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 235.34 / 0.127 | routed layout, OpenROAD | decim_flow |
 | Decimator detailed-route violations | 0 | 0 | routed layout, OpenROAD | decim_flow |
+| Schreier figure of merit at typical (dB) | | 159.2 | model SNDR and extracted-core power | model, power |
 
-The SNDR stretch row (72 dB) is missed at ss_1v08_m40, where the comparator's
-noise is 167 µV a decision, and stands on signoff/pending. It gates nothing.
+The figure of merit is the four-seed peak SNDR at typical plus
+10·log10(2.5 kHz / 11.24 µW). The peak SNDR is the mean of four noise seeds
+at each amplitude before the peak is taken, because a single run scatters by
+about half a decibel from one amplitude to the next. Both stretch rows are
+met. The SNDR stretch row (72 dB) was missed at ss_1v08_m40 before, at
+71.5 dB, and the model notes keep the four attempts that led here.
 
-The model runs far faster than the transistors. In the agreement bench at
-tt_1v20_27 of the same CI run, the model under Verilator ran 485,900 cycles a
-second and the whole modulator on transistors, with the extracted core, 1.46
-cycles a second, a ratio of 332,000. The four model benches of the run ran
-their sweeps at 471,000 to 503,000 cycles a second.
+The comparator's evaluate pulse ends a few gate delays after its latch holds
+the decision. These figures come from `signoff sim signoff/binmod.toml
+comp_pulse --corner C` on the extracted core (commit e0d446d, which has the
+same circuits as f909abc), outside CI, because no row uses that bench:
+
+| Figure | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 | ff, 125 C, 1.08 V |
+|---|---|---|---|---|---|
+| Decision at 5 mV, CKE rise to the final level (ns) | 1.88 | 2.42 | 3.21 | 1.33 | 1.52 |
+| DONE rise to CKE fall (ps) | 341 | 548 | 659 | 213 | 297 |
+| CKE pulse (ns) | 2.99 | 4.17 | 5.09 | 2.02 | 2.52 |
+| Time-out, the delay line's own pulse (ns) | 15.9 | 25.5 | 17.0 | 11.4 | 22.2 |
+| Lowest OAI output in the common-mode fall over the first buffer's threshold (mV) | 116 | 34 | 41 | 185 | 28 |
+
+A balanced decision still ends on DONE, in 3.8 to 8.2 ns, because a
+noiseless simulation cannot hold the pair at balance for the time-out, so the
+case of a decision that only the time-out ends is not shown. It stands on
+signoff/pending. Power at typical fell from 21.2 to 11.24 µW extracted.
+`signoff sim signoff/binmod.toml power_split --corner tt_1v20_27` splits it
+into the core's 8.63 µW, the clock buffer's 1.38 µW and VREF's 1.23 µW on the
+extracted core, and 5.47, 1.29 and 1.25 µW on the schematic (comparator
+notes).
 
 The planted faults were caught: c2 entered a thousand times too small gives a
-peak SNDR of 52.6 to 58.7 dB on the model (sndr_peak), the input NMOS left at
-the symbol's default size gives an offset sigma of 156.2 mV on the extracted
+peak SNDR of 52.3 to 58.5 dB on the model (sndr_peak), the input NMOS left at
+the symbol's default size gives an offset sigma of 165.3 mV on the extracted
 core (comparator_offset), the third comb without its delay register gives 301
 failed codes (decimator_bench), and the substrate tie moved 30 µm away makes
 the rule script report LU.b: FAIL.
 
-The CI run took 42 min 42 s of wall time on eight cores (237 min of CPU), 29
-min of it in the spec check of signoff/binmod.toml and 12 min in its faults.
-The modulator benches simulate the extracted core with each device's fingers
-merged into one instance of m copies (`make pex`), which gives the same delay
-and power as Magic's netlist of 224 separate fingers and runs a 320-cycle
-transient in 3 min 37 s of CPU instead of 10 min 28 s (layout notes).
+The model runs far faster than the transistors. In the agreement bench at
+tt_1v20_27 of the same CI run, the model under Verilator ran 431,900 cycles a
+second and the whole modulator on transistors, with the extracted core, 0.98
+cycles a second, a ratio of 441,000.
+
+CI's time budget is not met. GNU time gave 50 min 46 s of wall time and
+286 min of CPU (user and system of every child) for the whole `.ci/run` on
+eight cores, against a budget of 30 min and 180 min. The crossing, mismatch
+and offset-share studies shared the machine for its first ten and last ten
+minutes. The CPU table
+of the run (`python3 scripts/cpu_table.py` on its folder, modulator notes)
+puts 228 of the 280 minutes that it counts in the 41 modulator transients, at
+5.6 min each, and the offset search's 40 samples at 30 min, against about
+60 min with the ramps. One transient costs about 28 % more CPU than before
+the self-timed pulse, which added 22 transistors to the core and the clock
+buffer (the power deck took 333 s against 259 s at the earlier commit, run
+side by side). The gap stands on signoff/pending.
 
 The transfer's spread under mismatch comes from `make mismatch` (the density
-bench at tt_1v20_27 with five fixed mismatch seeds, schematic): the
-ones-density error runs from 0.117 to 0.202 % FS over the five seeds, against
-0.075 % FS without mismatch. The offset's share by device group comes from
-`make offset-share` (schematic, 10 seeds a group): the input NMOS carries 36 %
-of the variance, the cross-coupled PMOS 25 % and the cross-coupled NMOS 13 %.
-The crossings of the corners (slow and cold at 1.32 V, fast and hot at 1.08 V,
-and slow transistors against fast passives and the reverse) run outside CI in
-`make crossings`, on the schematic: the density error stays within 0.051 to
-0.099 % FS and the comparator delay within 1.40 to 2.87 ns
-(doc/notes/crossings.md).
+bench at tt_1v20_27 with five fixed mismatch seeds, schematic, commit
+dc91960): the ones-density error runs from 0.130 to 0.329 % FS over the five
+seeds, against 0.081 % FS without mismatch. The offset's share by device
+group comes from `make offset-share` (schematic, 10 seeds a group, commit
+e0da915): the cross-coupled PMOS carries 33 % of the variance, the input NMOS
+29 %, the evaluate NMOS 14 % and the cross-coupled NMOS 13 %. The crossings
+of the corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and slow
+transistors against fast passives and the reverse) run outside CI in `make
+crossings`, on the schematic (doc/notes/crossings.md).
 
 ![binmod_core as drawn, 140.9 by 21.8 µm](doc/binmod_core_layout.png)
 
@@ -157,6 +186,7 @@ make offset-share         # each device group's share of the offset sigma (schem
 make record RUN=build/signoff/binmod   # copy a finished run's figures into doc/records/
 make datasheet            # doc/datasheet.md and its figures from doc/records/ alone
 make check                # the tests: pytest, the layout rules, then signoff run on each configuration
+python3 scripts/cpu_table.py build/signoff/binmod   # CPU minutes of a finished run by bench and corner
 ```
 
 `make rules` runs scripts/check_rules.py, our own measurement of two of the

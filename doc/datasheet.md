@@ -60,11 +60,21 @@ Every figure is taken at one of four corners, with VREF at 1.0 V. The density-sh
 
 Each figure names its view. A model figure comes from the real-number model, fitted at its corner from the comparator and loop-filter benches. An extracted-core figure simulates binmod_core from its extracted layout (capacitance only) with the schematics of the other blocks. A schematic figure simulates every block from its schematic. Comparator and resistor noise are .noise estimates, because ngspice has no periodic noise analysis.
 
-The records were taken at commit b3be5ce84693 with uncommitted changes on 2026-12-25 17:48 UTC, from these runs:
+The records were taken at commit cf228c11a8b8 with uncommitted changes on 2026-12-26 00:01 UTC, from these runs:
 
 | Run | Command | Verdict | Finished |
 |---|---|---|---|
-| binmod | signoff run | SIGNOFF PASS | 2026-12-25 17:45 UTC |
+| binmod | signoff run | SIGNOFF PASS | 2026-12-25 23:59 UTC |
+| pulse.tt_1v20_27 | signoff sim | no verdict | 2026-12-25 22:17 UTC |
+| pulse.ss_1v08_125 | signoff sim | no verdict | 2026-12-25 22:17 UTC |
+| pulse.ss_1v08_m40 | signoff sim | no verdict | 2026-12-25 22:17 UTC |
+| pulse.ff_1v32_m40 | signoff sim | no verdict | 2026-12-25 22:17 UTC |
+| pulse.ffhot | signoff sim | no verdict | 2026-12-25 22:26 UTC |
+| power_split.tt | signoff sim | no verdict | 2026-12-25 22:17 UTC |
+| kick.tt_1v20_27 | signoff sim | no verdict | 2026-12-25 22:22 UTC |
+| kick.ss_1v08_125 | signoff sim | no verdict | 2026-12-25 22:22 UTC |
+| kick.ss_1v08_m40 | signoff sim | no verdict | 2026-12-25 22:22 UTC |
+| kick.ff_1v32_m40 | signoff sim | no verdict | 2026-12-25 22:22 UTC |
 
 ## Results
 
@@ -72,24 +82,24 @@ Every row of the specification with its worst recorded value.
 
 | Row | Limit | Worst | Where | View | Status | Run |
 |---|---|---|---|---|---|---|
-| Ones-density error at -400, 0, +400 mV, whole modulator at typical | ≤ 2 % FS | 0.06298 | tt_1v20_27 | extracted core | met | binmod |
-| Comparator delay at 5 mV overdrive, worst polarity, on extracted layout | ≤ 5 ns | 3.517 | ss_1v08_m40 | extracted core | met | binmod |
-| Comparator offset sigma before trim, 20 seeds, schematic at 1.2 V and 27 C | ≤ 8 mV | 0.8188 | tt_1v20_27, sigma of 20 samples | extracted core | met | binmod |
-| Ones-density error against 0.5 + Vin/2 V at -400, 0, +400 mV, transistors with the extracted core | ≤ 2 % FS | 0.08115 | ff_1v32_m40 | extracted core | met | binmod |
-| Ones-density shift at +400 mV between 1.08 and 1.32 V supply, at -40 and 125 C | ≤ 0.5 % FS | 0.06662 | tt_1v20_27 temp=-40 | extracted core | met | binmod |
-| Peak SNDR in 2.5 kHz, on the model, worst corner | ≥ 66 dB | 71.5 | ss_1v08_m40 | model | met | binmod |
-| Power from VDD and VREF together, transistors at 1.2 V and 27 C | ≤ 80 uW | 21.19 | tt_1v20_27 | extracted core | met | binmod |
-| Model ones-density against transistors at -400, 0, +400 mV | ≤ 1 % FS | 0.0848 | ss_1v08_125 | model against extracted core | met | binmod |
-| Ones-density error at 0 V after a supply ramp from 0 V, transistors | ≤ 2 % FS | 0.06056 | ss_1v08_m40 | extracted core | met | binmod |
-| Worst ones-density error of the model over DC inputs from -0.8 to +0.8 V | ≤ 2 % FS | 0.0952 | ss_1v08_m40 | model | met | binmod |
+| Ones-density error at -400, 0, +400 mV, whole modulator at typical | ≤ 2 % FS | 0.08721 | tt_1v20_27 | extracted core | met | binmod |
+| Comparator delay at 5 mV overdrive, worst polarity, on extracted layout | ≤ 5 ns | 3.814 | ss_1v08_m40 | extracted core | met | binmod |
+| Comparator offset sigma before trim, 20 seeds, schematic at 1.2 V and 27 C | ≤ 8 mV | 1.011 | tt_1v20_27, sigma of 20 samples | extracted core | met | binmod |
+| Ones-density error against 0.5 + Vin/2 V at -400, 0, +400 mV, transistors with the extracted core | ≤ 2 % FS | 0.09932 | ss_1v08_m40 | extracted core | met | binmod |
+| Ones-density shift at +400 mV between 1.08 and 1.32 V supply, at -40 and 125 C | ≤ 0.5 % FS | 0.04239 | ss_1v08_125 temp=-40 | extracted core | met | binmod |
+| Peak SNDR in 2.5 kHz, on the model, worst corner | ≥ 66 dB | 73.34 | ss_1v08_m40 | model | met | binmod |
+| Power from VDD and VREF together, transistors at 1.2 V and 27 C | ≤ 80 uW | 11.24 | tt_1v20_27 | extracted core | met | binmod |
+| Model ones-density against transistors at -400, 0, +400 mV | ≤ 1 % FS | 0.0606 | tt_1v20_27 | model against extracted core | met | binmod |
+| Ones-density error at 0 V after a supply ramp from 0 V, transistors | ≤ 2 % FS | 0.03634 | ff_1v32_m40 | extracted core | met | binmod |
+| Worst ones-density error of the model over DC inputs from -0.8 to +0.8 V | ≤ 2 % FS | 0.1013 | ss_1v08_m40 | model | met | binmod |
 | Sinc3 decimator against its reference model, mismatched codes | ≤ 0 | 0 | tt_1v20_27 | RTL, Icarus | met | binmod |
 | Unknown output bits after reset, Icarus | ≤ 0 | 0 | tt_1v20_27 | RTL, Icarus | met | binmod |
 | Worst setup slack at the slow and fast corners, 5 % derate, routed | ≥ 0 ns | 235.3 | tt_1v20_27 | routed layout, OpenROAD | met | binmod |
 | Worst hold slack at the slow and fast corners, 5 % derate, routed | ≥ 0 ns | 0.1269 | tt_1v20_27 | routed layout, OpenROAD | met | binmod |
 | Detailed-route violations of the decimator | ≤ 0 | 0 | tt_1v20_27 | routed layout, OpenROAD | met | binmod |
-| Peak SNDR in 2.5 kHz, on the model, worst corner (stretch) | ≥ 72 dB | 71.5 | ss_1v08_m40 | model | missed | binmod |
-| Comparator offset sigma before trim, 20 seeds (stretch) | ≤ 4 mV | 0.8188 | tt_1v20_27, sigma of 20 samples | extracted core | met | binmod |
-| Comparator delay at 5 mV overdrive, ff transistors at 125 C and 1.08 V | ≤ 5 ns | 1.723 | ff_1v32_m40 temp=125 vdd=1.08 | extracted core | met | binmod |
+| Peak SNDR in 2.5 kHz, on the model, worst corner (stretch) | ≥ 72 dB | 73.34 | ss_1v08_m40 | model | met | binmod |
+| Comparator offset sigma before trim, 20 seeds (stretch) | ≤ 4 mV | 1.011 | tt_1v20_27, sigma of 20 samples | extracted core | met | binmod |
+| Comparator delay at 5 mV overdrive, ff transistors at 125 C and 1.08 V | ≤ 5 ns | 1.922 | ff_1v32_m40 temp=125 vdd=1.08 | extracted core | met | binmod |
 
 ## SNDR
 
@@ -99,10 +109,10 @@ SNDR against the amplitude of a 579.8 Hz tone, on the model at each corner. The 
 
 | Corner | Peak SNDR (dB) | At (dBFS) | Run |
 |---|---|---|---|
-| tt_1v20_27 | 75.47 | -4 | binmod |
-| ss_1v08_125 | 72.39 | -3 | binmod |
-| ss_1v08_m40 | 71.5 | -4 | binmod |
-| ff_1v32_m40 | 75.03 | -3 | binmod |
+| tt_1v20_27 | 75.69 | -3 | binmod |
+| ss_1v08_125 | 74.8 | -3 | binmod |
+| ss_1v08_m40 | 73.34 | -4 | binmod |
+| ff_1v32_m40 | 74.83 | -1 | binmod |
 
 ## Spectrum
 
@@ -118,18 +128,18 @@ The ones-density error against 0.5 + Vin / 2 V over DC inputs from -0.8 to +0.8 
 
 | Corner | Vin (mV) | Ones-density | Error (% FS) | View | Run |
 |---|---|---|---|---|---|
-| tt_1v20_27 | -400 | 0.30063 | +0.063 | extracted core | binmod |
-| tt_1v20_27 | +0 | 0.50006 | +0.006 | extracted core | binmod |
-| tt_1v20_27 | +400 | 0.69943 | -0.057 | extracted core | binmod |
-| ss_1v08_125 | -400 | 0.30069 | +0.069 | extracted core | binmod |
+| tt_1v20_27 | -400 | 0.30045 | +0.045 | extracted core | binmod |
+| tt_1v20_27 | +0 | 0.49988 | -0.012 | extracted core | binmod |
+| tt_1v20_27 | +400 | 0.69913 | -0.087 | extracted core | binmod |
+| ss_1v08_125 | -400 | 0.30033 | +0.033 | extracted core | binmod |
 | ss_1v08_125 | +0 | 0.50000 | +0.000 | extracted core | binmod |
-| ss_1v08_125 | +400 | 0.69955 | -0.045 | extracted core | binmod |
+| ss_1v08_125 | +400 | 0.69925 | -0.075 | extracted core | binmod |
 | ss_1v08_m40 | -400 | 0.30014 | +0.015 | extracted core | binmod |
-| ss_1v08_m40 | +0 | 0.49952 | -0.048 | extracted core | binmod |
-| ss_1v08_m40 | +400 | 0.69937 | -0.063 | extracted core | binmod |
-| ff_1v32_m40 | -400 | 0.30027 | +0.027 | extracted core | binmod |
-| ff_1v32_m40 | +0 | 0.50012 | +0.012 | extracted core | binmod |
-| ff_1v32_m40 | +400 | 0.69919 | -0.081 | extracted core | binmod |
+| ss_1v08_m40 | +0 | 0.49933 | -0.067 | extracted core | binmod |
+| ss_1v08_m40 | +400 | 0.69901 | -0.099 | extracted core | binmod |
+| ff_1v32_m40 | -400 | 0.30069 | +0.069 | extracted core | binmod |
+| ff_1v32_m40 | +0 | 0.49988 | -0.012 | extracted core | binmod |
+| ff_1v32_m40 | +400 | 0.69907 | -0.093 | extracted core | binmod |
 
 ## Comparator delay and noise
 
@@ -137,10 +147,10 @@ The comparator's delay from the clock's rising edge to the latch output, at ±5 
 
 | Corner | Delay (ns) | View, run | Noise (µV rms) | View, run |
 |---|---|---|---|---|
-| tt_1v20_27 | 2.09 | extracted core, binmod | 105 | extracted core, binmod |
-| ss_1v08_125 | 2.67 | extracted core, binmod | 114 | extracted core, binmod |
-| ss_1v08_m40 | 3.52 | extracted core, binmod | 167 | extracted core, binmod |
-| ff_1v32_m40 | 1.5 | extracted core, binmod | 95.2 | extracted core, binmod |
+| tt_1v20_27 | 2.29 | extracted core, binmod | 105 | extracted core, binmod |
+| ss_1v08_125 | 2.98 | extracted core, binmod | 114 | extracted core, binmod |
+| ss_1v08_m40 | 3.81 | extracted core, binmod | 167 | extracted core, binmod |
+| ff_1v32_m40 | 1.63 | extracted core, binmod | 92.9 | extracted core, binmod |
 
 The dashed lines are the specification's 5 ns delay limit and the 200 µV noise budget.
 
@@ -154,17 +164,18 @@ Note that comp_offset resolves the offset in steps of 0.25 mV (the mean of two c
 
 | Group | Devices | Seeds | Sigma (mV) | Share (%) | View |
 |---|---|---|---|---|---|
-| input pmos | input PMOS M1, M7 | 1-10 | 0.1290 | 4.1 | schematic |
-| cross pmos | cross-coupled PMOS M2, M8 | 1-10 | 0.3175 | 24.7 | schematic |
-| precharge pmos | precharge PMOS M3, M9 | 1-10 | 0.1323 | 4.3 | schematic |
-| input nmos | input NMOS M4, M10 | 1-10 | 0.3828 | 35.9 | schematic |
-| cross nmos | cross-coupled NMOS M5, M11 | 1-10 | 0.2308 | 13.1 | schematic |
-| evaluate nmos | evaluate NMOS M6, M12 | 1-10 | 0.2495 | 15.2 | schematic |
-| buffers | buffers M13 to M20 | 1-10 | 0.2190 | 11.8 | schematic |
+| input pmos | input PMOS M1, M7 | 1-10 | 0.0247 | 0.2 | schematic |
+| cross pmos | cross-coupled PMOS M2, M8 | 1-10 | 0.3377 | 33.3 | schematic |
+| precharge pmos | precharge PMOS M3, M9 | 1-10 | 0.1502 | 6.6 | schematic |
+| input nmos | input NMOS M4, M10 | 1-10 | 0.3126 | 28.5 | schematic |
+| cross nmos | cross-coupled NMOS M5, M11 | 1-10 | 0.2099 | 12.9 | schematic |
+| evaluate nmos | evaluate NMOS M6, M12 | 1-10 | 0.2201 | 14.1 | schematic |
+| buffers | buffers M13 to M20 | 1-10 | 0.0684 | 1.4 | schematic |
 | latch | NAND latch M21 to M28 | 1-10 | 0.0000 | 0.0 | schematic |
-| clock and flipflop | binmod_clkbuf and binmod_dff | 1-10 | 0.0001 | 0.0 | schematic |
-| sum of groups | root sum of squares of the groups | 1-10 | 0.6671 | 109.0 | schematic |
-| all devices | every device | 1-20 | 0.6388 | 100.0 | schematic |
+| done gate | DONE gate M29 to M40 | 1-10 | 0.0000 | 0.0 | schematic |
+| clock and flipflop | binmod_clkbuf and binmod_dff | 1-10 | 0.0000 | 0.0 | schematic |
+| sum of groups | root sum of squares of the groups | 1-10 | 0.5763 | 97.0 | schematic |
+| all devices | every device | 1-20 | 0.5851 | 100.0 | schematic |
 | no device | mm_ok=0 on every device | 1-2 | 0.0000 | 0.0 | schematic |
 
 ![Offset spread and each group's share](datasheet/offset.png)
@@ -175,14 +186,14 @@ The comparator evaluates only from the clock's rise until its latch holds the de
 
 | Figure | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 |
 |---|---|---|---|---|
-| Decision at 5 mV, CKE rise to the final level (ns) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
-| DONE rise to CKE fall (ps) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
-| CKE pulse (ns) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
-| Delay line's own pulse, the time-out (ns) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
-| Time-out over the decision | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
-| Lowest OAI output in the common-mode fall over the first buffer's threshold (mV) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
+| Decision at 5 mV, CKE rise to the final level (ns) | 1.88 | 2.42 | 3.21 | 1.33 |
+| DONE rise to CKE fall (ps) | 341 | 548 | 659 | 213 |
+| CKE pulse (ns) | 2.99 | 4.17 | 5.09 | 2.02 |
+| Delay line's own pulse, the time-out (ns) | 15.9 | 25.5 | 17 | 11.4 |
+| Time-out over the decision | 8.45 | 10.5 | 5.3 | 8.58 |
+| Lowest OAI output in the common-mode fall over the first buffer's threshold (mV) | 116 | 34.5 | 40.7 | 185 |
 
-From not recorded (no comp_pulse run).
+From extracted core, pulse.ff_1v32_m40; extracted core, pulse.ss_1v08_125; extracted core, pulse.ss_1v08_m40; extracted core, pulse.tt_1v20_27.
 
 ## Power
 
@@ -190,8 +201,8 @@ Power at tt_1v20_27 with 0 V input, averaged over the 256 clock cycles after the
 
 | Supply | Power (µW) | View, run |
 |---|---|---|
-| VDD and VREF together | 21.2 | extracted core, binmod |
-| VDD | 20 | extracted core, binmod |
+| VDD and VREF together | 11.2 | extracted core, binmod |
+| VDD | 10 | extracted core, binmod |
 | VREF | 1.23 | extracted core, binmod |
 
 ## Figure of merit
@@ -200,10 +211,10 @@ Schreier's figure of merit, peak SNDR + 10·log10(bandwidth / power), at tt_1v20
 
 | Term | Value | View, run |
 |---|---|---|
-| Peak SNDR, mean of four noise seeds (dB) | 75.47 | model, binmod |
+| Peak SNDR, mean of four noise seeds (dB) | 75.69 | model, binmod |
 | Bandwidth (Hz) | 2500 | specification |
-| Power from VDD and VREF (µW) | 21.19 | extracted core, binmod |
-| Figure of merit (dB) | 156.2 | computed from the two runs above |
+| Power from VDD and VREF (µW) | 11.24 | extracted core, binmod |
+| Figure of merit (dB) | 159.2 | computed from the two runs above |
 
 ## Layout
 

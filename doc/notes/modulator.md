@@ -150,6 +150,91 @@ CI run will be made from CI's own folder, whose fault runs have not been
 read yet, so the grouping of fault lines rests on the folder name before
 spec/.
 
+### CI's CPU by bench
+
+`.ci/run` in a fresh clone of f909abc (empty HOME, the shared folder beside
+it, eight cores) exited 0 in 50 min 46 s of wall time and 17,161 s (286 min)
+of CPU, user and system of every child by GNU time (`/usr/bin/time -v bash
+.ci/run`). The crossing, mismatch and offset-share studies ran beside it for
+its first ten and last ten minutes, so its figures are somewhat high. The
+table below is `python3 scripts/cpu_table.py build/signoff/binmod` on that
+run's folder. It covers signoff/binmod.toml alone; binmod_core.toml's DRC,
+LVS and four comp_delay runs took about 2 min more.
+
+| Bench | Corner | Runs | CPU (min) |
+|---|---|---:|---:|
+| agreement | ff_1v32_m40 | 1 | 17.75 |
+| agreement | ss_1v08_125 | 1 | 16.55 |
+| agreement | ss_1v08_m40 | 1 | 18.08 |
+| agreement | tt_1v20_27 | 1 | 17.45 |
+| comp_delay | ff_1v32_m40 | 1 | 0.41 |
+| comp_delay | ff_1v32_m40_temp_125_vdd_1.08 | 1 | 0.39 |
+| comp_delay | ss_1v08_125 | 1 | 0.40 |
+| comp_delay | ss_1v08_m40 | 1 | 0.41 |
+| comp_delay | tt_1v20_27 | 1 | 0.41 |
+| comp_offset | tt_1v20_27 | 20 | 14.73 |
+| decim_flow | tt_1v20_27 | 1 | 4.40 |
+| density | ff_1v32_m40 | 1 | 16.82 |
+| density | ss_1v08_125 | 1 | 15.68 |
+| density | ss_1v08_m40 | 1 | 17.15 |
+| density | tt_1v20_27 | 1 | 16.59 |
+| density_shift | ff_1v32_m40_temp_-40 | 1 | 10.72 |
+| density_shift | ff_1v32_m40_temp_125 | 1 | 9.86 |
+| density_shift | ss_1v08_125_temp_-40 | 1 | 11.55 |
+| density_shift | ss_1v08_125_temp_125 | 1 | 10.75 |
+| density_shift | tt_1v20_27_temp_-40 | 1 | 11.40 |
+| density_shift | tt_1v20_27_temp_125 | 1 | 10.54 |
+| model | ff_1v32_m40 | 1 | 1.95 |
+| model | ss_1v08_125 | 1 | 1.87 |
+| model | ss_1v08_m40 | 1 | 1.96 |
+| model | tt_1v20_27 | 1 | 2.00 |
+| power | tt_1v20_27 | 1 | 5.34 |
+| startup | ff_1v32_m40 | 1 | 5.52 |
+| startup | ss_1v08_125 | 1 | 5.11 |
+| startup | ss_1v08_m40 | 1 | 5.71 |
+| startup | tt_1v20_27 | 1 | 5.47 |
+| model (faults/c2_small/run) | ff_1v32_m40 | 1 | 1.99 |
+| model (faults/c2_small/run) | ss_1v08_125 | 1 | 1.87 |
+| model (faults/c2_small/run) | ss_1v08_m40 | 1 | 1.96 |
+| model (faults/c2_small/run) | tt_1v20_27 | 1 | 1.97 |
+| comp_offset (faults/comp_input_default_size/run) | tt_1v20_27 | 20 | 15.44 |
+| Total | | 76 | 280.17 |
+
+Not counted (runs with no CPU record of their own):
+- faults/c2_small
+- faults/c2_small/run/spec/model/ff_1v32_m40/passives
+- faults/c2_small/run/spec/model/ss_1v08_125/passives
+- faults/c2_small/run/spec/model/ss_1v08_m40/passives
+- faults/c2_small/run/spec/model/tt_1v20_27/passives
+- faults/comb_delay_dropped
+- faults/comb_delay_dropped/run/spec/decim_bench/tt_1v20_27
+- faults/comp_input_default_size
+- spec/agreement/ff_1v32_m40/passives
+- spec/agreement/ss_1v08_125/passives
+- spec/agreement/ss_1v08_m40/passives
+- spec/agreement/tt_1v20_27/passives
+- spec/decim_bench/tt_1v20_27
+- spec/decim_reset/tt_1v20_27
+- spec/model/ff_1v32_m40/passives
+- spec/model/ss_1v08_125/passives
+- spec/model/ss_1v08_m40/passives
+- spec/model/tt_1v20_27/passives
+
+The 41 modulator transients (density, density_shift, startup, power and the
+agreement bench's density deck) take 228 min, 5.6 min each with every core
+busy. The budget of 180 min for the whole run, and 30 min of wall time, is
+not met. The power deck alone took 333 s of CPU at f909abc's circuit against
+259 s at the circuit before the self-timed pulse, in two `signoff sim`
+runs side by side on the same loaded machine, so each transient costs about
+28 % more. The DONE gate and the arming latch add 22 transistors to the
+modulator, and every transistor is evaluated at each of the roughly 480 time
+points of a clock cycle (154,477 points in 320 cycles of the density deck at
+tt_1v20_27). The successive approximation took comp_offset from about 60 to
+30 min for its 40 samples, and the model bench from about 4 to 2 min a
+corner, with its on-resistance from dac_ron. What is left would need fewer
+transistors in the modulator benches or fewer transients in the
+configuration, and the locked rows set the transients.
+
 ## Design failures met
 
 - The first CI run with the extracted core stopped every density and
