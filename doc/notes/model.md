@@ -171,7 +171,10 @@ layout and extraction (`make layout pex`, no Magic DRC errors).
    75.34 dB), over 72.5 dB at every corner (`signoff sim signoff/binmod.toml
    model --corner C` at e0d446d, the four corners run
    together). The fitted comparator noise is 105, 114, 167 and 93 µV and the
-   delay 2.29, 2.98, 3.81 and 1.63 ns.
+   delay 2.29, 2.98, 3.81 and 1.63 ns. CI's run of f909abc, where comp_offset
+   finds the model's offset by successive approximation, gave 75.69, 74.80,
+   73.34 and 74.83 dB (single run 75.84, 74.42, 72.63 and 75.59 dB) on the
+   same circuits.
 
 The noise and delay at twenty-six times in item 2 come from the comp_noise
 and comp_delay decks that the model bench runs at each corner, and at
