@@ -311,7 +311,7 @@ On the extracted core (`signoff sim signoff/binmod.toml power_split --corner
 tt_1v20_27`, commit e0d446d) the core takes 8.63 µW, the clock buffer 1.38 µW
 and VREF 1.23 µW, 11.24 µW in all, and the power bench gives 11.24 µW
 (10.00 µW from VDD), against 21.2 µW with the fixed pulse. The core's wiring
-adds 3.2 µW to its schematic figure. The plan's target was 17 µW extracted.
+adds 3.2 µW to its schematic figure. The power target was 17 µW extracted.
 
 The power bench itself (`signoff sim signoff/binmod.toml power --corner
 tt_1v20_27 --schematic`) gave 8.00 µW, 6.76 µW from VDD and 1.25 µW from
