@@ -127,7 +127,10 @@ e0da915): the cross-coupled PMOS carries 33 % of the variance, the input NMOS
 29 %, the evaluate NMOS 14 % and the cross-coupled NMOS 13 %. The crossings
 of the corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and slow
 transistors against fast passives and the reverse) run outside CI in `make
-crossings`, on the schematic (doc/notes/crossings.md).
+crossings`, on the schematic: the density error stays within 0.057 to
+0.099 % FS, the comparator delay within 1.45 to 2.95 ns, and the common-mode
+dip at least 34 mV over the first buffer's threshold (doc/notes/crossings.md,
+where three density decks that timed out in the first run were run again).
 
 ![binmod_core as drawn, 140.9 by 21.8 µm](doc/binmod_core_layout.png)
 
