@@ -211,8 +211,8 @@ and its part stands on the pending list in signoff/pending.
      - costs margin
      - The budget lines carry the factor (1.1 mV systematic, 0.55 mV shift).
      - density and density_shift at every corner on the extracted core;
-       make mismatch at typical, five seeds on the schematic: 0.117 to
-       0.202 % FS.
+       make mismatch at typical, five seeds on the schematic: 0.130 to
+       0.329 % FS with the self-timed pulse (0.117 to 0.202 % FS before it).
    * - DR17
      - DONE taken as the NAND of the two set inputs fires while both OAI
        outputs fall together at the start of evaluation, before the pair has

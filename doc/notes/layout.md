@@ -102,39 +102,36 @@ Metal3 track.
 
 ## Results
 
-`signoff run signoff/binmod_core.toml` at commit 7472cd1 ended SIGNOFF PASS:
-KLayout's deck for the kit finds no error, Magic extracts the flattened layout
-and netgen matches it to build/binmod_core.spice, and the delay row is met at
-every corner on the extracted core. `make layout` counts 0 Magic DRC errors,
-and `make rules` passes every measured rule.
+CI's run of f909abc (`.ci/run` in a fresh clone) ended SIGNOFF PASS on
+signoff/binmod_core.toml: KLayout's deck for the kit finds no error, Magic
+extracts the flattened layout and netgen matches it to build/binmod_core.spice,
+and the delay row is met at every corner on the extracted core. `make layout`
+counts 0 Magic DRC errors, and `make rules` passes every measured rule.
 
 | Figure | Value | Run | View |
 |---|---|---|---|
-| binmod_core.area_um2 | 2798.5 µm² | signoff run | layout |
-| binmod_core.wiring_fF, capacitance only | 746.0 fF | signoff run | extracted |
+| binmod_core.area_um2 | 3070.4 µm² | signoff run, CI | layout |
+| binmod_core.wiring_fF, capacitance only | 952.1 fF | signoff run, CI | extracted |
 | Magic DRC errors | 0 | make layout | layout |
-| Offset, no mismatch, tt_1v20_27 | 0.12 mV, 0.08 mV hysteresis | signoff sim signoff/binmod.toml comp_offset --samples 0 | extracted |
 
 Comparator delay at ±5 mV, worst polarity (ns), limit 5:
 
-| Corner | Extracted core | Schematic | Input seen before the -5 mV decision, extracted (mV) |
-|---|---|---|---|
-| tt_1v20_27 | 2.094 | 1.71 | -4.98 |
-| ss_1v08_125 | 2.675 | 2.12 | -4.98 |
-| ss_1v08_m40 | 3.516 | 2.87 | -5.00 |
-| ff_1v32_m40 | 1.501 | 1.26 | -4.96 |
+| Corner | Extracted core | Schematic |
+|---|---|---|
+| tt_1v20_27 | 2.287 | 1.765 |
+| ss_1v08_125 | 2.978 | 2.202 |
+| ss_1v08_m40 | 3.814 | 2.947 |
+| ff_1v32_m40 | 1.629 | 1.296 |
 
 The extracted figures come from the comp_delay runs of `signoff run
-signoff/binmod.toml` in CI's script (.ci/run in a fresh clone), with the
-bench that steps its inputs 50 ns after the previous decision. The schematic
-ones are from `signoff sim signoff/binmod.toml comp_delay --corner C` on the
-schematic (comparator notes). The wiring adds 0.24 to 0.65 ns, and
-ss_1v08_m40 stays under the 4 ns that the architecture targets there. An
-earlier version of the bench stepped its inputs 150 ns before each decision,
-so the core saw only 0.3 to 3.8 mV, and the extracted core then read 2.51,
-3.14, 3.62 and 2.02 ns at the same corners (`signoff run
-signoff/binmod_core.toml`). The 20-seed offset sigma of the extracted core
-at tt_1v20_27 is 0.76 mV, from the same CI run (comparator_offset).
+signoff/binmod.toml` in CI's run of f909abc, and the schematic ones from
+`signoff sim signoff/binmod.toml comp_delay --corner C --schematic`
+(comparator notes). The wiring adds 0.33 to 0.87 ns, and the delay stays
+under the 2.5 ns and 4 ns that the architecture targets at tt_1v20_27 and
+ss_1v08_m40. The DONE gate's wiring and the longer core add about 0.2 to
+0.3 ns against the core before it (2.09 and 3.52 ns there). The 20-seed
+offset sigma of the extracted core at tt_1v20_27 is 1.01 mV in the same run
+(comparator_offset).
 
 ## Planted faults
 
