@@ -439,7 +439,8 @@ the full 14 trials and skip them once the bracket is one code wide.
 
 The ramps (the bench before this change, ±300 mV at 12 mV a decision, then
 18 mV up and down at 0.5 mV a decision, 62 µs of transient) and the search
-were run on the same 20 seeds at tt_1v20_27, one sample at a time, on the
+were run on the same 20 seeds at tt_1v20_27, on the core as it was before
+the self-timed pulse (commit 52e16d4's cells), one sample at a time, on the
 extracted core (`signoff sim signoff/binmod.toml comp_offset
 --corner tt_1v20_27 --samples 20 -j 1`, and the ramp deck under another
 bench name in a scratch copy of the configuration) and on the schematic
@@ -489,8 +490,8 @@ sample's ngspice_cpu.txt (modulator notes, CPU time).
 ### Without mismatch
 
 The model bench runs comp_offset without mismatch at every corner (`signoff
-sim signoff/binmod.toml comp_offset --corner C --samples 0`, extracted
-core):
+sim signoff/binmod.toml comp_offset --corner C --samples 0`, extracted core
+before the self-timed pulse):
 
 | Corner | offset_mv | hysteresis_mv | CPU (s) |
 |---|---|---|---|
@@ -499,8 +500,12 @@ core):
 | ss_1v08_m40 | +0.238 | 0 | 29.0 |
 | ff_1v32_m40 | +0.146 | 0.037 | 32.3 |
 
-The earlier ramps gave 0.12 mV with 0.08 mV of hysteresis at tt_1v20_27
-(layout notes). A cheaper search without mismatch could drop one of the two
+The earlier ramps gave 0.12 mV with 0.08 mV of hysteresis at tt_1v20_27.
+With the self-timed pulse and its redrawn core the search gives +0.275 mV at
+ss_1v08_m40 (`signoff sim signoff/binmod.toml comp_offset --corner
+ss_1v08_m40 --samples 0`), and CI's run of f909abc fitted the model with
++0.09 to +0.27 mV at the four corners. The 20-seed sigma at tt_1v20_27 in
+that run is 1.01 mV on the extracted core. A cheaper search without mismatch could drop one of the two
 fine searches, about 12 s a run, or about 1.6 min of CPU over the model
 bench's eight runs in CI. That is not worth a second mode of the deck, so
 the model bench runs the same search, and the parameters above stay
