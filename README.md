@@ -35,6 +35,9 @@ and every modulator bench in `signoff run` simulates that extraction with the
 schematics of the other blocks. The figures below come from one run of
 `.ci/run` in a fresh clone of commit f909abc (2026-12-25) with an empty HOME
 and the shared folder beside it, unless a line says otherwise. It exited 0.
+A second `.ci/run` the same way, of 6dca6c9, which changes only docs and
+records after f909abc, exited 0 with every row value equal to f909abc's and
+the same three faults caught.
 `signoff run signoff/binmod.toml` ended SIGNOFF PASS, with every row met at
 every corner and the three planted faults of that configuration caught, and
 `signoff run signoff/binmod_core.toml` ended SIGNOFF PASS (KLayout's DRC,
@@ -106,10 +109,11 @@ second and the whole modulator on transistors, with the extracted core, 0.98
 cycles a second, a ratio of 441,000.
 
 CI's time budget is not met. GNU time gave 50 min 46 s of wall time and
-286 min of CPU (user and system of every child) for the whole `.ci/run` on
-eight cores, against a budget of 30 min and 180 min. The crossing, mismatch
-and offset-share studies shared the machine for its first ten and last ten
-minutes. The CPU table
+286 min of CPU (user and system of every child) for the whole `.ci/run` of
+f909abc on eight cores, against a budget of 30 min and 180 min. The
+crossing, mismatch and offset-share studies shared the machine for its first
+ten and last ten minutes. The run of 6dca6c9, with the machine to itself,
+took 47 min 50 s and 292 min. The CPU table
 of the run (`python3 scripts/cpu_table.py` on its folder, modulator notes)
 puts 228 of the 280 minutes that it counts in the 41 modulator transients, at
 5.6 min each, and the offset search's 40 samples at 30 min, against about

@@ -156,7 +156,10 @@ spec/.
 it, eight cores) exited 0 in 50 min 46 s of wall time and 17,161 s (286 min)
 of CPU, user and system of every child by GNU time (`/usr/bin/time -v bash
 .ci/run`). The crossing, mismatch and offset-share studies ran beside it for
-its first ten and last ten minutes, so its figures are somewhat high. The
+its first ten and last ten minutes. A second run of 6dca6c9 (docs and
+records only changed) with the machine to itself took 47 min 50 s and
+17,536 s (292 min), and its table totals 286.2 min, so the load beside the
+first run did not raise its figures. The
 table below is `python3 scripts/cpu_table.py build/signoff/binmod` on that
 run's folder. It covers signoff/binmod.toml alone; binmod_core.toml's DRC,
 LVS and four comp_delay runs took about 2 min more.
