@@ -35,7 +35,8 @@ def command_seconds(run):
     if not logs:
         raise TableError(f"{run}: no command.log or run.log")
     log = logs[0]
-    lines = [line for line in log.read_text(errors="replace").splitlines() if line.startswith(("flow_cpu_s", "command_cpu_s"))]
+    text = log.read_text(errors="replace").splitlines()
+    lines = [line for line in text if line.startswith(("flow_cpu_s", "command_cpu_s"))]
     if len(lines) > 1:
         raise TableError(f"{log}: {len(lines)} lines of its own CPU")
     if not lines:
@@ -49,8 +50,6 @@ def command_seconds(run):
 def place(folder, run):
     """Group (a fault, or none), bench and corner of one run folder under spec/."""
     parts = run.relative_to(folder).parts
-    if "spec" not in parts:
-        raise TableError(f"{run}: not under a spec folder")
     at = parts.index("spec")
     if len(parts) < at + 3:
         raise TableError(f"{run}: no bench and corner in its path")
