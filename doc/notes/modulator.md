@@ -238,6 +238,22 @@ corner, with its on-resistance from dac_ron. What is left would need fewer
 transistors in the modulator benches or fewer transients in the
 configuration, and the locked rows set the transients.
 
+Attempts at the budget, each with what it gave:
+
+1. comp_offset by successive approximation instead of ramps: 30 s of CPU a
+   sample against 85 s on the extracted core (comparator notes), about
+   30 min saved over the 40 samples of a CI run.
+2. The model bench's on-resistance from dac_ron, an AC deck, instead of
+   dac_clk's 1.2 µs transient (71 s of CPU at tt_1v20_27): the model bench
+   fell from about 4 to 2 min of CPU a corner, over twelve fits in a CI run.
+3. KLU in the power deck (`.options klu`, a scratch copy, `signoff sim
+   signoff/binmod.toml power --corner tt_1v20_27` beside the same run
+   without it): 311 s against 318 s of CPU with the same power to five
+   digits, so it was not kept.
+
+With these, CI stands at 286 to 292 min of CPU, so the budget stays on the
+pending list.
+
 ## Design failures met
 
 - The first CI run with the extracted core stopped every density and
