@@ -4,8 +4,6 @@ CORNER ?= tt_1v20_27
 SEEDS ?= 20
 PYTHON ?= python3
 CONFIG := signoff/binmod.toml
-GDS := build/binmod_core.gds
-PEX := build/binmod_core.pex.spice
 CROSSINGS := studies/binmod_crossings.toml
 CROSSING_CORNERS := ss_1v32_m40 ff_1v08_125 ss_rcfast_1v08_m40 ss_rcfast_1v32_m40 ff_rcslow_1v08_125 ff_rcslow_1v32_125
 JOBS ?= 2
@@ -20,7 +18,14 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/binmod.spice
+
+# the macro's schematic for its LVS: the hand-written level with its leaves
+build/binmod.spice: spice/binmod.spice $(NETLISTS)
+	@mkdir -p build
+	{ echo "* binmod with its leaf cells, written by make from spice/binmod.spice and the leaf netlists"; \
+	  for leaf in $(NETLISTS); do sed -e '/^\.end$$/d' $$leaf; done; \
+	  sed -e '1d' spice/binmod.spice; } > $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem, and runs that start
 # within one second of each other need the in-memory undo buffer. The core's
@@ -32,27 +37,35 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	  -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-# The GDS target only draws; layout also counts Magic's DRC errors on the
-# cell, which the script prints, and fails unless that line says zero.
-layout: $(GDS)
-	@grep -E '^(binmod_core:|Magic DRC)' build/layout.log; \
-	grep -q '^Magic DRC errors: 0$$' build/layout.log || { echo "Magic DRC errors in binmod_core, see build/layout.log"; exit 1; }
+# Drawn leaves. A GDS target only draws; layout also counts Magic's DRC
+# errors on each cell, which its script prints, and fails unless every count
+# is zero.
+DRAWN := binmod_core
+GDSES := $(DRAWN:%=build/%.gds)
+PEXES := $(DRAWN:%=build/%.pex.spice)
 
-$(GDS): layout/binmod_core.tcl build/binmod_core.spice
+layout: $(GDSES)
+	@status=0; for cell in $(DRAWN); do \
+	  grep -E "^($$cell:|Magic DRC)" build/layout.$$cell.log; \
+	  grep -q '^Magic DRC errors: 0$$' build/layout.$$cell.log || { echo "Magic DRC errors in $$cell, see build/layout.$$cell.log"; status=1; }; \
+	done; exit $$status
+
+build/%.gds: layout/%.tcl layout/common.tcl build/%.spice
 	@mkdir -p build
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/binmod_core.tcl </dev/null > build/layout.log 2>&1 || \
-	  { echo "magic failed, see build/layout.log"; rm -f $@; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@, see build/layout.log"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null > build/layout.$*.log 2>&1 || \
+	  { echo "magic failed, see build/layout.$*.log"; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@, see build/layout.$*.log"; exit 1; }
 
-# Magic's extraction of the core through signoff, with the fingers of each
-# device merged into one instance of m copies, which simulates three times
-# faster and gives the same delay and power (layout notes).
-pex: $(PEX)
+# Magic's extraction of each drawn leaf through its own configuration, with
+# the fingers of each device merged into one instance of m copies, which
+# simulates three times faster and gives the same delay and power (layout
+# notes).
+pex: $(PEXES)
 
-$(PEX): $(GDS) build/binmod_core.spice scripts/merge_fingers.py
-	signoff extract signoff/binmod_core.toml binmod_core
-	$(PYTHON) scripts/merge_fingers.py build/extracted/binmod_core.spice $@
+build/%.pex.spice: build/%.gds build/%.spice scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 tran: netlist
 	signoff sim $(CONFIG) density --corner $(CORNER) --schematic
@@ -97,7 +110,7 @@ crossings: netlist
 
 # each device group's share of the offset, on the schematic, outside CI
 offset-share: netlist
-	$(PYTHON) scripts/offset_share.py --jobs 3
+	$(PYTHON) studies/offset_share.py --jobs 3
 
 # RUN is a finished signoff run, EXTRA_RUNS any signoff sim folders (model,
 # agreement, power) whose figures the datasheet shows
@@ -115,8 +128,10 @@ test:
 	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; \
 	exit $$status
 
-rules: $(GDS)
-	$(PYTHON) scripts/check_rules.py $(GDS) --top binmod_core
+rules: $(GDSES)
+	@status=0; for cell in $(DRAWN); do \
+	  $(PYTHON) scripts/check_rules.py build/$$cell.gds --top $$cell || status=1; \
+	done; exit $$status
 
 # Decimator bench and reset test, logic simulations under Icarus, then the
 # flow. The benches exit 0 with their figure printed, so make checks the figure.

@@ -29,8 +29,9 @@ print x1_cm
 noise v(outp,outn) vdiff dec 40 1 2.5k
 setplot noise2
 let noise_nv = inoise_total * 1e9
+let noise_uv = inoise_total * 1e6
 echo "noise_nv is the rms input-referred noise of the loop filter and DAC from 1 Hz to 2.5 kHz, a .noise estimate with the DAC static"
-print noise_nv
+print noise_nv noise_uv
 
 * own CPU time, for the CPU table
 shell python3 $ROOT/scripts/ngspice_cpu.py

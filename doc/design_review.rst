@@ -155,7 +155,7 @@ and its part stands on the pending list in signoff/pending.
        c2 raised to 60 pF floating each.
      - comp_noise at every corner: 110, 118, 175 and 97 µV on the schematic
        and 105, 114, 167 and 95 µV on the extracted core at tt_1v20_27,
-       ss_1v08_125, ss_1v08_m40 and ff_1v32_m40. scripts/choose_lf.py with
+       ss_1v08_125, ss_1v08_m40 and ff_1v32_m40. studies/choose_lf.py with
        each corner's schematic noise projects 73.0 to 76.0 dB peak SNDR
        (behavioural loop). The model bench (sndr_peak), with each corner's
        comp_noise and lf_noise on the extracted core, gives 71.4 to 74.8 dB

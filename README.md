@@ -159,7 +159,7 @@ layout` writes build/binmod_core.gds and fails unless Magic's DRC count is
 zero. The input pairs are common-centroid with dummies, and the two halves of
 the comparator mirror each other (doc/notes/layout.md).
 The modulator is a hand-written SPICE subcircuit above them. The loop-filter
-values come from scripts/choose_lf.py, and doc/notes/ says how they were
+values come from studies/choose_lf.py, and doc/notes/ says how they were
 chosen and keeps every design failure met on the way with its cause and fix.
 The design review's findings and the test that covers each are in
 doc/design_review.rst.

@@ -38,7 +38,7 @@ power split, and printed the spectrum and the decimator rows as not recorded.
 
 ## Offset share study
 
-`make offset-share` (scripts/offset_share.py) runs comp_offset on the
+`make offset-share` (studies/offset_share.py) runs comp_offset on the
 schematic at tt_1v20_27 with the kit's mismatch models, switching mismatch on
 in one device group of binmod_core at a time. It first has `signoff sim
 signoff/binmod.toml comp_offset --corner tt_1v20_27 --schematic --samples 2`

@@ -66,7 +66,7 @@ The quiet track between the latch outputs and the OAI nets carries the
 latch's inner nodes, which lie only at the ends of the cell. A pair of nets
 whose spans lie apart (setn and resetn, for example) shares one track.
 
-The cross-coupled wires, as drawn (the script's summary in build/layout.log):
+The cross-coupled wires, as drawn (the script's summary in build/layout.binmod_core.log):
 
 | Net | Metal2 (µm) | Metal3 (µm) | Metal4 (µm) |
 |---|---|---|---|

@@ -23,7 +23,7 @@ The cap_cmim model has no bottom-plate capacitance. To stand in for it and for r
 
 ## How the values were chosen
 
-The values come from `python3 scripts/choose_lf.py`, a behavioural loop written in numpy. It discretises the differential half circuit exactly and decides on x2 at each CLK rise with an ideal comparator plus Gaussian noise. The DAC (±1.0 V differential, with 225 Ω of on-resistance added to rfb) switches 3 ns after CLK fall and holds for a full period. The spectrum follows the model bench: 2^16 cycles after 4096, a Hann window, and the tone at bin 19 (579.8 Hz), so that its second, third and fourth harmonics fall in the 2.5 kHz band and count as noise. Each figure is the mean power of several noise draws with a fixed seed, and the whole script runs in about 9 s. Every figure in this section is from that script, the behavioural loop, not from transistors.
+The values come from `python3 studies/choose_lf.py`, a behavioural loop written in numpy. It discretises the differential half circuit exactly and decides on x2 at each CLK rise with an ideal comparator plus Gaussian noise. The DAC (±1.0 V differential, with 225 Ω of on-resistance added to rfb) switches 3 ns after CLK fall and holds for a full period. The spectrum follows the model bench: 2^16 cycles after 4096, a Hann window, and the tone at bin 19 (579.8 Hz), so that its second, third and fourth harmonics fall in the 2.5 kHz band and count as noise. Each figure is the mean power of several noise draws with a fixed seed, and the whole script runs in about 9 s. Every figure in this section is from that script, the behavioural loop, not from transistors.
 
 We started from the first cut and changed one thing at a time. Values in the first column are in the order rin (= rfb), rsh, c1, c2, r2, rz. The table gives the in-band noise at ff_1v32_m40 with a -3 dBFS sine, with 20 µV of dither alone ("quant") and with 0.4 mV rms of comparator noise ("+comp", the first cut's level), and the resistor noise at ss_1v08_125. It comes from the current script, with the tone at bin 19.
 
