@@ -40,7 +40,7 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 # Drawn leaves. A GDS target only draws; layout also counts Magic's DRC
 # errors on each cell, which its script prints, and fails unless every count
 # is zero.
-DRAWN := binmod_core
+DRAWN := binmod_core binmod_dac binmod_clkbuf
 GDSES := $(DRAWN:%=build/%.gds)
 PEXES := $(DRAWN:%=build/%.pex.spice)
 
