@@ -436,9 +436,11 @@ proc rows::draw {options} {
     }
     set ntap_y1 [snap [expr {$ntap_y0 + 1.0}]]
     set ceiling [snap [expr {$ntap_y1 + 0.4}]]
+    # The well stops 0.6 um short of the sides, so a neighbour's substrate
+    # tap can abut.
     tap psd psc $left $ptap_y0 $right $ptap_y1
-    tap nsd nsc [expr {$left + 0.4}] $ntap_y0 [expr {$right - 0.4}] $ntap_y1
-    rect nwell $left [expr {$py0 - 0.4}] $right $ceiling
+    tap nsd nsc [expr {$left + 1.0}] $ntap_y0 [expr {$right - 1.0}] $ntap_y1
+    rect nwell [expr {$left + 0.6}] [expr {$py0 - 0.4}] [expr {$right - 0.6}] $ceiling
     rect m1 $left $ntap_y0 $right $ceiling
 
     # device wiring
