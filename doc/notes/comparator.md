@@ -291,6 +291,37 @@ comp_kickback --corner C --out build/signoff/kick.C`, commit e0d446d):
 | Peak common-mode kick (mV) | 40.9 | 43.3 | 28.2 | 42.2 |
 | Kick left at the next decision (µV) | 0.32 | 0.18 | 0.06 | 1.00 |
 
+### Both inputs on one node
+
+To see whether only the time-out can end a decision, we tied both inputs of
+binmod_comp to one node at 0.30 V through 30 kΩ, with no mismatch and equal
+loads on LP and LN, and drove it from binmod_clkbuf. The comparator is used
+without the flip-flop, which loads LP alone, so nothing but the simulator's
+own rounding and the latch's last state tells the two halves apart. A second
+clock buffer with DONE low and its own comparator gives the time-out beside
+it. The deck is studies/balanced_timeout.sp, run on the schematic with
+`signoff sim studies/binmod_balanced.toml balanced_timeout --corner C
+--schematic --out build/signoff/balanced.C` at commit 46063f5.
+
+| Corner | CKE rise to DONE (ns) | CKE pulse (ns) | Time-out (ns) |
+|---|---|---|---|
+| tt_1v20_27 | 5.21 to 5.25 | 5.45 to 5.48 | 15.9 |
+| ss_1v08_125 | 7.10 to 7.66 | 7.46 to 8.02 | 25.5 |
+| ss_1v08_m40 | 7.30 to 7.68 | 7.66 to 8.04 | 17.0 |
+| ff_1v32_m40 | 2.83 to 3.60 | 2.99 to 3.75 | 11.4 |
+
+DONE ended every one of the three decisions at every corner, and LP and LN
+were valid and complementary at each sampling edge. The decisions alternate
+at three corners, which suggests that the latch's last state tips the next
+decision, and at ss_1v08_m40 all three went to LN. Even an exactly balanced
+input therefore resolves in 2.8 to 7.7 ns here, no longer than the decision at
+the threshold found by comp_pulse, and a noiseless simulation still cannot
+show a decision that only the time-out ends. The pending row stays as it is.
+
+Note that the clock buffer is now extracted in every bench of
+signoff/binmod.toml, and its time-out there is 24 to 30 % longer than the
+schematic figures above (layout notes).
+
 ### Power
 
 `signoff sim signoff/binmod.toml power_split --corner tt_1v20_27

@@ -257,3 +257,127 @@ The kit's mismatch model scales each instance's threshold spread with
 draws it once. The 20 seeds of comparator_offset then give other samples:
 0.82 mV of sigma in the CI run of b3be5ce against 0.76 mV with Magic's netlist
 in the CI run of 448d9ad, well within the spread of a 20-sample estimate.
+
+## DAC and clock buffer
+
+binmod_dac and binmod_clkbuf are drawn by layout/binmod_dac.tcl and
+layout/binmod_clkbuf.tcl. Both scripts are a device order and a few options
+for one shared procedure, rows::draw in layout/common.tcl, which reads every
+w, l and ng from build/CELL.spice and draws a small leaf as two rows: the
+PMOS along the top under the n-well tap, the NMOS along the bottom over the
+substrate tap, and a channel of Metal3 tracks between their gate contacts,
+one net a track. As in the core, upper-row pins reach their track on Metal2
+and lower-row pins on Metal4, and every device cell comes from the kit's
+generator. The schematics carried no estimated wire loads, so nothing was
+dropped from them.
+
+| Leaf | Size (µm) | Area (µm²) | Tracks |
+|---|---|---|---|
+| binmod_dac | 10.71 × 11.68 | 126.1 | 4 |
+| binmod_clkbuf | 29.39 × 21.76 | 641.7 | 10 |
+
+### DAC
+
+The P side (M1 to M4) stands left of the middle and the N side (M5 to M8) is
+its mirror image, with the drivers at the outside and the pre-drivers next to
+the axis. Every PMOS, the pre-drivers included, sits in one n-well whose tap
+is the VREF rail. DACP and DACN share the lowest track and predp and predn
+the third, so each output and each pre-driver net has the same wire as its
+twin. Q and QB enter from the west on the second and fourth tracks, with one
+track between them for the spacing of their pads, and run to the inner
+pre-driver gates of their side.
+
+### Clock buffer
+
+The devices follow the signal from west to east: the input stage, the delay
+line, the clkd and CKL buffers, the NAND3 and the CKE driver, and the arming
+latch next to the DONE pin. The long PMOS M7 (0.3 / 6 µm) stands directly
+over its MOS capacitor M9 (2 / 2 µm), across the channel. The taps are
+21.36 µm apart, the same as the core's, so the VDD and VSS rails line up when
+the two cells are placed on one baseline. The core's outline reaches 0.03 µm
+below its substrate tap, so its bottom edge sits 0.03 µm lower than the
+clock buffer's when the rails are aligned.
+
+### Ports
+
+Every signal port is a 0.5 µm square Metal3 pad on its track where the
+track meets the cell's side, or for the DAC outputs a 0.6 µm wide Metal2 pad
+that rises from a drain column of the driver to the top edge. The supply
+rails are Metal1 along the whole top and bottom edges. Coordinates are from
+the cell's lower-left corner, as the scripts print them in
+build/layout.CELL.log.
+
+| Leaf | Port | Layer | Edge | Lower left (µm) | Upper right (µm) |
+|---|---|---|---|---|---|
+| binmod_dac | Q | Metal3 | west | (0, 5.93) | (0.5, 6.43) |
+| binmod_dac | QB | Metal3 | west | (0, 4.91) | (0.5, 5.41) |
+| binmod_dac | DACP | Metal2 | north | (2.37, 10.08) | (2.97, 11.68) |
+| binmod_dac | DACN | Metal2 | north | (8.04, 10.08) | (8.64, 11.68) |
+| binmod_dac | VREF | Metal1 | top rail | (0, 10.28) | (10.71, 11.68) |
+| binmod_dac | VSS | Metal1 | bottom rail | (0, 0) | (10.71, 1.0) |
+| binmod_clkbuf | CLK | Metal3 | west | (0, 6.40) | (0.5, 6.90) |
+| binmod_clkbuf | DONE | Metal3 | east | (28.89, 6.40) | (29.39, 6.90) |
+| binmod_clkbuf | CKE | Metal3 | east | (28.89, 7.42) | (29.39, 7.92) |
+| binmod_clkbuf | CKL | Metal3 | east | (28.89, 8.44) | (29.39, 8.94) |
+| binmod_clkbuf | VDD | Metal1 | top rail | (0, 20.36) | (29.39, 21.76) |
+| binmod_clkbuf | VSS | Metal1 | bottom rail | (0, 0) | (29.39, 1.0) |
+
+Note that the DAC's top rail is VREF, so it must never touch the core's VDD
+rail when the macro places the two side by side.
+
+### Taps
+
+The substrate tap runs along the whole bottom of each leaf, and the n-well
+tap along the whole top. The well stops 0.6 µm short of both sides, so a
+neighbour's substrate tap can abut the leaf. `make rules` passes LU.b with
+the farthest N+ corner 2.58 µm from a tie in the DAC and 4.58 µm in the
+clock buffer.
+
+### Results
+
+`signoff run signoff/binmod_dac.toml -j 2` and `signoff run
+signoff/binmod_clkbuf.toml -j 2`, at commit 46063f5, both end SIGNOFF PASS:
+KLayout's deck finds no error, netgen matches Magic's extraction to the
+schematic, and each leaf's own rows are met at every corner on its
+extraction. `make layout` counts 0 Magic DRC errors on both.
+
+benches/clkbuf_pulse.sp drives two clock buffers from one clock. DONE rises
+2 ns after each CLK rise on the first and is held low on the second, whose
+pulse is the delay line's own time-out. Each buffer carries what the core
+hangs on CKE and CKL: the precharge PMOS and evaluate NMOS gates, the
+flip-flop's first clock inverter, and the 46.7 fF and 7.2 fF of wire that
+Magic extracts on those nets in the core. Over four cycles the deck checks
+one pulse a cycle on each buffer and that DONE ends the first one's pulse.
+It prints nothing when a measure finds no value or a check fails (a hand run
+with DONE held low on both buffers printed no figure).
+
+| Row (limit) | View | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 |
+|---|---|---|---|---|---|
+| dac_ron (≤ 600 Ω) | extracted | 230.3 | 293.1 | 259.9 | 195.4 |
+| timeout_ns (≥ 8 ns) | extracted | 20.22 | 33.02 | 23.01 | 14.10 |
+| timeout_ns | schematic | 15.92 | 25.51 | 17.03 | 11.39 |
+| done_to_cke_ns (≤ 1 ns) | extracted | 0.300 | 0.438 | 0.436 | 0.211 |
+| done_to_cke_ns | schematic | 0.264 | 0.381 | 0.381 | 0.186 |
+
+The schematic figures come from `signoff sim signoff/binmod_CELL.toml BENCH
+--corner C --schematic`. The DAC's on-resistance is the same on both views,
+because extraction adds only capacitance. The time-out is 24 to 30 %
+longer on the extraction. Magic finds about 8 fF of wire on dly (3.7 fF of it
+to clkb, 2.2 fF to VSS and 1.3 fF to dlyb), which the long PMOS charges
+together with M9.
+
+signoff/binmod.toml now lists both leaves with their layouts and merged
+extractions, so every modulator bench simulates them extracted. `signoff
+sim signoff/binmod.toml dac_ron --corner tt_1v20_27` gives 230.3 Ω on the
+extracted DAC, and `signoff sim signoff/binmod.toml comp_delay --corner
+tt_1v20_27` gives 2.377 ns with the extracted core and clock buffer
+(2.458 ns at 125 C and 1.08 V), against 2.287 ns with the clock buffer's
+schematic in CI's run of f909abc.
+
+### Design failures met
+
+1. The first clock-buffer script packed every track by the left-edge rule,
+   which put CKE and DONE on adjacent tracks. Their 0.5 µm edge pads would
+   then have stood 0.01 µm apart, and the script stopped on its own check
+   before drawing. The five lowest tracks are now given in order, with the
+   three east ports on every other one.
