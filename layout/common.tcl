@@ -336,7 +336,6 @@ proc rows::draw {options} {
     set spans [dict create]
     foreach slot [concat $pslots $nslots] {
         set pin [rows::pins $slot]
-        set xs [dict get $pin xs]
         foreach column [dict get $pin columns] {
             lassign $column x net
             if {$net in $rails} continue
