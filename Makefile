@@ -39,8 +39,9 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 
 # Drawn leaves. A GDS target only draws; layout also counts Magic's DRC
 # errors on each cell, which its script prints, and fails unless every count
-# is zero.
-DRAWN := binmod_core
+# is zero. Magic writes rppd without EXTBlock, which the kit's deck and
+# Magic's own GDS reader need, so add_extblock.py puts it in.
+DRAWN := binmod_core binmod_lf
 GDSES := $(DRAWN:%=build/%.gds)
 PEXES := $(DRAWN:%=build/%.pex.spice)
 
@@ -50,12 +51,13 @@ layout: $(GDSES)
 	  grep -q '^Magic DRC errors: 0$$' build/layout.$$cell.log || { echo "Magic DRC errors in $$cell, see build/layout.$$cell.log"; status=1; }; \
 	done; exit $$status
 
-build/%.gds: layout/%.tcl layout/common.tcl build/%.spice
+build/%.gds: layout/%.tcl layout/common.tcl build/%.spice scripts/add_extblock.py
 	@mkdir -p build
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null > build/layout.$*.log 2>&1 || \
 	  { echo "magic failed, see build/layout.$*.log"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@, see build/layout.$*.log"; exit 1; }
+	$(PYTHON) scripts/add_extblock.py $@ || { rm -f $@; exit 1; }
 
 # Magic's extraction of each drawn leaf through its own configuration, with
 # the fingers of each device merged into one instance of m copies, which
