@@ -65,6 +65,11 @@ build/%.gds: layout/%.tcl layout/common.tcl build/%.spice scripts/add_extblock.p
 # notes).
 pex: $(PEXES)
 
+# The filter has no MOS to merge, so its file is Magic's extraction as it is.
+build/binmod_lf.pex.spice: build/binmod_lf.gds build/binmod_lf.spice
+	signoff extract signoff/binmod_lf.toml binmod_lf
+	cp build/extracted/binmod_lf.spice $@
+
 build/%.pex.spice: build/%.gds build/%.spice scripts/merge_fingers.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@

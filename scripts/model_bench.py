@@ -108,19 +108,145 @@ def subcircuit(netlist, name):
     return ports, body
 
 
-def passive_values(folder):
-    """Every resistor and capacitor of binmod_lf simulated alone at the corner, by role."""
-    ports, body = subcircuit(os.environ["SIGNOFF_NETLIST"], "binmod_lf")
-    expected = ["INP", "INN", "DACP", "DACN", "OUTP", "OUTN", "VSS"]
-    if [port.upper() for port in ports] != expected:
-        raise BenchError(f"binmod_lf has ports {' '.join(ports)}, the model reads {' '.join(expected)}")
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+PORTS = ["INP", "INN", "DACP", "DACN", "OUTP", "OUTN", "VSS"]
 
-    # Each device gets nodes of its own: 10 mV across it about 0.30 V for its
-    # resistance, and 1 V of AC at 1 kHz for its capacitance. Any third node
-    # (the substrate) goes to ground.
-    devices, fixture = [], []
-    for index, line in enumerate(body):
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise BenchError(f"binmod_lf: can't read the value {text!r}")
+    return float(match.group(1)) * UNITS.get(match.group(2) or "", 1.0)
+
+
+def filter_roles(ports, devices):
+    """Model values of binmod_lf from its devices, each (name, nodes, conductance, capacitance).
+
+    Series units of a role add up through inner nets that join nothing but
+    capacitance, a resistor with both ends on one net is a dummy, and every
+    capacitance other than c1 and c2 loads the x1 or z node it touches.
+    """
+    if [port.upper() for port in ports] != PORTS:
+        raise BenchError(f"binmod_lf has ports {' '.join(ports)}, the model reads {' '.join(PORTS)}")
+    # rshunt and the MIM model leave about 60 pS across a capacitor
+    resistors = [(name, nodes, g, c) for name, nodes, g, c in devices if g > 1e-9 and nodes[0] != nodes[1]]
+    capacitors = [(name, nodes, c) for name, nodes, g, c in devices if g <= 1e-9]
+
+    # chains of units, from one net that is not inner to the next
+    ends = {}
+    for index, (_, nodes, _, _) in enumerate(resistors):
+        for node in nodes:
+            ends.setdefault(node, []).append(index)
+    inner = {node for node, joined in ends.items() if node not in PORTS and len(joined) == 2}
+    chains, used = [], set()
+    for start, joined in ends.items():
+        if start in inner:
+            continue
+        for index in joined:
+            if index in used:
+                continue
+            names, resistance, capacitance, node, current = [], 0.0, 0.0, start, index
+            passed = []
+            while True:
+                used.add(current)
+                name, nodes, g, c = resistors[current]
+                names.append(name)
+                resistance += 1.0 / g
+                capacitance += c
+                node = nodes[1] if nodes[0] == node else nodes[0]
+                if node not in inner:
+                    break
+                passed.append(node)
+                current = next(k for k in ends[node] if k != current)
+            chains.append({"nodes": {start, node}, "names": names, "r": resistance, "c": capacitance,
+                           "inner": passed})
+    loops = [resistors[k][0] for k in range(len(resistors)) if k not in used]
+    if loops:
+        raise BenchError(f"binmod_lf resistors in a loop of inner nets: {' '.join(loops)}")
+
+    def side(port_in, port_dac, port_out):
+        x1 = {node for chain in chains if port_in in chain["nodes"] for node in chain["nodes"] - {port_in}}
+        if len(x1) != 1:
+            raise BenchError(f"binmod_lf: {port_in} does not reach exactly one inner node")
+        x1 = x1.pop()
+        z = {node for chain in chains if port_out in chain["nodes"] and x1 not in chain["nodes"]
+             and "VSS" not in chain["nodes"] for node in chain["nodes"] - {port_out}}
+        if len(z) != 1:
+            raise BenchError(f"binmod_lf: {port_out} does not reach exactly one node besides {x1} and VSS")
+        return {"x1": x1, "in": port_in, "dac": port_dac, "out": port_out, "z": z.pop()}
+
+    p = side("INP", "DACP", "OUTP")
+    n = side("INN", "DACN", "OUTN")
+    sums = {key: 0.0 for key in ("rin", "rfb", "rsh", "r2", "rz", "c1", "c2", "cp1", "cp2")}
+    counts = {key: 0 for key in sums}
+
+    # each inner net belongs to the x1 or z node of its chain
+    load = {}
+    for half in (p, n):
+        load[half["x1"]] = "cp1"
+        load[half["z"]] = "cp2"
+    for chain in chains:
+        for half in (p, n):
+            roles = {
+                "rin": {half["in"], half["x1"]}, "rfb": {half["dac"], half["x1"]},
+                "rsh": {half["x1"], "VSS"}, "r2": {half["x1"], half["out"]}, "rz": {half["out"], half["z"]},
+            }
+            for role, join in roles.items():
+                if chain["nodes"] == join:
+                    sums[role] += 1.0 / chain["r"]
+                    counts[role] += 1
+                    chain["role"] = role
+            # a resistor's own capacitance to the substrate loads its x1 or z end
+            for node, role in ((half["x1"], "cp1"), (half["z"], "cp2")):
+                if node in chain["nodes"]:
+                    sums[role] += chain["c"]
+                    for net in chain["inner"]:
+                        load[net] = role
+    stray = [name for chain in chains if "role" not in chain for name in chain["names"]]
+    if stray:
+        raise BenchError(f"binmod_lf devices the model has no place for: {' '.join(stray)}")
+
+    for name, nodes, capacitance in capacitors:
+        pair = set(nodes)
+        if pair == {p["x1"], n["x1"]}:
+            sums["c1"] += capacitance
+            counts["c1"] += 1
+        elif pair == {p["z"], n["z"]}:
+            sums["c2"] += capacitance
+            counts["c2"] += 1
+        else:
+            for node in pair:
+                if node in load:
+                    sums[load[node]] += capacitance
+    for role in ("rin", "rfb", "rsh", "r2", "rz", "c1", "c2"):
+        if not counts[role]:
+            raise BenchError(f"binmod_lf has no {role}")
+
+    # parallel chains add, and the two halves are averaged
+    values = {}
+    for role in ("rin", "rfb", "rsh", "r2", "rz"):
+        values[role] = 2.0 / sums[role]
+    for role in ("cp1", "cp2"):
+        values[role] = sums[role] / 2.0
+    values["c1"], values["c2"] = sums["c1"], sums["c2"]
+    return values
+
+
+def passive_values(folder):
+    """Every resistor and capacitor of binmod_lf at the corner, by role."""
+    ports, body = subcircuit(os.environ["SIGNOFF_NETLIST"], "binmod_lf")
+
+    # A plain capacitor is read from its line. Every other device gets nodes
+    # of its own: 10 mV across it about 0.30 V for its resistance, and 1 V of
+    # AC at 1 kHz for its capacitance. Any third node (the substrate) goes to
+    # ground.
+    devices, fixture, plain = [], [], []
+    for line in body:
         fields = line.split()
+        if fields[0][0] in "cC" and len(fields) >= 4 and "=" not in fields[3]:
+            plain.append((fields[0], [node.upper() for node in fields[1:3]], 0.0, spice_number(fields[3])))
+            continue
+        index = len(devices)
         model_at = max(i for i, field in enumerate(fields) if "=" not in field)
         nodes = fields[1:model_at]
         if len(nodes) < 2:
@@ -144,70 +270,9 @@ def passive_values(folder):
     path.write_text("\n".join(deck) + "\n")
     names = [f"g{index}" for index in range(len(devices))] + [f"c{index}" for index in range(len(devices))]
     figures, _ = run_deck("passives", path, folder, names)
-
-    # roles by the nodes that each device joins
-    def side(port_in, port_dac, port_out):
-        x1 = {nodes[1] if nodes[0] == port_in else nodes[0]
-              for _, nodes in devices if port_in in nodes}
-        if len(x1) != 1:
-            raise BenchError(f"binmod_lf: {port_in} does not reach exactly one inner node")
-        x1 = x1.pop()
-        z = {nodes[1] if nodes[0] == port_out else nodes[0]
-             for _, nodes in devices if port_out in nodes and x1 not in nodes and "VSS" not in nodes}
-        if len(z) != 1:
-            raise BenchError(f"binmod_lf: {port_out} does not reach exactly one node besides {x1} and VSS")
-        return {"x1": x1, "in": port_in, "dac": port_dac, "out": port_out, "z": z.pop()}
-
-    p = side("INP", "DACP", "OUTP")
-    n = side("INN", "DACN", "OUTN")
-    sums = {key: 0.0 for key in ("rin", "rfb", "rsh", "r2", "rz", "c1", "c2", "cp1", "cp2", "cout")}
-    counts = {key: 0 for key in sums}
-    placed = set()
-    for index, (name, nodes) in enumerate(devices):
-        pair = set(nodes)
-        conductance, capacitance = figures[f"g{index}"], figures[f"c{index}"]
-        # rshunt and the MIM model leave about 60 pS across a capacitor
-        resistive = conductance > 1e-9
-        for half in (p, n):
-            roles = {
-                "rin": {half["in"], half["x1"]}, "rfb": {half["dac"], half["x1"]},
-                "rsh": {half["x1"], "VSS"}, "r2": {half["x1"], half["out"]}, "rz": {half["out"], half["z"]},
-                "cp1": {half["x1"], "VSS"}, "cp2": {half["z"], "VSS"}, "cout": {half["out"], "VSS"},
-            }
-            for role, join in roles.items():
-                if pair == join and resistive == role.startswith("r"):
-                    sums[role] += conductance if resistive else capacitance
-                    counts[role] += 1
-                    placed.add(name)
-
-            # a resistor's own capacitance to the substrate loads its inner nodes
-            if resistive:
-                for node, role in ((half["x1"], "cp1"), (half["z"], "cp2")):
-                    if node in pair:
-                        sums[role] += capacitance
-        if not resistive and pair == {p["x1"], n["x1"]}:
-            sums["c1"] += capacitance
-            counts["c1"] += 1
-            placed.add(name)
-        if not resistive and pair == {p["z"], n["z"]}:
-            sums["c2"] += capacitance
-            counts["c2"] += 1
-            placed.add(name)
-    stray = [name for name, _ in devices if name not in placed]
-    if stray:
-        raise BenchError(f"binmod_lf devices the model has no place for: {' '.join(stray)}")
-    for role in ("rin", "rfb", "rsh", "r2", "rz", "c1", "c2"):
-        if not counts[role]:
-            raise BenchError(f"binmod_lf has no {role}")
-
-    # parallel devices add, and the two halves are averaged
-    values = {}
-    for role in ("rin", "rfb", "rsh", "r2", "rz"):
-        values[role] = 2.0 / sums[role]
-    for role in ("cp1", "cp2"):
-        values[role] = sums[role] / 2.0
-    values["c1"], values["c2"] = sums["c1"], sums["c2"]
-    return values
+    simulated = [(name, nodes, figures[f"g{index}"], figures[f"c{index}"])
+                 for index, (name, nodes) in enumerate(devices)]
+    return filter_roles(ports, simulated + plain)
 
 
 # the model's parameters from the corner's decks
