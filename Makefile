@@ -45,8 +45,8 @@ DRAWN := binmod_core binmod_dac binmod_clkbuf binmod_lf
 GDSES := $(DRAWN:%=build/%.gds)
 PEXES := $(DRAWN:%=build/%.pex.spice)
 
-layout: $(GDSES)
-	@status=0; for cell in $(DRAWN); do \
+layout: $(GDSES) build/binmod.gds
+	@status=0; for cell in $(DRAWN) binmod; do \
 	  grep -E "^($$cell:|Magic DRC)" build/layout.$$cell.log; \
 	  grep -q '^Magic DRC errors: 0$$' build/layout.$$cell.log || { echo "Magic DRC errors in $$cell, see build/layout.$$cell.log"; status=1; }; \
 	done; exit $$status
@@ -59,11 +59,20 @@ build/%.gds: layout/%.tcl layout/common.tcl build/%.spice scripts/add_extblock.p
 	@test -s $@ || { echo "magic wrote no $@, see build/layout.$*.log"; exit 1; }
 	$(PYTHON) scripts/add_extblock.py $@ || { rm -f $@; exit 1; }
 
+# The macro's script reads every leaf's GDS and writes the LEF abstract
+# beside its own GDS.
+build/binmod.gds: $(GDSES)
+build/binmod.lef: build/binmod.gds
+
 # Magic's extraction of each drawn leaf through its own configuration, with
 # the fingers of each device merged into one instance of m copies, which
 # simulates three times faster and gives the same delay and power (layout
 # notes).
-pex: $(PEXES)
+pex: $(PEXES) build/binmod.pex.spice
+
+build/binmod.pex.spice: build/binmod.gds build/binmod.spice scripts/merge_fingers.py
+	signoff extract signoff/binmod_macro.toml binmod
+	$(PYTHON) scripts/merge_fingers.py build/extracted/binmod.spice $@
 
 # The filter has no MOS to merge, so its file is Magic's extraction as it is.
 build/binmod_lf.pex.spice: build/binmod_lf.gds build/binmod_lf.spice
@@ -135,8 +144,8 @@ test:
 	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; \
 	exit $$status
 
-rules: $(GDSES)
-	@status=0; for cell in $(DRAWN); do \
+rules: $(GDSES) build/binmod.gds
+	@status=0; for cell in $(DRAWN) binmod; do \
 	  $(PYTHON) scripts/check_rules.py build/$$cell.gds --top $$cell || status=1; \
 	done; exit $$status
 

@@ -1,11 +1,10 @@
-# Generates doc/binmod_core_layout.png from build/binmod_core.gds: $PYTHON_EXE doc/binmod_core_layout.py
+# Draws a PNG of a GDS: $PYTHON_EXE doc/layout_png.py build/binmod.gds doc/binmod_layout.png
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/binmod_core.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/binmod_core_layout.png"
+gds, png = sys.argv[1], sys.argv[2]
 
 # IHP SG13G2 layer numbers, drawn from the bottom up
 layers = [
@@ -17,6 +16,9 @@ layers = [
     ((10, 0), "Metal2", 0xd040d0, 0),
     ((30, 0), "Metal3", 0x20c0c0, 0),
     ((50, 0), "Metal4", 0xf09020, 0),
+    ((67, 0), "Metal5", 0x80c040, 0),
+    ((36, 0), "MIM", 0xa0a0a0, 2),
+    ((126, 0), "TopMetal1", 0x606060, 1),
 ]
 
 view = lay.LayoutView()
@@ -38,7 +40,7 @@ view.max_hier()
 view.zoom_fit()
 
 bbox = view.cellview(index).layout().top_cell().dbbox()
-width = 1600
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1600
 height = int(width * bbox.height() / bbox.width()) + 40
 view.save_image(png, width, height)
 print(f"wrote {png} ({width} x {height} px)")
