@@ -165,11 +165,22 @@ decim:
 decim-flow:
 	$(PYTHON) scripts/decim_flow.py
 
+# The modulator's configuration holds nearly all the CPU time, in a few long
+# density jobs, so it runs beside the other five one job at a time. Started
+# first, its long jobs are never left alone at the end (CI notes in the
+# modulator notes).
+MACRO_CONFIG := signoff/binmod_macro.toml
+CONFIGS := $(MACRO_CONFIG) $(filter-out $(CONFIG) $(MACRO_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 check: netlist layout pex test rules
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build
+	@status=0; \
+	signoff run $(CONFIG) > build/check.binmod.log 2>&1 & modulator=$$!; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config -j 1 || status=1; \
 	done; \
+	wait $$modulator || status=1; \
+	cat build/check.binmod.log; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
