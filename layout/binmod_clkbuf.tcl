@@ -38,7 +38,7 @@ foreach name {M1 M7 M10 M3 M5 M12 M13 M18 M16 M21 M20 M25 M24} {
 set lower {}
 set cursor 0.0
 foreach name {M2 M9 M8 M11 M4 M6 M14 M15 M19 M17 M22 M23 M27 M26} {
-    lappend lower [place_device $devices $name lower 0 cursor]
+    lappend lower [place_device $devices $name lower 0 cursor [expr {$name eq "M9" ? "middle" : "beside"}]]
 }
 check_placed $devices [concat $upper $lower]
 

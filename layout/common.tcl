@@ -150,41 +150,31 @@ proc finish {gdsout} {
 # two-row leaves
 
 # The DAC and the clock buffer are two rows with a channel of Metal3 tracks
-# between their gate contacts: PMOS upside down under the n-well tap, NMOS
-# over the substrate tap. A slot is one placed device.
+# between their gate contacts. A slot is one placed device.
 
 proc leaf_devices {subckts cell} {
     set devices [dict create]
     foreach words [dict get $subckts $cell lines] {
-        set name [string tolower [lindex $words 0]]
-        if {![regexp {^xm\d+$} $name]} continue
+        if {![regexp -nocase {^x(m\d+)$} [lindex $words 0] -> name]} continue
         set params [dict create type [string tolower [lindex $words 5]] nets [lrange $words 1 4]]
         foreach item [lrange $words 6 end] {
-            if {[regexp {^(\w+)=(\S+)$} $item -> key value]} {
-                dict set params [string tolower $key] [magic::spice2float $value]
-            }
+            if {[regexp {^(\w+)=(\S+)$} $item -> key value]} { dict set params [string tolower $key] [magic::spice2float $value] }
         }
-        dict set devices [string range $name 1 end] $params
+        dict set devices [string tolower $name] $params
     }
     return $devices
 }
 
 proc check_placed {devices slots} {
-    set placed [lmap slot $slots {dict get $slot key}]
     foreach key [dict keys $devices] {
-        if {$key ni $placed} { error "device $key is in the netlist but has no place" }
+        if {$key ni [lmap slot $slots {dict get $slot key}]} { error "device $key is in the netlist but has no place" }
     }
 }
 
-proc gate_under_finger {slot} {
-    lassign [dict get $slot cell contacts] cx0 - cx1 -
-    set pitch [expr {($cx1 - $cx0 - 0.16) / [dict get $slot nf]}]
-    return [expr {$pitch >= 0.85 && [dict get $slot w] >= 1.0}]
-}
-
-# Places one device of the upper or lower row right of the cursor and moves
-# the cursor on. A gate via beside the device takes 0.405 um on that side.
-proc place_device {devices name row mirrored cursor_name} {
+# Places one device of the upper (PMOS, upside down) or lower row right of
+# the cursor and moves the cursor on. The gate via goes beside the device,
+# which takes 0.405 um, or under its middle finger.
+proc place_device {devices name row mirrored cursor_name {via beside}} {
     upvar $cursor_name cursor
     set key [string tolower $name]
     if {![dict exists $devices $key]} { error "device $name is placed but not in the netlist" }
@@ -195,16 +185,12 @@ proc place_device {devices name row mirrored cursor_name} {
     set w [expr {[dict get $device w] * 1e6 / $nf}]
     if {abs([snap $w] - $w) > 1e-6} { error "finger width $w um of $name is off the 5 nm grid" }
     set cell [device_cell $type [snap $w] [snap [expr {[dict get $device l] * 1e6}]] $nf]
-    set slot [dict create key $key nets [dict get $device nets] type $type w [snap $w] nf $nf \
-        cell $cell flip $mirrored vflip [expr {$row eq "upper"}] oy 0.0]
     lassign [dict get $cell diff] dx0 - dx1 -
-    set beside [expr {![gate_under_finger $slot]}]
-    if {$beside && !$mirrored} { set cursor [expr {$cursor + 0.405}] }
-    dict set slot ox [snap [expr {$mirrored ? $cursor + $dx1 : $cursor - $dx0}]]
-    set cursor [expr {$cursor + $dx1 - $dx0}]
-    if {$beside && $mirrored} { set cursor [expr {$cursor + 0.405}] }
-    set cursor [expr {$cursor + 0.3}]
-    return $slot
+    if {$via eq "beside" && !$mirrored} { set cursor [expr {$cursor + 0.405}] }
+    set ox [snap [expr {$mirrored ? $cursor + $dx1 : $cursor - $dx0}]]
+    set cursor [expr {$cursor + $dx1 - $dx0 + ($via eq "beside" && $mirrored ? 0.405 : 0) + 0.3}]
+    return [dict create key $key nets [dict get $device nets] nf $nf cell $cell via $via \
+        flip $mirrored vflip [expr {$row eq "upper"}] ox $ox oy 0.0]
 }
 
 proc slot_x {slot x} { expr {[dict get $slot flip] ? [dict get $slot ox] - $x : [dict get $slot ox] + $x} }
@@ -236,9 +222,9 @@ proc draw_device {slot} {
     dict with slot {
         set llx [snap [expr {$flip ? $ox - $bx1 : $ox + $bx0}]]
         set lly [snap [expr {$vflip ? $oy - $by1 : $oy + $by0}]]
+        box values ${llx}um ${lly}um ${llx}um ${lly}um
+        getcell [dict get $cell def] {*}[lindex {{} h v 180} [expr {$flip + 2 * $vflip}]]
     }
-    box values ${llx}um ${lly}um ${llx}um ${lly}um
-    getcell [dict get $slot cell def] {*}[lindex {{} h v 180} [expr {[dict get $slot flip] + 2 * [dict get $slot vflip]}]]
 }
 
 proc track_at {tracks net} {
@@ -256,28 +242,26 @@ proc draw_track {tracks net x0 x1} {
 proc pin_to_track {upper x y ty {gate 0}} {
     if {$upper} {
         rect m2 [expr {$x - 0.105}] $y [expr {$x + 0.105}] [expr {$ty - 0.15}]
-        via 2 $x $ty 0.15 0.15
-        return
+    } else {
+        via 2 $x $y [expr {$gate ? 0.55 : 0.35}] [expr {$gate ? 0.15 : 0.35}]
+        via 3 $x $y [expr {$gate ? 0.55 : 0.35}] [expr {$gate ? 0.15 : 0.35}]
+        rect m4 [expr {$x - 0.105}] $y [expr {$x + 0.105}] [expr {$ty + 0.15}]
     }
-    set down [expr {$gate ? 0.55 : 0.35}]
-    via 2 $x $y $down [expr {$gate ? 0.15 : 0.35}]
-    via 3 $x $y $down [expr {$gate ? 0.15 : 0.35}]
-    rect m4 [expr {$x - 0.105}] $y [expr {$x + 0.105}] [expr {$ty + 0.15}]
-    via 3 $x $ty 0.15 0.15
+    via [expr {$upper ? 2 : 3}] $x $ty 0.15 0.15
 }
 
-# Wires one device: its rail columns to the tap at rail_y, every other column
-# and the gate to their tracks. Each pin's x goes into reach under its net.
+# Wires one device: rail columns to the tap at rail_y, the other columns and
+# the gate to their tracks. Each pin's x goes into reach under its net.
 proc wire_device {slot rail rail_y tracks reach_name} {
     upvar $reach_name reach
     if {[lindex [dict get $slot nets] 3] ne $rail} { error "body of [dict get $slot key] is not on $rail" }
-    set upper [dict get $slot vflip]
-    set away [expr {$upper ? 1 : -1}]
+    lassign [dict get $slot nets] drain gate source
     lassign [dict get $slot cell contacts] cx0 cy0 cx1 cy1
     set nf [dict get $slot nf]
     set pitch [expr {($cx1 - $cx0 - 0.16) / $nf}]
+    set upper [dict get $slot vflip]
+    set away [expr {$upper ? 1 : -1}]
     set cy [slot_y $slot [expr {($cy0 + $cy1) / 2.0}]]
-    lassign [dict get $slot nets] drain gate source
 
     # columns, drain first from the generator's left
     set xs {}
@@ -296,21 +280,22 @@ proc wire_device {slot rail rail_y tracks reach_name} {
     }
     set xs [lsort -real $xs]
 
-    # gate, from its end contact toward the channel and across to a via
+    # gate, from its end contact toward the channel and across to the via
     lassign [dict get $slot cell gate] gx0 gy0 gx1 gy1
     lassign [lsort -real [list [slot_x $slot $gx0] [slot_x $slot $gx1]]] ga gb
     set gy [slot_y $slot [expr {($gy0 + $gy1) / 2.0}]]
     set by [expr {$gy - $away * 0.3}]
-    if {[gate_under_finger $slot]} {
+    set flip [dict get $slot flip]
+    set xg [expr {$flip ? [lindex $xs end] + 0.45 : [lindex $xs 0] - 0.45}]
+    if {[dict get $slot via] eq "middle"} {
         set xg [slot_x $slot [expr {$cx0 + 0.08 + (($nf - 1) / 2 + 0.5) * $pitch}]]
-        set ga [expr {$xg - 0.105}]
-        set gb [expr {$xg + 0.105}]
-    } elseif {[dict get $slot flip]} {
-        set xg [expr {[lindex $xs end] + 0.45}]
-        if {$nf == 1} { set ga [expr {$ga - 0.05}] ; set gb [expr {$gb + 0.05}] } else { set ga [expr {$gb - 0.16}] ; set gb [lindex $xs end] }
+        lassign [list [expr {$xg - 0.105}] [expr {$xg + 0.105}]] ga gb
+    } elseif {$nf == 1} {
+        lassign [list [expr {$ga - 0.05}] [expr {$gb + 0.05}]] ga gb
+    } elseif {$flip} {
+        lassign [list [expr {$gb - 0.16}] [lindex $xs end]] ga gb
     } else {
-        set xg [expr {[lindex $xs 0] - 0.45}]
-        if {$nf == 1} { set ga [expr {$ga - 0.05}] ; set gb [expr {$gb + 0.05}] } else { set gb [expr {$ga + 0.16}] ; set ga [lindex $xs 0] }
+        lassign [list [lindex $xs 0] [expr {$ga + 0.16}]] ga gb
     }
     rect m1 $ga $gy $gb $by
     rect m1 $xg [expr {$by - 0.08}] [expr {$xg < $ga ? $gb : $ga}] [expr {$by + 0.08}]
@@ -326,23 +311,19 @@ proc edge_pad {tracks net x0 x1} {
     return [list m3 [snap $x0] [snap [expr {$y - 0.25}]] [snap $x1] [snap [expr {$y + 0.25}]]]
 }
 
-# Port labels in the netlist's order, then the cell's size and pins in the log
+# Port labels in the netlist's order, with the cell's size and pins in the log
 proc label_ports {cell ports pads tracks} {
-    set index 1
+    lassign [cell_box] bx0 by0 bx1 by1
+    puts [format "%s: %.2f x %.2f um, %d tracks" $cell [expr {$bx1 - $bx0}] [expr {$by1 - $by0}] $tracks]
+    set index 0
     foreach port $ports {
         if {![dict exists $pads $port]} { error "port $port has no pad" }
         lassign [dict get $pads $port] layer x0 y0 x1 y1
         box values ${x0}um ${y0}um ${x1}um ${y1}um
         label $port c $layer
         select area label
-        port make $index
+        port make [incr index]
         select clear
-        incr index
-    }
-    lassign [cell_box] bx0 by0 bx1 by1
-    puts [format "%s: %.2f x %.2f um, %d tracks" $cell [expr {$bx1 - $bx0}] [expr {$by1 - $by0}] $tracks]
-    foreach port $ports {
-        lassign [dict get $pads $port] layer x0 y0 x1 y1
         puts [format "port %s %s: (%.3f, %.3f) to (%.3f, %.3f) um from the lower-left corner" $port $layer \
             [expr {$x0 - $bx0}] [expr {$y0 - $by0}] [expr {$x1 - $bx0}] [expr {$y1 - $by0}]]
     }
