@@ -24,6 +24,7 @@ set tracks {
     nand_low 8
     armed 9
 }
+# upper gate line, 0.55 um over the top track
 set upper_gates [snap [expr {[track_at $tracks armed] + 0.55}]]
 
 # rows
@@ -37,11 +38,14 @@ foreach name {M1 M7 M10 M3 M5 M12 M13 M18 M16 M21 M20 M25 M24} {
 }
 set lower {}
 set cursor 0.0
+# The MOS capacitor M9 is wide enough to take its gate via under its finger.
 foreach name {M2 M9 M8 M11 M4 M6 M14 M15 M19 M17 M22 M23 M27 M26} {
-    lappend lower [place_device $devices $name lower 0 cursor [expr {$name eq "M9" ? "middle" : "beside"}]]
+    set via [expr {$name eq "M9" ? "middle" : "beside"}]
+    lappend lower [place_device $devices $name lower 0 cursor $via]
 }
 check_placed $devices [concat $upper $lower]
 
+# both rows start at x = 0
 lassign [slots_extent $upper diff] x0 - - -
 set upper [move_row $upper [expr {-$x0}] $upper_gates]
 lassign [slots_extent $lower diff] x0 - - -

@@ -13,6 +13,7 @@ set devices [leaf_devices $subckts binmod_dac]
 # shares its track with its twin, so both have the same wire. Q and QB sit a
 # track apart because their edge pads are wider than the pitch.
 set tracks {DACP 0 DACN 0 QB 1 predp 2 predn 2 Q 3}
+# upper gate line, 0.55 um over the top track
 set upper_gates [snap [expr {[track_at $tracks Q] + 0.55}]]
 
 # rows
@@ -30,6 +31,7 @@ foreach {name mirrored} {M4 0 M2 0 M6 1 M8 1} {
 }
 check_placed $devices [concat $upper $lower]
 
+# both rows centred on x = 0
 lassign [slots_extent $upper diff] x0 - x1 -
 set upper [move_row $upper [expr {-($x0 + $x1) / 2.0}] $upper_gates]
 lassign [slots_extent $lower diff] x0 - x1 -
