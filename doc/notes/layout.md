@@ -261,12 +261,16 @@ in the CI run of 448d9ad, well within the spread of a 20-sample estimate.
 ## DAC and clock buffer
 
 binmod_dac and binmod_clkbuf are drawn by layout/binmod_dac.tcl and
-layout/binmod_clkbuf.tcl. Both scripts are a device order and a few options
-for one shared procedure, rows::draw in layout/common.tcl, which reads every
-w, l and ng from build/CELL.spice and draws a small leaf as two rows: the
-PMOS along the top under the n-well tap, the NMOS along the bottom over the
-substrate tap, and a channel of Metal3 tracks between their gate contacts,
-one net a track. As in the core, upper-row pins reach their track on Metal2
+layout/binmod_clkbuf.tcl. Each is a small leaf of two rows: the PMOS along
+the top under the n-well tap, the NMOS along the bottom over the substrate
+tap, and a channel of Metal3 tracks between their gate contacts. Each script
+lists its own rows in order with the mirrored devices, gives every net its
+track, and places the taps, the well and the edge pads of its ports. The
+per-device steps they share are in layout/common.tcl: place_device reads the
+device's w, l and ng from build/CELL.spice and sets it right of the last one,
+wire_device takes its source, drain and gate to the rail or to their
+tracks, draw_track and edge_pad draw one track and one pad, and label_ports
+labels the pads. As in the core, upper-row pins reach their track on Metal2
 and lower-row pins on Metal4, and every device cell comes from the kit's
 generator. The schematics carried no estimated wire loads, so nothing was
 dropped from them.
@@ -379,5 +383,5 @@ schematic in CI's run of f909abc.
 1. The first clock-buffer script packed every track by the left-edge rule,
    which put CKE and DONE on adjacent tracks. Their 0.5 µm edge pads would
    then have stood 0.01 µm apart, and the script stopped on its own check
-   before drawing. The five lowest tracks are now given in order, with the
-   three east ports on every other one.
+   before drawing. The script now gives every net its track, with the three
+   east ports on every other one of the lowest five.
