@@ -255,7 +255,8 @@ two corners, larger at the other two, and at most 1.1 µV.
 With the core drawn and extracted (layout notes), comp_pulse at every corner
 and at ff transistors, 125 C and 1.08 V (`signoff sim signoff/binmod.toml
 comp_pulse --corner C --out build/signoff/pulse.C`, the last with `--corner
-ff_1v32_m40 --at temp=125 --at vdd=1.08`, at commit e0d446d) gives:
+ff_1v32_m40 --at temp=125 --at vdd=1.08`, at commit e0d446d, with the clock
+buffer still a schematic) gives:
 
 | Figure | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 | ff, 125 C, 1.08 V |
 |---|---|---|---|---|---|
@@ -274,13 +275,36 @@ where the first buffer's threshold is lowest, and 34 mV at ss_1v08_125. Even
 a first buffer that tripped there could not end the pulse, because DONE also
 waits for the other set input to stay high and for the latch.
 
-The balanced decision still ends on DONE at every corner, in 3.8 to 8.2 ns,
-with LP and LN valid at the sampling edge. A balanced decision that only
-the delay line ends could not be made in a noiseless simulation: at the threshold found to 1.5 µV the pair
-still resolves within a few regeneration time constants, and a 17 ns
-decision at ss_1v08_m40 would need the input within about 1e-20 V of the
-threshold. It stands on the pending list. The delay line's own pulse is 5.3
-to 14.6 times the decision.
+With the clock buffer drawn, signoff/binmod.toml simulates it extracted too.
+comp_pulse on the extracted core and clock buffer (`signoff sim
+signoff/binmod.toml comp_pulse --corner C --out build/signoff/pulse_C`, at
+commit c6eba85) gives:
+
+| Figure | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 |
+|---|---|---|---|---|
+| First buffer threshold (V) | 0.465 | 0.424 | 0.493 | 0.495 |
+| Lowest losing OAI output in the common-mode fall (V) | 0.582 | 0.458 | 0.533 | 0.680 |
+| Margin of the dip over the threshold (mV) | 116 | 34 | 41 | 184 |
+| Decision at 5 mV, CKE rise to the final level (ns) | 1.88 | 2.42 | 3.21 | 1.33 |
+| DONE rise to CKE fall (ps) | 413 | 674 | 787 | 255 |
+| CKE pulse (ns) | 3.09 | 4.35 | 5.26 | 2.07 |
+| Delay line's own pulse (ns) | 20.2 | 33.0 | 23.0 | 14.1 |
+| Time-out over the decision (ns, ratio) | 18.3, 10.7 | 30.6, 13.6 | 19.8, 7.2 | 12.8, 10.6 |
+| Balanced decision, CKE rise to DONE and pulse (ns) | 5.09, 5.50 | 7.57, 8.23 | 8.00, 8.77 | 3.49, 3.74 |
+
+The decision and the dip belong to the core and hardly move. The clock
+buffer's wiring makes the delay line's pulse 24 to 35 % longer, DONE to CKE
+fall 42 to 128 ps slower and the CKE pulse up to 0.17 ns longer.
+
+The balanced decision still ends on DONE at every corner, in 3.7 to 8.8 ns
+on the extracted core and clock buffer, with LP and LN valid at the sampling
+edge. A balanced decision that only the delay line ends could not be made in
+a noiseless simulation: at the threshold found to 1.5 µV the pair still
+resolves within a few regeneration time constants, and a decision as long as
+the schematic clock buffer's 17 ns time-out at ss_1v08_m40 would need the
+input within about 1e-20 V of the threshold. The extracted time-out there is
+longer still. It stands on the pending list. The delay line's own pulse is
+7.2 to 13.6 times the decision on the extracted core and clock buffer.
 
 comp_kickback on the extracted core (`signoff sim signoff/binmod.toml
 comp_kickback --corner C --out build/signoff/kick.C`, commit e0d446d):
@@ -319,8 +343,9 @@ the threshold found by comp_pulse, and a noiseless simulation still cannot
 show a decision that only the time-out ends. The pending row stays as it is.
 
 Note that the clock buffer is now extracted in every bench of
-signoff/binmod.toml, and its time-out there is 24 to 30 % longer than the
-schematic figures above (layout notes).
+signoff/binmod.toml, and its time-out there is 24 to 35 % longer than the
+schematic figures above (comp_pulse on the extracted core and clock buffer,
+above).
 
 ### Power
 

@@ -365,7 +365,7 @@ with DONE held low on both buffers printed no figure).
 
 The schematic figures come from `signoff sim signoff/binmod_CELL.toml BENCH
 --corner C --schematic`. The DAC's on-resistance is the same on both views,
-because extraction adds only capacitance. The time-out is 24 to 30 %
+because extraction adds only capacitance. The time-out is 24 to 35 %
 longer on the extraction. Magic finds about 8 fF of wire on dly (3.7 fF of it
 to clkb, 2.2 fF to VSS and 1.3 fF to dlyb), which the long PMOS charges
 together with M9.
