@@ -343,7 +343,11 @@ clock buffer.
 signoff/binmod_clkbuf.toml -j 2`, at commit 46063f5, both end SIGNOFF PASS:
 KLayout's deck finds no error, netgen matches Magic's extraction to the
 schematic, and each leaf's own rows are met at every corner on its
-extraction. `make layout` counts 0 Magic DRC errors on both.
+extraction. `make layout` counts 0 Magic DRC errors on both. The scripts
+were later rewritten to place and route their own rows, and the GDS of both
+leaves stayed identical on every layer (KLayout XOR of the flattened top
+cells against the earlier GDS). Both sign-off runs at commit c6eba85 end
+SIGNOFF PASS again.
 
 benches/clkbuf_pulse.sp drives two clock buffers from one clock. DONE rises
 2 ns after each CLK rise on the first and is held low on the second, whose
