@@ -375,6 +375,6 @@ puts "Magic DRC errors: $errors"
 puts "MIM.e flags on the filter as read back from its GDS, not counted: $readback"
 gds write $gdsout
 puts "wrote $gdsout"
-lef write $lefout -hide
+lef write $lefout -hide -pinonly
 puts "wrote $lefout"
 quit -noprompt

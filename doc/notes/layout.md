@@ -8,7 +8,7 @@ schematic is therefore the only place where a size is entered, and a size
 change needs no edit of the script. The script ends by counting Magic's DRC
 errors on the cell; `make layout` fails unless that count is zero. The GDS goes
 to build/binmod_core.gds, and doc/binmod_core_layout.png is a picture of it
-(doc/binmod_core_layout.py draws it).
+(doc/layout_png.py draws it).
 
 ![binmod_core](../binmod_core_layout.png)
 
