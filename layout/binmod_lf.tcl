@@ -226,11 +226,10 @@ proc pack_tracks {pinlist reach} {
     return [list $tracks [llength $ends]]
 }
 
+# a track ends 0.2 um past its reach, so the input tracks meet the east edge
 set bottom_reach [dict merge $port_x [dict create x1p $east_inner x1n $east_outer]]
-dict unset bottom_reach INP
-dict unset bottom_reach INN
-dict set bottom_reach INP $width
-dict set bottom_reach INN $width
+dict set bottom_reach INP [expr {$width - 0.2}]
+dict set bottom_reach INN [expr {$width - 0.2}]
 lassign [pack_tracks [dict get $pins bottom] $bottom_reach] bottom_tracks bottom_count
 lassign [pack_tracks [dict get $pins top] [dict create zp $west_inner zn 0.6]] top_tracks top_count
 
@@ -443,7 +442,7 @@ proc plate_tabs {number row column} {
     # goes in after its tabs. Magic counts TopMetal1 over the MIM's rim as
     # unrelated metal (MIM.e), so the contact reaches the rim under the tab.
     draw_cap $px0 $py0 $w $l
-    if {$xt - 1.0 < $mx0 || $xt + 1.0 > $mx1} {
+    if {$xt - 1.6 < $mx0 || $xt + 1.6 > $mx1} {
         rect mimcc $mx0 $my0 $mx1 $my1
     } else {
         set rim [expr {$lower ? $my1 : $my0}]
