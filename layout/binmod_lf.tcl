@@ -303,8 +303,10 @@ foreach side {bottom top} {
 # substrate ties
 
 # A ring of ptap around the row, whose south side is the cell's VSS rail
-# along the whole south edge.
-tap psd psc 0 0 $width $rail
+# along the whole south edge. The pSD around a tap reaches 0.03 um past its
+# diffusion, so the rail's diffusion stops that far inside the cell's edge.
+tap psd psc 0.03 0.03 [expr {$width - 0.03}] $rail
+rect m1 0 0 $width $rail
 tap psd psc [expr {$bank_x0 - 1.0}] $rail $bank_x0 $ring_y1
 tap psd psc $bank_x1 $rail [expr {$bank_x1 + 1.0}] $ring_y1
 tap psd psc $bank_x0 $ring_y0 $bank_x1 $ring_y1
