@@ -492,8 +492,13 @@ foreach port $ports {
     switch $port {
         VSS { port_label VSS m1 0 0 $width $rail $index }
         INP - INN {
+            # The x1 spines' vias crowd the input tracks at the east edge,
+            # so each input leaves its track for a Metal2 pad there.
             set ty [track_y bottom $port]
-            port_label $port m3 [expr {$width - 1.0}] [expr {$ty - 0.15}] $width [expr {$ty + 0.15}] $index
+            set px [expr {$width - 0.75}]
+            rect via2 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
+            rect m2 [expr {$width - 1.5}] [expr {$ty - 0.3}] $width [expr {$ty + 0.3}]
+            port_label $port m2 [expr {$width - 1.5}] [expr {$ty - 0.3}] $width [expr {$ty + 0.3}] $index
         }
         default {
             set x [dict get $port_x $port]
@@ -527,7 +532,7 @@ puts "binmod_lf origin: [lrange $bounds 0 1]"
 foreach port $ports {
     if {$port eq "VSS"} continue
     if {$port in {INP INN}} {
-        puts [format "port %s: Metal3, east edge, y %.3f" $port [track_y bottom $port]]
+        puts [format "port %s: Metal2, east edge, y %.3f" $port [track_y bottom $port]]
     } else {
         puts [format "port %s: Metal4, south edge, x %.3f" $port [dict get $port_x $port]]
     }
