@@ -139,6 +139,7 @@ offset sigma of the extracted core at tt_1v20_27 is 1.01 mV in the same run
 |---|---|---|---|---|
 | Input NMOS M4 and M10 at the symbol's default size (w 0.15 µm, l 0.13 µm, ng 1) | tests/faults/comp_input_default_size.patch | make netlist layout | comparator_offset, extracted core | see below |
 | Lower substrate tap 30 µm further down | tests/faults/substrate_tie_far.patch | make build/binmod_core.gds | make rules | LU.b: FAIL, 8 violations, the farthest N+ 35.4 µm from a tie |
+| c2's units at 1/32 of their side in binmod_lf | tests/faults/c2_small.patch | make netlist layout pex | sndr_peak, model bench on the extracted filter | 53.8 to 59.6 dB at the four corners (loop-filter notes, Layout) |
 
 The default-size input NMOS cannot be halved, so the script draws that pair
 whole, as AB between its dummies; the faulted layout is DRC clean and
@@ -257,3 +258,9 @@ The kit's mismatch model scales each instance's threshold spread with
 draws it once. The 20 seeds of comparator_offset then give other samples:
 0.82 mV of sigma in the CI run of b3be5ce against 0.76 mV with Magic's netlist
 in the CI run of 448d9ad, well within the spread of a 20-sample estimate.
+
+## Loop filter
+
+binmod_lf is drawn by layout/binmod_lf.tcl with the same procedures from layout/common.tcl (read_subckts, rect, via, tap and finish), and `make layout`, `make rules` and `make pex` cover it beside the core. It reads every strip and cap_cmim size and the length of each resistor chain from build/binmod_lf.spice. The loop-filter notes (Layout) describe its floorplan, ports and results.
+
+Two steps differ from the core. The script places the kit's rppd cells and then writes the GDS flat, because Magic writes the pSD of close strips into the parent cell. The GDS target then runs scripts/add_extblock.py, which adds EXTBlock over every rppd, since Magic writes none and both the kit's deck and Magic's GDS reader need it. A layout without rppd, such as the core's, is left as it is. The filter has no MOS to merge, so build/binmod_lf.pex.spice is Magic's extraction unchanged (`signoff extract`), and binmod.toml names it as the filter's extracted netlist.

@@ -8,18 +8,18 @@ Ports, in netlist order, are INP INN DACP DACN OUTP OUTN VSS. The internal nodes
 
 | Element | Value | Device | Geometry | Model value at typical |
 |---|---|---|---|---|
-| rin, rfb | 600 kΩ | rppd, body on VSS | w 0.5 µm, l 58.37 µm, b 19 | 599.98 kΩ |
-| rsh | 360 kΩ | rppd | w 0.5 µm, l 58.39 µm, b 11 | 360.02 kΩ |
-| r2 | 600 kΩ | rppd | w 0.5 µm, l 58.37 µm, b 19 | 599.98 kΩ |
-| rz | 30 kΩ | rppd | w 0.5 µm, l 58.80 µm, b 0 | 29.999 kΩ |
+| rin, rfb | 600 kΩ | 20 rppd unit strips in series, body on VSS | w 0.5 µm, l 58.80 µm, b 0 each | 599.99 kΩ |
+| rsh | 360 kΩ | 12 unit strips | as rin | 359.99 kΩ |
+| r2 | 600 kΩ | 20 unit strips | as rin | 599.99 kΩ |
+| rz | 30 kΩ | 1 unit strip | as rin | 29.999 kΩ |
 | c1 | 60 pF floating | 8 cap_cmim | w = l = 70.66 µm each | 7.5006 pF each |
 | c2 | 60 pF floating | 8 cap_cmim | w = l = 70.66 µm each | 7.5006 pF each |
 
-Each floating capacitor has two halves of four devices. In c1, C1 to C4 have their c0 plate on x1p and C5 to C8 have it on x1n, and c2 repeats the pattern with C9 to C16 on zp and zn. One cap_cmim is held to 8 pF and 5625 µm², so a 30 pF half needs four devices. In all the cell holds 120.0 pF of cap_cmim and 4.38 MΩ of rppd, within the 125 pF and 5 MΩ of the architecture's area budget. Every rppd segment is about 58.4 µm long, with odd b or none, to avoid the kit's broken PCells.
+Each floating capacitor has two halves of four devices. In c1, C1 to C4 have their c0 plate on x1p and C5 to C8 have it on x1n, and c2 repeats the pattern with C9 to C16 on zp and zn. One cap_cmim is held to 8 pF and 5625 µm², so a 30 pF half needs four devices. In all the cell holds 120.0 pF of cap_cmim and 4.38 MΩ of rppd, within the 125 pF and 5 MΩ of the architecture's area budget.
 
-The rppd lengths are set from the model, not from the symbol's R= annotation. The model reads 1.2 % lower than the symbol's formula, which matches its 6 nm width offset being applied twice (in the subcircuit and again as xw in the model card). The model values above come from a hand ngspice op run at res_typ and 27 C, with 0.1 V across each netlisted device.
+Every resistor is a chain of one 30 kΩ unit, a straight rppd strip of 58.80 µm, so the layout can cut all of them from one strip and interleave them. The chains keep each role's value of the bent devices that came before (599.98 kΩ and 360.02 kΩ). Four more strips with both ends on VSS are the dummies at the ends of the row. cells/binmod_lf.sch is written by cells/binmod_lf.py, so a size is changed in the script and the schematic written again. The unit's length is set from the model, not from the symbol's R= annotation. The model reads 1.2 % lower than the symbol's formula, which matches its 6 nm width offset being applied twice (in the subcircuit and again as xw in the model card). The model values above are the model bench's fit at tt_1v20_27 (`signoff sim signoff/binmod.toml model --corner tt_1v20_27 --schematic`).
 
-The cap_cmim model has no bottom-plate capacitance. To stand in for it and for routing, the schematic places 240 fF of cap_cpara on each of x1p, x1n, zp and zn, and 10 fF on OUTP and OUTN. This load is estimated, not extracted. It is four Metal5 plates of about 50 fF each (Magic's area and fringe figures for Metal5 over substrate) plus wire.
+The cap_cmim model has no bottom-plate capacitance, and the schematic carries no wire load. The drawn filter's extraction brings both (Layout, below).
 
 ## How the values were chosen
 
@@ -69,9 +69,68 @@ The behavioural loop projects 73.0 dB at the worst corner, ss_1v08_m40, against 
 
 These are from the 60 pF filter. Every corner is under the 40 µV resistor line, and each agrees with the script's thermal estimate within about 2 %.
 
-Each rppd's noise was checked once by hand. All ten netlisted rppd lines were copied into a deck, each alone from its own node to ground and driven by an AC current source. At each corner's res section and temperature, the .noise density at 1 kHz was compared with 4kT·R, where R came from an AC run. The ratio was 1.000 for every device at all four corners, with R of 600.0, 673.5, 653.6 and 534.8 kΩ (rin) at tt_1v20_27, ss_1v08_125, ss_1v08_m40 and ff_1v32_m40. No rppd is silent or wrong.
+Each rppd's noise was checked once by hand, on the bent devices of that schematic. All ten netlisted rppd lines were copied into a deck, each alone from its own node to ground and driven by an AC current source. At each corner's res section and temperature, the .noise density at 1 kHz was compared with 4kT·R, where R came from an AC run. The ratio was 1.000 for every device at all four corners, with R of 600.0, 673.5, 653.6 and 534.8 kΩ (rin) at tt_1v20_27, ss_1v08_125, ss_1v08_m40 and ff_1v32_m40. No rppd is silent or wrong.
 
 A hand AC run of binmod_lf with the static DAC gave a gain from the input to x1 of 0.2728 at 1 Hz, and from x1 to OUTP-OUTN of 0.8595 at 2.5 kHz (tt_1v20_27), 0.9025 (ff_1v32_m40) and 0.8061 (ss_1v08_125). These agree with the script, which also confirms the floating capacitor orientation and values.
+
+## Layout
+
+layout/binmod_lf.tcl draws the filter in Magic (`make layout`), and like the core's script it takes every size from build/binmod_lf.spice: the strip's w and l, the number of units in each chain and each cap_cmim's w and l. The cell is 299.94 × 304.64 µm, 91 374 µm², with 120 pF of cap_cmim and 4.38 MΩ of rppd.
+
+The sixteen cap_cmim units fill a 4 × 4 array, and the resistor row lies under its lowest row, so the resistors cost no area of their own. The rows are c1, c2, c2 and c1 from the south. In each row the two halves alternate (top plate on p, then on n), and rows 2 and 3 start with the other half, so both halves of c1 and of c2 have their centroid at the middle of the array. Rows 0 and 1 face channel A between them and rows 2 and 3 channel B. Each unit reaches its channel with a TopMetal1 tab from its top plate and a Metal5 tab from its bottom plate, and four Metal4 buses in each channel (x1p, x1n, zp, zn) carry them to Metal5 spines, x1p and x1n at the east edge and zp and zn at the west edge. The spines come down to the resistor row's tracks.
+
+The row holds 150 straight strips at a 1.2 µm pitch, west to east: two dummies, rsh matched p against n (p n n p, three times) with rz p and rz n in its middle and three more p n n p, then rin, rfb and r2 of both sides in ten mirrored blocks of twelve (rin p, rfb p, r2 p, rin n, rfb n, r2 n and back), then two dummies. Each of the six long chains then has its centroid at the middle of the blocks, so every side's rfb/rin ratio and the p and n sides share a centroid. A chain runs west to east and its units meet at alternate ends, so both ends of a chain of even count are at the bottom. Every strip end reaches a horizontal Metal3 track by a via and a Metal2 stub, with 14 tracks under the row and 6 over it, packed by the left-edge rule. A ring of ptap surrounds the row, and its south side is the VSS rail along the whole south edge. The filter has no N+ diffusion, so LU.b has nothing to measure.
+
+| Port | Layer | Edge | Position from the lower-left corner (µm) | Pad |
+|---|---|---|---|---|
+| INP | Metal2 | east | x 298.44 to 299.94, y 8.40 | 1.5 × 0.6 µm, a via down from its Metal3 track |
+| INN | Metal2 | east | x 298.44 to 299.94, y 6.00 | as INP |
+| DACP | Metal4 | south | x 278.94, y 0 | 0.6 µm wide, from the edge up to its Metal3 track |
+| DACN | Metal4 | south | x 281.34, y 0 | as DACP |
+| OUTP | Metal4 | south | x 108.00, y 0 | as DACP |
+| OUTN | Metal4 | south | x 110.40, y 0 | as DACP |
+| VSS | Metal1 | south | y 0 to 1.0, the whole width | ptap rail |
+
+Positions are the centres of the pads. OUTP and OUTN run on neighbouring tracks 0.6 µm apart (157 and 152 µm of Metal3), and each drops to the south edge on 7.2 and 6.6 µm of Metal4.
+
+Magic writes rppd without EXTBlock, and it writes the pSD between strips this close in the parent cell while it leaves the strip cells without any. The script therefore writes a flat GDS, and scripts/add_extblock.py (run by the GDS target) adds EXTBlock over each resistor's poly and the pSD around it.
+
+### Results
+
+`signoff run signoff/binmod_lf.toml -j 2` at 95ae006 ends SIGNOFF PASS: KLayout's DRC, netgen's LVS, Magic's extraction and lf_noise on the extracted filter. `make rules` passes on the filter as well. Netgen matched the dummies with both ends on VSS and the series units as drawn, so neither the floating cap_cmim halves nor the strips needed any special handling in LVS.
+
+| Corner | lf_noise, extracted filter (µV) | x1 common mode (V) |
+|---|---|---|
+| tt_1v20_27 | 29.50 | 0.2998 |
+| ss_1v08_125 | 36.48 | 0.2998 |
+| ss_1v08_m40 | 27.48 | 0.2998 |
+| ff_1v32_m40 | 24.33 | 0.2998 |
+
+The extraction holds 2.77 pF of wiring capacitance. The model bench reads it role by role: it sums the series units of each chain (their inner nets join nothing but capacitance), drops the dummies and adds every capacitance other than c1 and c2 to the ground term of the x1 or z node it loads. tests/test_lf_reader.py holds that reading on an extraction-style netlist in tests/cases/lf_extracted. At tt_1v20_27 it fits c1 = 60.18 pF and c2 = 60.16 pF, because 172 fF and 156 fF of plate-to-plate capacitance join each floating pair, with 0.76 pF to ground at x1 and 0.24 pF at z for each side. The schematic without wire loads gives 60.00 pF, 0.20 pF and 0.003 pF. The ground capacitances of the two sides differ by up to 20 fF (x1p 216 fF, x1n 198 fF, zp 191 fF, zn 210 fF of wire to VSS), and x1n couples 32 fF to zp against 11 fF from x1p to zn, each about 0.05 % of the 60 pF or less.
+
+The model bench on the drawn filter (`signoff sim signoff/binmod.toml model --corner C` at 95ae006, extracted core and extracted filter) against the schematic filter with its estimated wire loads on the extracted core (CI's run of f909abc, model notes):
+
+| Figure (model, four-seed mean) | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 |
+|---|---|---|---|---|
+| Peak SNDR, drawn filter (dB) | 75.90 at -3 dBFS | 74.92 at -3 dBFS | 73.49 at -4 dBFS | 75.00 at -6 dBFS |
+| Peak SNDR, seed 1 alone, drawn filter (dB) | 76.04 | 74.74 | 72.70 | 75.57 |
+| Peak SNDR, schematic filter, CI's run of f909abc (dB) | 75.69 | 74.80 | 73.34 | 74.83 |
+| DC sweep, worst error, drawn filter (% FS) | 0.071 | 0.049 | 0.101 | 0.077 |
+
+With every block on its schematic (`--schematic`, at f034ee3) the bench gives 75.65 dB at -2 dBFS at tt_1v20_27, against 75.90 dB with the drawn filter and the extracted core. The drawn filter moves the peak by no more than the scatter between seeds, and every corner stays over the 72.5 dB target.
+
+### Planted c2 fault
+
+tests/faults/c2_small.patch enters the eight units of c2 as 2.21 µm squares, 1/32 of their side. The script draws them from the netlist in the same slots, with short legs to the same tabs, and the extraction holds eight 2.21 µm cap_cmim (LVS passes on the faulted layout). The model bench then fits c2 at 102 to 114 fF, about 1/550 of 60 pF with the perimeter term. Its build in binmod.toml is `make netlist layout pex`, and it must fail sndr_peak. In a copy of 95ae006 with the patch applied, built that way, `signoff sim signoff/binmod.toml model --corner C` gives:
+
+| Corner | c2 fitted (fF) | Peak SNDR, four-seed mean (dB) | Seed 1 alone (dB) | DC sweep, worst error (% FS) | sndr_peak (66 dB) |
+|---|---|---|---|---|---|
+| tt_1v20_27 | 108.0 | 53.81 at -4 dBFS | 53.94 | 1.13 | missed, so caught |
+| ss_1v08_125 | 113.8 | 59.54 at -3 dBFS | 58.87 | 1.01 | missed, so caught |
+| ss_1v08_m40 | 113.8 | 59.61 at -3 dBFS | 59.75 | 1.04 | missed, so caught |
+| ff_1v32_m40 | 102.1 | 55.53 at -4 dBFS | 54.65 | 1.56 | missed, so caught |
+
+The loop keeps working with the first pole alone, so the DC sweep still passes the stability row, and only sndr_peak catches the fault.
 
 ## DAC and clock buffer
 
@@ -97,7 +156,7 @@ The clock buffer's edges are under 140 ps into its loads at every corner, so its
 
 ## Not run here
 
-The noise and SNDR figures above are from the behavioural script with an ideal comparator plus Gaussian noise, and the loop-filter figures from the schematic. The loop filter is not drawn, so its capacitor parasitics stay estimated. The DAC and clock-buffer tables above are from the first modulator's runs, before the clock buffer got its evaluate pulse. The comparator notes give the clock buffer's new figures and the crossing notes the DAC's at the crossings.
+The noise and SNDR figures above are from the behavioural script with an ideal comparator plus Gaussian noise, and the loop-filter figures in "Checks on the schematic" from the schematic with the estimated wire loads it had then (240 fF on each of x1p, x1n, zp and zn). The drawn filter's figures are in the Layout section. The DAC and clock-buffer tables above are from the first modulator's runs, before the clock buffer got its evaluate pulse. The comparator notes give the clock buffer's new figures and the crossing notes the DAC's at the crossings.
 
 ## Design failures met
 
@@ -108,6 +167,12 @@ The noise and SNDR figures above are from the behavioural script with an ideal c
 - The rppd lengths taken from the symbol's formula came out 1.2 % low in the model. They were recomputed from the model.
 - A 15 pF half of c1 or c2 exceeds the largest single cap_cmim (8 pF, 5625 µm²), so each half is two devices.
 - Without dither the behavioural loop's in-band noise depended on the fourth digit of the amplitude. A 20 µV dither and six draws per figure fixed it.
+- Magic's cap_cmim generator stops at 30 µm a side. With its limit raised, the TopMetal1 over a 70.66 µm MIM broke Magic's slot rule (Slt.c, 40 errors), which the kit's own deck waives over MIM. The script now paints each unit itself, with the top plate contact in three strips under 30 µm.
+- TopMetal1 tabs that left a unit over the MIM's 0.2 µm rim counted as unrelated metal in Magic's MIM.e (24 errors), and TopMetal1 painted over the plate contact cut it. The contact now reaches the rim under each tab with 0.6 µm to spare on each side, and a unit is painted after its tabs.
+- The rppd generator's own via pads broke Metal2's minimum area (900 errors). The strips are generated without vias and the script draws its own.
+- The first GDS had no EXTBlock, so signoff's LVS saw no resistor, the extraction had no rppd and lf_noise read 526 to 688 µV. EXTBlock added in the top cell did not help, because Magic reads its layers cell by cell, and KLayout found 596 EXTB.c errors, because Magic had written the pSD of the close strips in the parent cell only. The GDS is now written flat, and add_extblock.py covers each resistor's poly and pSD.
+- In the first faulted layout the 2.21 µm units of c2 grew to 3.2 µm wide, because the rim contact under their tab was wider than the unit, and LVS failed on their area. A unit narrower than that contact now has its contact over the whole MIM.
+- The input ports were first the ends of their 0.3 µm tracks, narrower than the 0.5 µm that the floorplan asks of a pad, and the x1 spines' vias left no room to widen them. They now leave on Metal2 pads 0.6 µm wide.
 - With the tone moved to bin 19, the dither-only figures of the behavioural loop rose from about 50 to 215 µV at ff_1v32_m40 for the chosen values, because tones and harmonics that lock to the input now fall in band. The comparator's own noise breaks them up, so the filter is judged on the figures with each corner's comparator noise.
 
 ## For the top level
