@@ -128,7 +128,6 @@ set spine_x [dict create zp $west_inner zn 0.6 x1p $east_inner x1n $east_outer]
 set row_y [list 0.0 [expr {$slot + $channel}] [expr {2 * $slot + $channel + $plate_gap}] \
     [expr {3 * $slot + 2 * $channel + $plate_gap}]]
 set channel_y [list $slot [expr {3 * $slot + $channel + $plate_gap}]]
-set height [snap [expr {4 * $slot + 2 * $channel + $plate_gap}]]
 
 proc bus_y {channel_index net} {
     global channel_y buses bus_step
@@ -142,8 +141,6 @@ set rail 1.0
 set bank_x0 8.0
 set first_strip [expr {$bank_x0 + 2.5}]
 set via_reach 0.45
-
-load binmod_lf_placed
 
 set strip_cells [dict create]
 proc strip_cell {w l} {
@@ -178,7 +175,7 @@ foreach entry $slots {
 set bank_x1 [snap [expr {$first_strip + ($index - 1) * $pitch + 2.5}]]
 load binmod_lf_placed
 
-# Port positions on the south edge
+# port positions
 set out_x {108.0 110.4}
 set dac_x [list [snap [expr {$width - 21.0}]] [snap [expr {$width - 18.6}]]]
 set port_x [dict create OUTP [lindex $out_x 0] OUTN [lindex $out_x 1] \
@@ -233,8 +230,7 @@ dict set bottom_reach INN [expr {$width - 0.2}]
 lassign [pack_tracks [dict get $pins bottom] $bottom_reach] bottom_tracks bottom_count
 lassign [pack_tracks [dict get $pins top] [dict create zp $west_inner zn 0.6]] top_tracks top_count
 
-# Bottom tracks count down from the row, so the port and spine nets, which
-# start furthest west, end up nearest the south rail.
+# Track 0 on each side is the one nearest the strips.
 set bottom_first [snap [expr {$rail + 0.8 + ($bottom_count - 1) * $track_pitch}]]
 set strip_y0 [snap [expr {$bottom_first + 0.6 + $via_reach + 0.6}]]
 set strip_centre [snap [expr {$strip_y0 + $strip_half}]]
@@ -391,7 +387,7 @@ set tab_lower [expr {0.6 + ([lindex $strips_x 0] + [lindex $strips_x 1]) / 2}]
 set tab_upper [expr {0.6 + ([lindex $strips_x $middle] + [lindex $strips_x [expr {$middle + 1}]]) / 2}]
 if {abs($tab_upper - $tab_lower) < 10} { error "top plate tabs of the two rows too close" }
 
-# Tabs: each cap reaches its channel with its top plate on TopMetal1 and its
+# Each unit reaches its channel with its top plate on TopMetal1 and its
 # bottom plate on Metal5 at fixed places in its slot, so a smaller unit
 # keeps the same buses.
 proc plate_tabs {number row column} {
