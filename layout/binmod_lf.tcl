@@ -128,7 +128,6 @@ set spine_x [dict create zp $west_inner zn 0.6 x1p $east_inner x1n $east_outer]
 set row_y [list 0.0 [expr {$slot + $channel}] [expr {2 * $slot + $channel + $plate_gap}] \
     [expr {3 * $slot + 2 * $channel + $plate_gap}]]
 set channel_y [list $slot [expr {3 * $slot + $channel + $plate_gap}]]
-set height [snap [expr {4 * $slot + 2 * $channel + $plate_gap}]]
 
 proc bus_y {channel_index net} {
     global channel_y buses bus_step
@@ -142,8 +141,6 @@ set rail 1.0
 set bank_x0 8.0
 set first_strip [expr {$bank_x0 + 2.5}]
 set via_reach 0.45
-
-load binmod_lf_placed
 
 set strip_cells [dict create]
 proc strip_cell {w l} {
@@ -178,7 +175,7 @@ foreach entry $slots {
 set bank_x1 [snap [expr {$first_strip + ($index - 1) * $pitch + 2.5}]]
 load binmod_lf_placed
 
-# Port positions on the south edge
+# port positions
 set out_x {108.0 110.4}
 set dac_x [list [snap [expr {$width - 21.0}]] [snap [expr {$width - 18.6}]]]
 set port_x [dict create OUTP [lindex $out_x 0] OUTN [lindex $out_x 1] \
@@ -226,16 +223,14 @@ proc pack_tracks {pinlist reach} {
     return [list $tracks [llength $ends]]
 }
 
+# a track ends 0.2 um past its reach, so the input tracks meet the east edge
 set bottom_reach [dict merge $port_x [dict create x1p $east_inner x1n $east_outer]]
-dict unset bottom_reach INP
-dict unset bottom_reach INN
-dict set bottom_reach INP $width
-dict set bottom_reach INN $width
+dict set bottom_reach INP [expr {$width - 0.2}]
+dict set bottom_reach INN [expr {$width - 0.2}]
 lassign [pack_tracks [dict get $pins bottom] $bottom_reach] bottom_tracks bottom_count
 lassign [pack_tracks [dict get $pins top] [dict create zp $west_inner zn 0.6]] top_tracks top_count
 
-# Bottom tracks count down from the row, so the port and spine nets, which
-# start furthest west, end up nearest the south rail.
+# Track 0 on each side is the one nearest the strips.
 set bottom_first [snap [expr {$rail + 0.8 + ($bottom_count - 1) * $track_pitch}]]
 set strip_y0 [snap [expr {$bottom_first + 0.6 + $via_reach + 0.6}]]
 set strip_centre [snap [expr {$strip_y0 + $strip_half}]]
@@ -304,8 +299,10 @@ foreach side {bottom top} {
 # substrate ties
 
 # A ring of ptap around the row, whose south side is the cell's VSS rail
-# along the whole south edge.
-tap psd psc 0 0 $width $rail
+# along the whole south edge. The pSD around a tap reaches 0.03 um past its
+# diffusion, so the rail's diffusion stops that far inside the cell's edge.
+tap psd psc 0.03 0.03 [expr {$width - 0.03}] $rail
+rect m1 0 0 $width $rail
 tap psd psc [expr {$bank_x0 - 1.0}] $rail $bank_x0 $ring_y1
 tap psd psc $bank_x1 $rail [expr {$bank_x1 + 1.0}] $ring_y1
 tap psd psc $bank_x0 $ring_y0 $bank_x1 $ring_y1
@@ -390,7 +387,7 @@ set tab_lower [expr {0.6 + ([lindex $strips_x 0] + [lindex $strips_x 1]) / 2}]
 set tab_upper [expr {0.6 + ([lindex $strips_x $middle] + [lindex $strips_x [expr {$middle + 1}]]) / 2}]
 if {abs($tab_upper - $tab_lower) < 10} { error "top plate tabs of the two rows too close" }
 
-# Tabs: each cap reaches its channel with its top plate on TopMetal1 and its
+# Each unit reaches its channel with its top plate on TopMetal1 and its
 # bottom plate on Metal5 at fixed places in its slot, so a smaller unit
 # keeps the same buses.
 proc plate_tabs {number row column} {
@@ -443,7 +440,7 @@ proc plate_tabs {number row column} {
     # goes in after its tabs. Magic counts TopMetal1 over the MIM's rim as
     # unrelated metal (MIM.e), so the contact reaches the rim under the tab.
     draw_cap $px0 $py0 $w $l
-    if {$xt - 1.0 < $mx0 || $xt + 1.0 > $mx1} {
+    if {$xt - 1.6 < $mx0 || $xt + 1.6 > $mx1} {
         rect mimcc $mx0 $my0 $mx1 $my1
     } else {
         set rim [expr {$lower ? $my1 : $my0}]
@@ -491,8 +488,13 @@ foreach port $ports {
     switch $port {
         VSS { port_label VSS m1 0 0 $width $rail $index }
         INP - INN {
+            # The x1 spines' vias crowd the input tracks at the east edge,
+            # so each input leaves its track for a Metal2 pad there.
             set ty [track_y bottom $port]
-            port_label $port m3 [expr {$width - 1.0}] [expr {$ty - 0.15}] $width [expr {$ty + 0.15}] $index
+            set px [expr {$width - 0.75}]
+            rect via2 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
+            rect m2 [expr {$width - 1.5}] [expr {$ty - 0.3}] $width [expr {$ty + 0.3}]
+            port_label $port m2 [expr {$width - 1.5}] [expr {$ty - 0.3}] $width [expr {$ty + 0.3}] $index
         }
         default {
             set x [dict get $port_x $port]
@@ -526,7 +528,7 @@ puts "binmod_lf origin: [lrange $bounds 0 1]"
 foreach port $ports {
     if {$port eq "VSS"} continue
     if {$port in {INP INN}} {
-        puts [format "port %s: Metal3, east edge, y %.3f" $port [track_y bottom $port]]
+        puts [format "port %s: Metal2, east edge, y %.3f" $port [track_y bottom $port]]
     } else {
         puts [format "port %s: Metal4, south edge, x %.3f" $port [dict get $port_x $port]]
     }
