@@ -4,6 +4,7 @@ CORNER ?= tt_1v20_27
 SEEDS ?= 20
 PYTHON ?= python3
 CONFIG := signoff/binmod.toml
+MACRO_CONFIG := signoff/binmod_macro.toml
 CROSSINGS := studies/binmod_crossings.toml
 CROSSING_CORNERS := ss_1v32_m40 ff_1v08_125 ss_rcfast_1v08_m40 ss_rcfast_1v32_m40 ff_rcslow_1v08_125 ff_rcslow_1v32_125
 JOBS ?= 2
@@ -71,7 +72,7 @@ build/binmod.lef: build/binmod.gds
 pex: $(PEXES) build/binmod.pex.spice
 
 build/binmod.pex.spice: build/binmod.gds build/binmod.spice scripts/merge_fingers.py
-	signoff extract signoff/binmod_macro.toml binmod
+	signoff extract $(MACRO_CONFIG) binmod -D extracted=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/binmod.spice $@
 
 # The filter has no MOS to merge, so its file is Magic's extraction as it is.
@@ -169,7 +170,6 @@ decim-flow:
 # density jobs, so it runs beside the other five one job at a time. Started
 # first, its long jobs are never left alone at the end (CI notes in the
 # modulator notes).
-MACRO_CONFIG := signoff/binmod_macro.toml
 CONFIGS := $(MACRO_CONFIG) $(filter-out $(CONFIG) $(MACRO_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 check: netlist layout pex test rules

@@ -35,16 +35,13 @@ foreach leaf $leaves {
     dict set shape $leaf bbox [cell_box]
     select top cell
     select area labels
-    foreach {text} [lsort -unique [setlabel text]] {
-        goto $text
-        set b [box values]
-        select clear
-        select area labels
-        dict set shape $leaf pin $text box $b
-    }
     foreach item [lindex [what -list] 1] {
         lassign $item text layer
         dict set shape $leaf pin $text layer $layer
+    }
+    foreach text [dict keys [dict get $shape $leaf pin]] {
+        goto $text
+        dict set shape $leaf pin $text box [box values]
     }
     select clear
 }
@@ -314,8 +311,10 @@ foreach {net pin_y column} {VINP 16.0 1.0 VINN 13.0 2.2} {
     lassign [pin binmod_lf [string range $net 1 end]] x0 y0 x1 y1
     set y [expr {($y0 + $y1) / 2.0}]
     set x [expr {$x1 + $column}]
-    wire m3 0.4 $x0 $y $x $y
-    cut 3 $x $y
+    set layer [pin_layer binmod_lf [string range $net 1 end]]
+    set level [level_of $layer]
+    wire m$level 0.4 $x0 $y $x $y
+    stack $level 4 $x $y
     wire m4 0.4 $x $y $x $pin_y
     cut 3 $x $pin_y
     wire m3 0.4 $x $pin_y [expr {$macro_east - 0.2}] $pin_y

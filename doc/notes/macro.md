@@ -1,6 +1,6 @@
 # Macro layout
 
-The binmod macro is 304.3 by 333.3 µm, 0.1014 mm², against the 0.12 mm² of
+The binmod macro is 304.1 by 333.2 µm, 0.1014 mm², against the 0.12 mm² of
 the architecture's Area budget. layout/binmod.tcl reads the GDS of the four
 drawn leaves, places them and draws the wires between them, the supply straps
 and the seven pins. `make layout` runs it after the leaves and writes
@@ -61,7 +61,7 @@ rectangle on the edge and every other shape is an obstruction.
 The script ends by counting Magic's DRC errors on the macro, and `make
 layout` fails unless the count is zero. Magic flags MIM.e around the
 filter's cap_cmim units when it reads them back from the filter's GDS, where
-TopMetal1 comes in apart from the MIM layer (212 flags). It does not flag
+TopMetal1 comes in apart from the MIM layer (248 flags). It does not flag
 them on the filter as drawn, and the macro draws no MIM or TopMetal1 of its
 own, so the script prints those flags on a line of their own and leaves them
 out of the count. The kit's KLayout deck, run by `signoff run
