@@ -30,8 +30,8 @@ corner and fits every parameter from them.
 
 | Parameter | Source |
 |---|---|
-| rin, rfb, rsh, r2, rz, c1, c2 | each device of binmod_lf simulated alone (10 mV across it about 0.30 V for R, 1 kHz AC for C), placed by the nets it joins, both halves averaged |
-| cp1, cp2 | the grounded parasitics of binmod_lf plus the substrate capacitance of the resistors on x1 and z |
+| rin, rfb, rsh, r2, rz, c1, c2 | each device of binmod_lf's netlist simulated alone (10 mV across it about 0.30 V for R, 1 kHz AC for C), placed by the nets it joins, both halves averaged. On the drawn filter that netlist is Magic's extraction: each role is a chain of 30 kΩ unit strips whose inner nets join nothing but capacitance, so the chain's units add up, a strip with both ends on one net is a dummy and is dropped, and every capacitance between x1p and x1n (or zp and zn) counts in c1 (or c2) |
+| cp1, cp2 | every other capacitance of binmod_lf, each on the x1 or z node that it loads (an inner net of a chain loads the chain's x1 or z end), plus the substrate capacitance of the resistors on x1 and z |
 | Ron | dac_ron, mean of the four on-resistances |
 | clock-to-DAC delays | loop_timing, CLK fall through the clock buffer, the flip-flop and the DAC to DACP at VREF/2, each direction |
 | offset | comp_offset without mismatch |
@@ -196,14 +196,16 @@ at every corner on the extracted core, so it has left the pending list.
 
 ## Planted fault
 
-tests/faults/c2_small.patch enters the eight cap_cmim of c2 with l in
-nanometres. The model bench then reads c2 as 105 fF (a thousandth of the area,
-about 1/570 of the capacitance with the perimeter term), and the loop is left
-with the first pole alone. On the schematic at tt_1v20_27 (`signoff sim
-signoff/binmod.toml model --corner tt_1v20_27 --schematic` on a patched copy)
-the peak SNDR fell to 52.5 dB and sndr_peak failed. The DC sweep still passed
-at 1.36 % FS. The four-seed bench gives the same, 52.49 dB at -8 dBFS (52.51 dB
-for seed 1 alone).
+tests/faults/c2_small.patch enters c2's eight cap_cmim units at 1/32 of their
+side, 2.21 µm squares (70.66 µm over 32 on the grid), in the filter's
+schematic generator and schematic. The filter's script takes every size from
+the netlist, so the fault's build (`make netlist layout pex`) draws and
+extracts the small units too, and the model bench reads c2 from the
+extracted filter as it does for the clean design. In a patched copy built
+that way, the model bench fitted c2 at 102 to 114 fF and the peak SNDR fell
+to 53.81, 59.54, 59.61 and 55.53 dB at tt_1v20_27, ss_1v08_125, ss_1v08_m40
+and ff_1v32_m40 (model, extracted filter and core), so sndr_peak fails at
+every corner (loop-filter notes, planted fault).
 
 ## Failures met
 
