@@ -14,7 +14,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 
-.PHONY: all netlist layout pex tran offset extract model agreement mismatch crossings offset-share record datasheet decim decim-flow test rules check clean
+.PHONY: all netlist layout pex tran offset extract model mismatch crossings offset-share record datasheet decim decim-flow test rules check clean
 
 all: netlist
 
@@ -83,9 +83,6 @@ model: netlist layout pex
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model.$(CORNER)
 	@cat build/signoff/model.$(CORNER)/spec/model/$(CORNER)/summary.txt
 
-agreement: netlist layout pex
-	signoff sim $(CONFIG) agreement --corner $(CORNER) --out build/signoff/agreement.$(CORNER)
-
 # density at typical on the schematic with fixed mismatch seeds, each seed's error printed
 MISMATCH_SEEDS ?= 5
 MISMATCH_OUT := build/signoff/mismatch
@@ -113,7 +110,7 @@ offset-share: netlist
 	$(PYTHON) studies/offset_share.py --jobs 3
 
 # RUN is a finished signoff run, EXTRA_RUNS any signoff sim folders (model,
-# agreement, power) whose figures the datasheet shows
+# density, the macro's power) whose figures the datasheet shows
 RUN ?= build/signoff/binmod
 EXTRA_RUNS ?=
 record:

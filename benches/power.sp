@@ -1,4 +1,4 @@
-* Binmod power from VDD and VREF at 0 V input
+* Binmod macro power from VDD and VREF, and its ones-density, at 0 V input
 
 .include spice/binmod.spice
 
@@ -28,7 +28,7 @@ cbs bs 0 20f
 .ic v(xmod.outp)={lf_cm} v(xmod.outn)={lf_cm}
 .ic v(xmod.xlf.zp)={lf_cm} v(xmod.xlf.zn)={lf_cm}
 
-.save v(vdd_src) v(vref_in) i(vsup) i(vref_src)
+.save v(clk) v(bs) v(vdd) v(vdd_src) v(vref_in) i(vsup) i(vref_src)
 
 .control
 tran 20n 160.5u 0 5n
@@ -39,6 +39,10 @@ if tend < 160.4e-6
   echo "power: transient ended early"
   quit 1
 end
+
+* BS for its own density error at 0 V, which shows a clock or Q edge
+* coupled onto x2
+write density_0.raw v(clk) v(bs) v(vdd)
 
 * Supply power includes the 1 ohm and 10 ohm source resistors, which take
 * well under a nanowatt at these currents.

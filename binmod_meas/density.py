@@ -105,12 +105,18 @@ def ideal(vin):
     return 0.5 + vin / (2 * FULL_SCALE)
 
 
+# the density bench's inputs, volts, by the tag of each run's folder
+RUNS = {"m400": -0.4, "0": 0.0, "p400": 0.4}
+
+
 def density(folder):
-    figures, errors = {}, []
-    for tag, vin in (("m400", -0.4), ("0", 0.0), ("p400", 0.4)):
-        figures[f"d_{tag}"] = measure(folder / f"density_{tag}.raw")
-        errors.append(abs(figures[f"d_{tag}"] - ideal(vin)))
-    figures["error_pct"] = max(errors) * 100
+    """Densities and errors of the density bench's three runs, each in a folder of its own."""
+    figures, errors = {}, {}
+    for tag, vin in RUNS.items():
+        figures[f"d_{tag}"] = measure(folder / f"density_{tag}" / "density.raw")
+        errors[tag] = abs(figures[f"d_{tag}"] - ideal(vin))
+    figures["error_pct"] = max(errors.values()) * 100
+    figures["error_0_pct"] = errors["0"] * 100
     return figures
 
 
@@ -120,9 +126,9 @@ def density_shift(folder):
     return {"d_low": low, "d_high": high, "shift_pct": abs(high - low) * 100}
 
 
-def startup(folder):
-    level = measure(folder / "startup.raw")
-    return {"d_0": level, "error_pct": abs(level - ideal(0.0)) * 100}
+def density_0(folder):
+    level = measure(folder / "density_0.raw")
+    return {"d_0": level, "error_0_pct": abs(level - ideal(0.0)) * 100}
 
 
-BENCHES = {"density": density, "density_shift": density_shift, "startup": startup}
+BENCHES = {"density": density, "density_shift": density_shift, "density_0": density_0}

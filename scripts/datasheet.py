@@ -443,9 +443,9 @@ def pulse(records):
 def merit(records):
     """Schreier's figure of merit at typical: peak SNDR plus 10 log10 of the band over the power."""
     sndr = records.figure("model", "sndr_peak_db", "tt_1v20_27")
-    power_uw = records.figure("power", "power_uw", "tt_1v20_27")
+    power_uw = records.figure("density", "power_uw", "tt_1v20_27")
     if not sndr or not power_uw:
-        return missing("no model or power run at tt_1v20_27")
+        return missing("no model or density run at tt_1v20_27")
     band = 2500.0
     value = sndr["number"] + 10 * math.log10(band / (power_uw["number"] * 1e-6))
     return "\n\n".join([
@@ -498,29 +498,25 @@ def offset(records, out):
 
 
 def power(records):
-    total = records.figure("power", "power_uw", "tt_1v20_27")
-    rows = [("VDD and VREF together", fmt(total["number"]) if total else missing("no power run"),
-             f"{total['view']}, {total['run']}" if total else "")]
+    rows = []
+    for corner in CORNERS:
+        total = records.figure("density", "power_uw", corner)
+        if not total:
+            rows.append((corner, missing("no density run at that corner printed power_uw"), "", "", ""))
+            continue
 
-    # the split comes from the latest run that printed it, with its own total
-    split = [row for row in records.figures or [] if row["bench"] == "power" and row["where"] == "tt_1v20_27"
-             and row["name"] == "power_vdd_uw"]
-    if split:
-        label = split[-1]["run"]
-        parts = [("power_vdd_uw", "VDD"), ("power_vref_uw", "VREF")]
-        if not total or total["run"] != label:
-            parts.append(("power_uw", "VDD and VREF together"))
-        for name, supply in parts:
-            hits = [row for row in records.figures if row["bench"] == "power" and row["run"] == label
-                    and row["name"] == name and row["where"] == "tt_1v20_27"]
-            rows.append((supply, fmt(hits[-1]["number"]) if hits else missing(f"run {label} printed no {name}"),
-                         f"{hits[-1]['view']}, {label}" if hits else ""))
-    else:
-        for supply in ("VDD", "VREF"):
-            rows.append((supply, missing("no recorded power run prints the split by supply"), ""))
+        # the split comes from the same run as the total
+        cells = [fmt(total["number"])]
+        for name in ("power_vdd_uw", "power_vref_uw"):
+            hit = records.figure("density", name, corner)
+            cells.append(fmt(hit["number"]) if hit and hit["run"] == total["run"]
+                         else missing(f"run {total['run']} printed no {name}"))
+        rows.append((corner, *cells, f"{total['view']}, {total['run']}"))
     return "\n\n".join([
-        "Power at tt_1v20_27 with 0 V input, averaged over the 256 clock cycles after the first 64.",
-        table(["Supply", "Power (µW)", "View, run"], rows),
+        "Power from VDD and VREF, averaged over the 256 clock cycles after the first 64, at the "
+        "density bench's input that draws the most of -400, 0 and +400 mV. The split by supply "
+        "comes from that same run.",
+        table(["Corner", "VDD and VREF (µW)", "VDD (µW)", "VREF (µW)", "View, run"], rows),
     ])
 
 

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Binmod model bench: fit the real-number model at a corner, then sweep it.
+"""Binmod model and density benches: the real-number model fitted at a corner.
 
-python3 scripts/model_bench.py model       SNDR against amplitude and the DC sweep
-python3 scripts/model_bench.py agreement   noiseless model against transistor runs
+python3 scripts/model_bench.py model     SNDR against amplitude and the DC sweep
+python3 scripts/model_bench.py density   transistor densities, power and start-up, and the model against them
 
 Both run under signoff as command benches, which set SIGNOFF_DIR,
 SIGNOFF_HEADER and SIGNOFF_NETLIST for the corner.
@@ -48,8 +48,10 @@ PORTABILITY_CYCLES = 2048
 SEED = 1
 SEEDS = [1, 2, 3, 4]
 
-# agreement: the transistor deck's three inputs and its 320 cycles
-AGREEMENT_INPUTS = {"m400": -0.4, "0": 0.0, "p400": 0.4}
+# density: the deck's three inputs, of which 0 V starts at power-on, and the
+# most charge that a balanced start may leave on c1 or c2
+DENSITY_INPUTS = transistor_density.RUNS
+START_LIMIT_MV = 2.0
 
 
 class BenchError(Exception):
@@ -71,11 +73,27 @@ def report_cpu():
     """CPU of the bench's children other than its ngspice decks: Verilator, Icarus and the model runs."""
     print(f"command_cpu_s = {children_cpu() - DECK_CPU[0]:.0f}")
 
-def run_deck(name, deck, folder, needed):
+def set_parameters(lines, parameters, deck):
+    """The deck's own .param lines for the names given, set to the values given."""
+    lines, unset = list(lines), set(parameters)
+    for index, line in enumerate(lines):
+        match = re.match(r"^\.param\s+(\w+)\s*=", line, re.I)
+        if match and match.group(1) in parameters:
+            name = match.group(1)
+            lines[index] = f".param {name}={parameters[name]:.10g}"
+            unset.discard(name)
+    if unset:
+        raise BenchError(f"{deck} has no .param line of its own for {', '.join(sorted(unset))}")
+    return lines
+
+
+def run_deck(name, deck, folder, needed, parameters=None):
     """One of the project's decks with signoff's header and cells, its 'name = value' lines."""
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    if parameters:
+        lines = set_parameters(lines, parameters, deck)
     text = [lines[0],
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -407,31 +425,53 @@ def model_bench(folder):
     print(f"model_cycles_per_s = {cycles_run / busy:.4g}")
 
 
-def agreement_bench(folder):
+def density_bench(folder):
+    # transistors, one input a run, one after the other
+    power, elapsed = {}, 0.0
+    for tag, vin in DENSITY_INPUTS.items():
+        power_on = vin == 0.0
+        figures, took = run_deck(f"density_{tag}", ROOT / "benches" / "density.sp", folder,
+                                 ["c1_start_mv", "c2_start_mv", "power_uw", "power_vdd_uw", "power_vref_uw"],
+                                 {"vin": vin, "power_on": int(power_on)})
+        elapsed += took
+        power[tag] = figures
+
+        # DR23: a balanced start that did not reach the filter's nets would
+        # leave the input's charge on c1 and c2 and cost several % FS.
+        for name in ("c1_start_mv", "c2_start_mv"):
+            print(f"{name[:-3]}_{tag}_mv = {figures[name]:.4g}")
+            if not power_on and abs(figures[name]) > START_LIMIT_MV:
+                raise BenchError(f"the balanced run at {vin * 1e3:+.0f} mV starts with {figures[name]:.3g} mV "
+                                 f"across {name[:2]}, more than {START_LIMIT_MV:g} mV")
+
+    # transistor figures
+    transistor = transistor_density.density(folder)
+    for name, value in transistor.items():
+        print(f"{name} = {value:.6g}")
+    highest = max(power, key=lambda tag: power[tag]["power_uw"])
+    for tag in DENSITY_INPUTS:
+        print(f"power_{tag}_uw = {power[tag]['power_uw']:.6g}")
+    for name in ("power_uw", "power_vdd_uw", "power_vref_uw"):
+        print(f"{name} = {power[highest][name]:.6g}")
+
+    # the noiseless model at the same inputs, fitted at the corner
     parameters, sources = fit(folder, noise=False)
     report(parameters, sources, [])
     verilator, _ = build(parameters, folder, icarus=False)
-
-    _, elapsed = run_deck("density", ROOT / "benches" / "density.sp", folder, [])
-    transistor = transistor_density.density(folder / "density")
-    transistor_cycles = 3 * transistor_density.RISES
-
     differences = []
-    for tag, vin in AGREEMENT_INPUTS.items():
+    weight = transistor_density.weights()
+    for tag, vin in DENSITY_INPUTS.items():
         bits, _ = simulate(verilator, folder, f"agree_{tag}", transistor_density.RISES, dc=vin)
-        weight = transistor_density.weights()
         model = float(weight @ bits[transistor_density.SETTLE:transistor_density.RISES] / weight.sum())
-        print(f"d_{tag}: model {model:.5f}, transistors {transistor[f'd_{tag}']:.5f}")
         print(f"model_d_{tag} = {model:.6g}")
-        print(f"transistor_d_{tag} = {transistor[f'd_{tag}']:.6g}")
         differences.append(abs(model - transistor[f"d_{tag}"]))
-    print(f"density_pct = {max(differences) * 100:.4f}")
+    print(f"agreement_pct = {max(differences) * 100:.6g}")
 
     # A 320-cycle model run is mostly start-up, so the model's speed is taken
     # from one run as long as the amplitude sweep's.
     _, took = simulate(verilator, folder, "speed", SETTLE + POINTS, dc=0.0)
     model_speed = (SETTLE + POINTS) / took
-    transistor_speed = transistor_cycles / elapsed
+    transistor_speed = len(DENSITY_INPUTS) * transistor_density.RISES / elapsed
     print(f"model_cycles_per_s = {model_speed:.4g}")
     print(f"transistor_cycles_per_s = {transistor_speed:.4g}")
     print(f"speed_ratio = {model_speed / transistor_speed:.4g}")
@@ -439,7 +479,7 @@ def agreement_bench(folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["model", "agreement"])
+    parser.add_argument("bench", choices=["model", "density"])
     args = parser.parse_args()
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
@@ -454,7 +494,7 @@ def main():
         if args.bench == "model":
             model_bench(folder)
         else:
-            agreement_bench(folder)
+            density_bench(folder)
         report_cpu()
     except (BenchError, MeasureError) as error:
         print(f"model_bench {args.bench}: {error}", file=sys.stderr)

@@ -53,6 +53,10 @@ def transistor_view(folder):
 
 LOGIC_VIEWS = {"decim_bench": "RTL, Icarus", "decim_reset": "RTL, Icarus", "decim_flow": "routed layout, OpenROAD"}
 
+# figures of the density bench (and the agreement bench of older runs) that
+# set the model against the transistors
+AGAINST = {"agreement_pct", "density_pct", "speed_ratio"}
+
 
 def figure_view(bench, name, folder):
     if bench in LOGIC_VIEWS:
@@ -60,12 +64,11 @@ def figure_view(bench, name, folder):
     view = transistor_view(folder)
     if bench == "model":
         return "model"
-    if bench == "agreement":
+    if bench in ("density", "agreement"):
         if name.startswith("model_"):
             return "model"
-        if name.startswith("transistor_"):
-            return view
-        return f"model against {view}"
+        if name in AGAINST:
+            return f"model against {view}"
     return view
 
 
@@ -168,7 +171,7 @@ def rows_of(config, seen=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="folder of a finished `signoff run`")
-    parser.add_argument("extra", type=Path, nargs="*", help="folders of `signoff sim` runs (model, agreement, power)")
+    parser.add_argument("extra", type=Path, nargs="*", help="folders of `signoff sim` runs (model, density, the macro's power)")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "binmod.toml")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "records")
     args = parser.parse_args(argv)

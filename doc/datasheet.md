@@ -197,24 +197,18 @@ From extracted core, pulse.ff_1v32_m40; extracted core, pulse.ss_1v08_125; extra
 
 ## Power
 
-Power at tt_1v20_27 with 0 V input, averaged over the 256 clock cycles after the first 64.
+Power from VDD and VREF, averaged over the 256 clock cycles after the first 64, at the density bench's input that draws the most of -400, 0 and +400 mV. The split by supply comes from that same run.
 
-| Supply | Power (µW) | View, run |
-|---|---|---|
-| VDD and VREF together | 11.2 | extracted core, binmod |
-| VDD | 10 | extracted core, binmod |
-| VREF | 1.23 | extracted core, binmod |
+| Corner | VDD and VREF (µW) | VDD (µW) | VREF (µW) | View, run |
+|---|---|---|---|---|
+| tt_1v20_27 | not recorded (no density run at that corner printed power_uw) |  |  |  |
+| ss_1v08_125 | not recorded (no density run at that corner printed power_uw) |  |  |  |
+| ss_1v08_m40 | not recorded (no density run at that corner printed power_uw) |  |  |  |
+| ff_1v32_m40 | not recorded (no density run at that corner printed power_uw) |  |  |  |
 
 ## Figure of merit
 
-Schreier's figure of merit, peak SNDR + 10·log10(bandwidth / power), at tt_1v20_27.
-
-| Term | Value | View, run |
-|---|---|---|
-| Peak SNDR, mean of four noise seeds (dB) | 75.69 | model, binmod |
-| Bandwidth (Hz) | 2500 | specification |
-| Power from VDD and VREF (µW) | 11.24 | extracted core, binmod |
-| Figure of merit (dB) | 159.2 | computed from the two runs above |
+not recorded (no model or density run at tt_1v20_27)
 
 ## Layout
 
