@@ -436,8 +436,8 @@ def density_bench(folder):
         elapsed += took
         power[tag] = figures
 
-        # DR23: a balanced start that did not reach the filter's nets would
-        # leave the input's charge on c1 and c2 and cost several % FS.
+        # An .ic that misses the filter's nets (a renamed label) would leave
+        # the input's charge on c1 and c2, worth several % FS in the window.
         for name in ("c1_start_mv", "c2_start_mv"):
             print(f"{name[:-3]}_{tag}_mv = {figures[name]:.4g}")
             if not power_on and abs(figures[name]) > START_LIMIT_MV:

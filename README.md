@@ -176,14 +176,13 @@ decimator-flow.md).
 ## Using it
 
 ```
-make tran                 # whole modulator on transistors, ones-density at -400, 0, +400 mV (schematic)
+make tran                 # density bench on the schematic: densities at -400, 0, +400 mV, start-up, power, model agreement
 make tran CORNER=ss_1v08_125
 make offset SEEDS=20      # comparator mismatch bench (schematic)
 make layout               # draw binmod_core, Magic's DRC count
 make extract              # density and offset again with the extracted core
 make pex                  # Magic's extraction of the core with merged fingers, which the benches simulate
 make model CORNER=ff_1v32_m40   # fit the model at a corner, SNDR against amplitude and the DC sweep
-make agreement CORNER=tt_1v20_27   # noiseless model against the transistors at -400, 0, +400 mV
 make decim                # decimator bench and reset test under Icarus, then the OpenROAD flow
 make decim-flow           # the flow alone: slack at slow and fast, route violations
 make mismatch             # density at typical with 5 fixed mismatch seeds (schematic), each seed's error

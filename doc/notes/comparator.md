@@ -513,6 +513,27 @@ ordinary .param lines of the deck.
 
 ### Planted fault
 
+The fault entry for the input NMOS at the symbol's default size is aimed at
+comparator_delay, because comp_delay runs in about 23 s of CPU a corner
+where comparator_offset reruns 20 samples. The faulted core was built in a
+scratch copy of the project (the patch applied, then `make netlist layout
+pex`), and `signoff sim signoff/binmod.toml comp_delay --corner C` was run
+at each corner on its extraction. At every corner the faulted core set LP
+high and LN low at all four decisions (+50, -5, -50 and +5 mV), so comp_delay
+found a decision that was not correct at its sampling edge, printed no
+delay_ns, and the row failed. The clean core decides all four correctly.
+
+| Corner | LP at the four decisions | comparator_delay | ngspice CPU (s) |
+|---|---|---|---|
+| tt_1v20_27 | high, high, high, high | fails, no valid decision | 22.0 |
+| ss_1v08_125 | high, high, high, high | fails, no valid decision | 21.9 |
+| ss_1v08_m40 | high, high, high, high | fails, no valid decision | 23.9 |
+| ff_1v32_m40 | high, high, high, high | fails, no valid decision | 23.5 |
+
+Without mismatch the faulted core's threshold therefore lies below -50 mV.
+The offset search on the faulted core under mismatch, which the entry used
+before, follows.
+
 With the input NMOS at the symbol's default size
 (tests/faults/comp_input_default_size.patch applied to a copy of the
 project, `make netlist layout pex` there, then `signoff sim

@@ -3,11 +3,127 @@
 spice/binmod.spice joins the four leaf cells into the modulator. The benches
 in benches/ drive it as the specification's test conditions describe: inputs
 through 1 kΩ a side at a 0.6 V common mode, the clock from a 1 ns-edge source
-through 100 Ω, VREF through 10 Ω, VDD through 1 Ω and 20 fF on BS. Every deck
-that starts at full supply sets .ic on x1p, x1n, zp, zn, outp and outn at
-0.30 V, so the filter starts balanced. The ones-density is taken by
-binmod_meas from BS at each CLK rise, with a triangular weight over the 256
-cycles after the first 64.
+through 100 Ω, VREF through 10 Ω, VDD through 1 Ω and 20 fF on BS. The
+density bench's 0 V run starts at power-on. Every other modulator run starts
+at full supply with .ic on x1p, x1n, zp, zn, outp and outn at 0.30 V, so the
+filter starts balanced. The ones-density is taken by binmod_meas from BS at
+each CLK rise, with a triangular weight over the 256 cycles after the first
+64.
+
+## Density bench
+
+The density bench gives every modulator figure of a corner from three
+transients. It is a command bench (`python3 scripts/model_bench.py
+density`) that runs benches/density.sp at -400, 0 and +400 mV, each run in a
+folder and an ngspice process of its own, one after the other on one thread,
+so signoff counts the bench as one job. The bench sets the deck's vin and
+power_on parameters for each run. It then fits the noiseless model at the
+corner from the same decks as the model bench (the loop filter's devices,
+dac_ron, loop_timing, comp_offset and comp_delay) and runs it under
+Verilator for the same 320 cycles at the same three inputs, with the same
+window and weights.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| d_m400, d_0, d_p400 | ones-density of each run | |
+| error_pct | worst error of the three against 0.5 + Vin/2 V (% FS) | function_typical, density_error |
+| error_0_pct | error of the 0 V run, which starts at power-on (% FS) | startup |
+| power_uw | VDD and VREF over the window, the highest of the three runs (µW) | power |
+| power_vdd_uw, power_vref_uw | the split of that same run (µW) | |
+| power_m400_uw, power_0_uw, power_p400_uw | each run's total (µW) | |
+| agreement_pct | worst difference between the model's and the transistors' densities (% FS) | model_agreement |
+| c1_start_m400_mv and so on | voltage across c1 and c2 at the first time point of each run | checked by the bench |
+
+### Start of each run
+
+At 0 V the run starts at power-on: VDD and VREF ramp from 0 V in 5 µs, and
+the deck sets no .ic. With both inputs at the same level the operating point
+leaves no differential charge on the filter, so this run is also the
+start-up case. At ±400 mV a power-on start would leave 109 to 150 mV across
+c1 and c2, which the loop works off only after about 150 cycles, well past
+the 64 cycles that the window discards. Those two runs start balanced, with
+.ic at 0.30 V on x1p, x1n, zp and zn (and on outp and outn). The .ic reaches
+the filter's nets through those names, so the drawn filter must keep them
+as labels. The bench reads the voltage across c1 (x1p - x1n) and c2 (zp -
+zn) at the first time point of each run, and fails when a balanced run
+starts with more than 2 mV on either. A label that went missing would show
+up there rather than as a few % FS of density error.
+
+At tt_1v20_27 (the run below) the check reads:
+
+| Run | Start | c1 (mV) | c2 (mV) |
+|---|---|---|---|
+| -400 mV | balanced | 5.6e-14 | 0 |
+| 0 V | power-on | -3.1e-7 | -1.4e-6 |
+| +400 mV | balanced | 2.2e-13 | 0 |
+
+### Results at tt_1v20_27
+
+From `signoff sim signoff/binmod.toml density --corner tt_1v20_27 --out
+build/signoff/density_tt`, with the extracted core and the schematics of the
+other leaves. The model was fitted at the same corner in the same run.
+
+| Figure | Value | View |
+|---|---|---|
+| d_m400, d_0, d_p400 | 0.30045, 0.50000, 0.69913 | extracted core |
+| error_pct | 0.087 % FS | extracted core |
+| error_0_pct | 0.000 % FS | extracted core |
+| power_uw (the 0 V run) | 11.78 µW (VDD 10.51, VREF 1.26) | extracted core |
+| power at -400 mV and +400 mV | 11.24 and 11.28 µW | extracted core |
+| model d_m400, d_0, d_p400 | 0.30014, 0.50000, 0.69973 | model |
+| agreement_pct | 0.061 % FS | model against extracted core |
+| speed | 488,200 model cycles a second against 0.99 on transistors | model, extracted core |
+
+Every row that reads the bench is met with wide margin. The 0 V run draws
+the most because its loop settles into the 1100 pattern (127 changes of BS
+in the 256 cycles of the window, against 81 and 86 at -400 and +400 mV).
+The former power deck started balanced at 0 V and gave 11.24 µW in CI's run
+of f909abc. The macro's power deck, which still starts balanced at 0 V, saw
+an irregular pattern with 102 changes (below).
+
+### CPU
+
+The same run took 17 min 17 s of wall time and 1,039 s of CPU (user and
+system of the whole command, GNU time) on this eight-core machine, shared
+with other work and with the macro's power deck beside the first two
+transients. `python3 scripts/cpu_table.py build/signoff/density_tt` counts
+17.24 min, all but the loop filter's fixture deck.
+
+| Part | CPU (s) |
+|---|---|
+| density_m400 | 332.0 |
+| density_0 | 321.3 |
+| density_p400 | 315.4 |
+| comp_offset (fit) | 28.6 |
+| comp_delay (fit) | 22.0 |
+| loop_timing (fit) | 6.8 |
+| dac_ron (fit) | 0.2 |
+| Verilator and the model runs (command_cpu_s) | 8 |
+
+One transient costs 315 to 332 s (5.3 to 5.5 min) here, so a corner costs
+about 3.2 transients. For the same rows CI ran eight transients at
+tt_1v20_27 (three in density, one each in startup and power, three in
+agreement), 44.9 min in the CPU table of CI's run below, and the
+configuration now runs 12 modulator transients for these rows where it ran
+29.
+
+### The macro's power deck
+
+benches/power.sp runs under signoff/binmod_macro.toml, one transient at 0 V
+with the balanced start, and its post step (`python3 -m binmod_meas
+density_0`) prints the run's own ones-density. The project's row
+density_error_0 holds that error within 0.25 % FS, so that a clock or Q edge
+coupled onto x2 by the macro's wiring shows. The macro is still a
+schematic, so both its rows stand on signoff/pending. `signoff sim
+signoff/binmod_macro.toml power --corner tt_1v20_27 --out
+build/signoff/macro_power` (every leaf from its schematic) gave:
+
+| Figure | Value |
+|---|---|
+| power_uw | 8.07 µW (VDD 6.82, VREF 1.25) |
+| d_0 | 0.50006 |
+| error_0_pct | 0.006 % FS |
+| ngspice CPU | 296 s, 4 min 57 s of wall time |
 
 ## Results with the extracted core
 
@@ -128,7 +244,7 @@ leaves exactly those gaps. It does not see:
 - the model bench's fixture deck for the loop filter's devices, which it
   writes itself.
 
-The model and agreement benches substitute $ROOT in the decks they copy, so
+The model and density benches substitute $ROOT in the decks they copy, so
 those decks record their own CPU in folders of their own below the bench,
 and the bench prints the rest of its children's CPU (Verilator, Icarus and
 the model runs) as command_cpu_s. The decimator flow prints its children's
