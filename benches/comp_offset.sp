@@ -30,9 +30,10 @@ cqb qb 0 5f
 vref_dd ref_dd 0 {vdd}
 
 * Search range and resolution. 14 bits over +-300 mV leave a bracket of
-* 37 uV. The coarse trials narrow it to 4.7 mV, and the fine searches start
-* from that bracket widened by the guard on each side.
-.param search_range=0.3 search_bits=14 coarse_bits=7 guard=10m
+* 37 uV. The coarse trials, a decision each, narrow it to 0.29 mV, and the
+* fine searches, two decisions a trial, start from that bracket widened by
+* the guard on each side, 30 codes in all.
+.param search_range=0.3 search_bits=14 coarse_bits=11 guard=0.4m
 .csparam range={search_range}
 .csparam bits={search_bits}
 .csparam coarse_bits={coarse_bits}
@@ -54,8 +55,9 @@ set start_misses = 0
 
 * coarse, both thresholds at once
 * The latch's state before the first decision is not known, so a coarse
-* trial can err by half the hysteresis. The guard covers the 6 to 9 mV of
-* hysteresis that a core with a minimum input NMOS shows.
+* trial can err by half the hysteresis, which is under 40 uV on the drawn
+* core. A core with more hysteresis than twice the guard (6 to 9 mV with a
+* minimum input NMOS) misses the window and pays for the second pass below.
 set low_code = 0
 set high_code = $top_code
 repeat $coarse_count

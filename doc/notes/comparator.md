@@ -403,13 +403,14 @@ the next. The core is driven through 30 kΩ a side at 0.30 V, as in the other
 comparator benches, and the search runs on whole codes of 2 · 300 mV / 2^14
 = 37 µV, because ngspice's shell variables hold only six digits.
 
-1. Seven coarse trials narrow ±300 mV to a 4.7 mV bracket. Each one is a
-   125 ns transient with the input at the trial level from the operating
-   point on, and it reads the first decision at 100 ns. The latch state
-   before that decision is not known, so a coarse decision can be wrong by
-   half the hysteresis, which is far below the 10 mV guard.
+1. Eleven coarse trials narrow ±300 mV to a 0.29 mV bracket (8 codes).
+   Each one is a 125 ns transient with the input at the trial level from the
+   operating point on, and it reads the first decision at 100 ns. The latch
+   state before that decision is not known, so a coarse decision can be
+   wrong by half the hysteresis, which is below 40 µV on the drawn core and
+   far below the 0.4 mV guard.
 2. Two fine searches then start from the coarse bracket widened by the guard
-   on each side. In the rising search every trial follows a low decision,
+   on each side, 30 codes, so each takes five trials. In the rising search every trial follows a low decision,
    and in the falling search a high one: the input starts 30 mV below (or
    above) the bracket, the comparator decides at 100 ns, and the input then
    steps to the trial level at 120 ns and settles for about ten time
@@ -428,12 +429,65 @@ the bench has no may_fail.
 |---|---|---|
 | search_range | 0.3 V | half the input range searched |
 | search_bits | 14 | codes over the range, 2^14 |
-| coarse_bits | 7 | coarse trials, shared by both thresholds |
-| guard | 10 mV | widening of the coarse bracket on each side |
+| coarse_bits | 11 | coarse trials, shared by both thresholds |
+| guard | 0.4 mV | widening of the coarse bracket on each side |
 
 Note that ngspice fixes the count of a repeat loop when it reads the loop
 around it, so a count set inside a foreach is lost. The fine passes allow
 the full 14 trials and skip them once the bracket is one code wide.
+
+### Fewer trials
+
+The search first ran with 7 coarse trials and a 10 mV guard, which left a
+fine window of 676 codes and ten fine trials a side. Each fine trial costs
+about 1.7 s of CPU and each coarse trial about 1.0 s, because every trial
+pays for its own operating point and the fine trial takes two decisions. On
+the drawn core the hysteresis stays below 40 µV, so the coarse bracket can
+be trusted to a far smaller guard. With 11 coarse trials and a 0.4 mV guard
+the window is 30 codes and five fine trials a side are enough. The
+resolution is unchanged (14 bits, 37 µV), and a threshold found outside the
+window still sends the search to the range's end.
+
+Both decks were run on the same 20 seeds on the extracted core (`signoff
+sim signoff/binmod.toml comp_offset --corner tt_1v20_27 --samples 20 -j 2`,
+first with the old deck into build/signoff/offset_old, then with the new one
+into build/signoff/offset_new). Every seed gave exactly the same offset and
+the same hysteresis, and no search left its window. Offsets in mV:
+
+| Seed | 7 coarse, 10 mV guard | 11 coarse, 0.4 mV guard | Hysteresis (both) |
+|---|---|---|---|
+| 1 | +0.0549 | +0.0549 | 0 |
+| 2 | +1.8127 | +1.8127 | 0 |
+| 3 | -0.1648 | -0.1648 | 0 |
+| 4 | +1.4648 | +1.4648 | 0.037 |
+| 5 | +0.1831 | +0.1831 | 0.037 |
+| 6 | -0.3113 | -0.3113 | 0 |
+| 7 | +1.5564 | +1.5564 | 0 |
+| 8 | +1.1353 | +1.1353 | 0.037 |
+| 9 | -0.5859 | -0.5859 | 0.037 |
+| 10 | -1.7578 | -1.7578 | 0.037 |
+| 11 | +0.1831 | +0.1831 | 0.037 |
+| 12 | -0.8423 | -0.8423 | 0.037 |
+| 13 | +1.2268 | +1.2268 | 0 |
+| 14 | 0.0000 | 0.0000 | 0.037 |
+| 15 | +0.3845 | +0.3845 | 0 |
+| 16 | +0.3662 | +0.3662 | 0.037 |
+| 17 | +1.8494 | +1.8494 | 0 |
+| 18 | -1.4282 | -1.4282 | 0.037 |
+| 19 | -0.0732 | -0.0732 | 0.037 |
+| 20 | +0.4211 | +0.4211 | 0 |
+| Sigma | 1.011 | 1.011 | |
+
+| Deck | ngspice CPU a sample (s) | cpu_table, 20 samples (min) | GNU time, whole command | Wall time |
+|---|---|---|---|---|
+| 7 coarse, 10 mV guard | 37.7 to 47.1, mean 41.4 | 13.80 | 834.8 s | 7 min 05 s |
+| 11 coarse, 0.4 mV guard | 26.2 to 29.5, mean 28.1 | 9.37 | 568.1 s | 4 min 47 s |
+
+The new deck saves a third of the search's CPU, about 4.4 min over the 20
+samples of a CI run. Both runs shared the machine with other work, and the
+30 s a sample recorded below was measured on the core before the self-timed
+pulse. The density bench at tt_1v20_27 (modulator notes) fitted its model with the new
+deck, 0.128 mV without mismatch in 28.6 s.
 
 ### Search against ramps
 
@@ -552,10 +606,11 @@ as above).
 With a 3 mV guard, three of the first five faulted samples found their
 thresholds outside the window, because a coarse decision after an unknown
 state erred by up to half that hysteresis, and their searches ran again up
-to the range's end at 46 to 50 s a sample. The guard is now 10 mV, which
-costs one fine trial a side, about 3 s a sample on the clean core, and no
-faulted sample needed the second pass. The offsets on the clean core were
-the same with either guard.
+to the range's end at 46 to 50 s a sample. A 10 mV guard then let every
+faulted sample through without the second pass. The search now runs with a
+0.4 mV guard (fewer trials, above), so a core with that much hysteresis
+takes the second pass again. It still finds its thresholds, at a higher
+cost, and the fault is no longer aimed at this row.
 
 ## Noise estimate
 
