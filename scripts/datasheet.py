@@ -115,6 +115,7 @@ class Records:
         self.share = read_csv(folder / "offset_share.csv",
                               ["group", "devices", "seeds", "runs", "sigma_mv", "mean_mv", "share_pct", "view"])
         self.samples = read_csv(folder / "offset_share_samples.csv", ["group", "seed", "offset_mv"])
+        self.macro = read_csv(folder / "macro.csv", ["pin", "layer", "x0", "y0", "x1", "y1"])
 
     def figure(self, bench, name, where):
         """The value printed last under a name, from the earliest run in run.txt that has it."""
@@ -443,9 +444,9 @@ def pulse(records):
 def merit(records):
     """Schreier's figure of merit at typical: peak SNDR plus 10 log10 of the band over the power."""
     sndr = records.figure("model", "sndr_peak_db", "tt_1v20_27")
-    power_uw = records.figure("density", "power_uw", "tt_1v20_27")
+    power_uw = records.figure("power", "power_uw", "tt_1v20_27")
     if not sndr or not power_uw:
-        return missing("no model or density run at tt_1v20_27")
+        return missing("no model run or power run of the macro at tt_1v20_27")
     band = 2500.0
     value = sndr["number"] + 10 * math.log10(band / (power_uw["number"] * 1e-6))
     return "\n\n".join([
@@ -520,6 +521,48 @@ def power(records):
     ])
 
 
+def edge(x0, y0, x1, y1, width, height):
+    if x0 <= 0:
+        return "west"
+    if x1 >= width:
+        return "east"
+    if y0 <= 0:
+        return "south"
+    if y1 >= height:
+        return "north"
+    return "inside"
+
+
+def macro(records):
+    """The drawn macro: its size and pins from the LEF, its power and 0 V error from the power run."""
+    if records.macro is None:
+        return "The macro's size and pins are " + missing("doc/records/macro.csv is missing") + "."
+    size = records.macro[0]
+    width, height = number(size["x1"], "macro.csv SIZE"), number(size["y1"], "macro.csv SIZE")
+    rows = []
+    for item in records.macro[1:]:
+        x0, y0, x1, y1 = (number(item[key], f"macro.csv {item['pin']}") for key in ("x0", "y0", "x1", "y1"))
+        rows.append((item["pin"], edge(x0, y0, x1, y1, width, height), item["layer"],
+                     f"{x0:.2f}, {y0:.2f}", f"{x1 - x0:.2f} x {y1 - y0:.2f}"))
+    figures = []
+    for name, label in (("power_uw", "Power from VDD and VREF at 0 V (µW)"),
+                        ("error_0_pct", "Ones-density error at 0 V (% FS)")):
+        hit = records.figure("power", name, "tt_1v20_27")
+        figures.append((label, fmt(hit["number"], 4) if hit else missing("no power run of the macro"),
+                        f"{hit['view']}, {hit['run']}" if hit else ""))
+    return "\n\n".join([
+        f"The macro is {width:.1f} by {height:.1f} µm, {width * height * 1e-6:.4f} mm². "
+        "layout/binmod.tcl places the four drawn leaves under the loop filter and wires them, and "
+        "Magic writes the LEF abstract (build/binmod.lef), whose pins are these rectangles on the edge. "
+        "Places are the lower-left corners in µm from the macro's lower-left corner.",
+        table(["Pin", "Edge", "Layer", "Place (µm)", "Size (µm)"], rows),
+        "At tt_1v20_27 the macro's own configuration runs one transient at 0 V on its merged-finger "
+        "extraction, wires between the leaves included.",
+        table(["Figure", "Value", "View, run"], figures),
+        "![binmod macro layout](binmod_layout.png)",
+    ])
+
+
 def layout():
     return ("binmod_core as drawn by layout/binmod_core.tcl, 140.9 by 21.8 µm. The input pairs are "
             "common-centroid with dummies.\n\n![binmod_core layout](binmod_core_layout.png)")
@@ -546,6 +589,7 @@ def build(records_folder, document, figures):
         "## Evaluate pulse\n\n" + pulse(records),
         "## Power\n\n" + power(records),
         "## Figure of merit\n\n" + merit(records),
+        "## Macro\n\n" + macro(records),
         "## Layout\n\n" + layout(),
     ]
     document.write_text("\n\n".join(sections) + "\n")

@@ -21,7 +21,7 @@ from binmod_meas.figures import figures as printed_figures  # noqa: E402
 LOGS = ("run.log", "post.log", "command.log")
 MODEL_FILES = ("sndr.csv", "dc_sweep.csv")
 MODEL_OPTIONAL = ("peak_spectrum.csv", "summary.txt")
-EXTRACTED = re.compile(r"^\*.*\bextracted by (magic|the project)\b", re.I | re.M)
+EXTRACTED = re.compile(r"^\*\s*(\w+), extracted by (?:magic|the project)\b", re.I | re.M)
 
 
 class RecordError(Exception):
@@ -44,13 +44,23 @@ def need(path):
 
 
 def transistor_view(folder):
-    """Extracted core when the run's cells hold Magic's extraction of binmod_core, else schematic."""
+    """What the run simulated: the extracted macro, the extracted leaves (naming any
+    schematic one), or the schematic."""
     cells = folder / "cells.spice"
     if not cells.is_file():
         return "schematic"
-    return "extracted core" if EXTRACTED.search(cells.read_text(errors="replace")) else "schematic"
+    extracted = set(EXTRACTED.findall(cells.read_text(errors="replace")))
+    if "binmod" in extracted:
+        return "extracted macro"
+    if not extracted:
+        return "schematic"
+    schematic = sorted(set(LEAVES) - extracted)
+    if not schematic:
+        return "extracted leaves"
+    return "extracted " + ", ".join(sorted(extracted)) + "; schematic " + ", ".join(schematic)
 
 
+LEAVES = ("binmod_core", "binmod_lf", "binmod_dac", "binmod_clkbuf")
 LOGIC_VIEWS = {"decim_bench": "RTL, Icarus", "decim_reset": "RTL, Icarus", "decim_flow": "routed layout, OpenROAD"}
 
 # figures of the density bench (and the agreement bench of older runs) that
@@ -139,8 +149,32 @@ def inputs_changed(report):
     return changed
 
 
-def git(*args):
-    result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+def lef_rows(path):
+    """The macro's size and each pin's rectangle from Magic's LEF abstract."""
+    rows, pin, layer = [], None, None
+    for line in path.read_text().splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "SIZE":
+            rows.append(["SIZE", "", "0", "0", words[1], words[3]])
+        elif words[0] == "PIN":
+            pin = words[1]
+        elif words[0] == "LAYER" and pin:
+            layer = words[1]
+        elif words[0] == "RECT" and pin:
+            rows.append([pin, layer, *words[1:5]])
+        elif words[0] == "END" and len(words) > 1 and words[1] == pin:
+            pin = None
+        elif words[0] == "OBS":
+            break
+    if not rows or rows[0][0] != "SIZE":
+        raise RecordError(f"{path} has no SIZE line")
+    return rows
+
+
+def git(*args, where=ROOT):
+    result = subprocess.run(["git", *args], cwd=where, capture_output=True, text=True)
     if result.returncode != 0:
         raise RecordError(f"git {' '.join(args)}: {result.stderr.strip()}")
     return result.stdout.rstrip("\n")
@@ -202,9 +236,11 @@ def main(argv=None):
         figure_rows.extend(found)
     spec_rows = rows_of(args.config)
 
-    # the project's state before anything here is rewritten
-    commit = git("rev-parse", "--short=12", "HEAD")
-    dirty = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
+    # The commit is that of the checkout the signoff run was made in, which
+    # can be a fresh clone beside this one.
+    checkout = Path(git("rev-parse", "--show-toplevel", where=args.run.resolve()))
+    commit = git("rev-parse", "--short=12", "HEAD", where=checkout)
+    dirty = [line for line in git("status", "--porcelain", "--untracked-files=no", where=checkout).splitlines()
              if not line[3:].startswith("doc/")]
 
     # a fresh records folder, keeping the offset study's own files
@@ -238,6 +274,17 @@ def main(argv=None):
         writer.writerow(["row", "about", "figure", "min", "max", "unit", "stretch"])
         writer.writerows(spec_rows)
 
+    # the macro's abstract as the run's checkout drew it
+    lef = checkout / "build" / "binmod.lef"
+    if lef.is_file():
+        with (out / "macro.csv").open("w", newline="") as handle:
+            handle.write(generated(shown(lef)))
+            writer = csv.writer(handle, lineterminator="\n")
+            writer.writerow(["pin", "layer", "x0", "y0", "x1", "y1"])
+            writer.writerows(lef_rows(lef))
+    else:
+        (out / "macro.csv").unlink(missing_ok=True)
+
     now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [generated("the run folders below").rstrip("\n"),
              "# table.md and values.csv are the first run's, copied unchanged, and runs/ holds the others'",
@@ -250,6 +297,8 @@ def main(argv=None):
             lines.append(f"changed_since = {label} | {' '.join(changed)}")
     for item in missing:
         lines.append(f"model_missing = {item}")
+    if not lef.is_file():
+        lines.append(f"macro_missing = {shown(lef)}")
     (out / "run.txt").write_text("\n".join(lines) + "\n")
 
     print(f"recorded {len(runs)} runs, {len(figure_rows)} figures, model corners: {' '.join(corners) or 'none'}")

@@ -1,7 +1,9 @@
 """The datasheet from a small set of records."""
 
 import json
+import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -45,6 +47,20 @@ def test_recorded_figures_appear(records):
     assert "| 74.6 | tt_1v20_27 | model | met | model_x_tt_1v20_27 |" in results
     assert "| tt_1v20_27 | +400 | 0.69913 | -0.087 | extracted core | binmod |" in section(text, "DC transfer")
     assert (records.parent / "doc" / "datasheet" / "sndr.png").stat().st_size < 60_000
+
+
+def test_macro_size_and_pins(records):
+    code, text = build(records)
+    assert code == 0
+    macro = section(text, "Macro")
+    assert "The macro is 304.1 by 333.2 µm, 0.1014 mm²." in macro
+    assert "| VINP | east | Metal3 | 303.64, 15.80 | 0.50 x 0.40 |" in macro
+    assert "| CLK | west | Metal3 | 0.00, 8.40 | 0.50 x 0.50 |" in macro
+    assert "| BS | south | Metal4 | 180.46, 0.00 | 0.40 x 0.50 |" in macro
+    (records / "macro.csv").unlink()
+    code, text = build(records)
+    assert code == 0
+    assert "not recorded (doc/records/macro.csv is missing)" in section(text, "Macro")
 
 
 def test_missing_records_say_not_recorded(records):
@@ -113,8 +129,21 @@ def test_record_fails_without_report(tmp_path, capsys):
     assert not (tmp_path / "records").exists()
 
 
+def checkout(folder):
+    """A one-commit git checkout at folder, as a clone that a run was made in."""
+    env = {"GIT_AUTHOR_NAME": "ci", "GIT_AUTHOR_EMAIL": "ci@localhost", "GIT_COMMITTER_NAME": "ci",
+           "GIT_COMMITTER_EMAIL": "ci@localhost", "HOME": str(folder), "PATH": os.environ["PATH"]}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "README.md").write_text("clone\n")
+    for args in (["init", "-q"], ["add", "README.md"], ["commit", "-q", "-m", "clone"]):
+        subprocess.run(["git", *args], cwd=folder, env=env, check=True)
+    return subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=folder, env=env,
+                          capture_output=True, text=True, check=True).stdout.strip()
+
+
 def test_record_copies_a_run(tmp_path):
-    run = tmp_path / "binmod"
+    commit = checkout(tmp_path / "clone")
+    run = tmp_path / "clone" / "build" / "signoff" / "binmod"
     bench = run / "spec" / "density" / "tt_1v20_27"
     deck = bench / "density_0"
     deck.mkdir(parents=True)
@@ -135,3 +164,18 @@ def test_record_copies_a_run(tmp_path):
                          "density,tt_1v20_27,agreement_pct,0.03,model against schematic,binmod",
                          "density/density_0,tt_1v20_27,power_avg,2.12e-05,schematic,binmod"]
     assert "| signoff run | SIGNOFF OPEN |" in (out / "run.txt").read_text()
+    assert f"commit = {commit}\n" in (out / "run.txt").read_text()
+
+
+def test_record_names_what_was_extracted(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    cells = folder / "cells.spice"
+    assert record_runs.transistor_view(folder) == "schematic"
+    cells.write_text("* The cells of bench density\n* binmod_core, extracted by the project\n")
+    assert record_runs.transistor_view(folder) == \
+        "extracted binmod_core; schematic binmod_clkbuf, binmod_dac, binmod_lf"
+    cells.write_text("".join(f"* {leaf}, extracted by Magic\n" for leaf in record_runs.LEAVES))
+    assert record_runs.transistor_view(folder) == "extracted leaves"
+    cells.write_text("* The cells of bench power\n* binmod, extracted by the project\n")
+    assert record_runs.transistor_view(folder) == "extracted macro"

@@ -208,7 +208,18 @@ Power from VDD and VREF, averaged over the 256 clock cycles after the first 64, 
 
 ## Figure of merit
 
-not recorded (no model or density run at tt_1v20_27)
+Schreier's figure of merit, peak SNDR + 10·log10(bandwidth / power), at tt_1v20_27.
+
+| Term | Value | View, run |
+|---|---|---|
+| Peak SNDR, mean of four noise seeds (dB) | 75.69 | model, binmod |
+| Bandwidth (Hz) | 2500 | specification |
+| Power from VDD and VREF (µW) | 11.24 | extracted core, binmod |
+| Figure of merit (dB) | 159.2 | computed from the two runs above |
+
+## Macro
+
+The macro's size and pins are not recorded (doc/records/macro.csv is missing).
 
 ## Layout
 
