@@ -15,7 +15,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 
-.PHONY: all netlist layout pex tran offset extract model mismatch crossings offset-share record datasheet decim decim-flow test rules check clean
+.PHONY: all netlist leaves leaves-pex layout pex tran offset extract model mismatch crossings offset-share record datasheet decim decim-flow test rules check clean
 
 all: netlist
 
@@ -46,11 +46,19 @@ DRAWN := binmod_core binmod_dac binmod_clkbuf binmod_lf
 GDSES := $(DRAWN:%=build/%.gds)
 PEXES := $(DRAWN:%=build/%.pex.spice)
 
-layout: $(GDSES) build/binmod.gds
-	@status=0; for cell in $(DRAWN) binmod; do \
+# leaves and leaves-pex build what signoff/binmod.toml simulates, which a
+# planted fault in a leaf rebuilds without the macro.
+leaves: $(GDSES)
+	@status=0; for cell in $(DRAWN); do \
 	  grep -E "^($$cell:|Magic DRC)" build/layout.$$cell.log; \
 	  grep -q '^Magic DRC errors: 0$$' build/layout.$$cell.log || { echo "Magic DRC errors in $$cell, see build/layout.$$cell.log"; status=1; }; \
 	done; exit $$status
+
+leaves-pex: $(PEXES)
+
+layout: leaves build/binmod.gds
+	@grep -E "^(binmod:|Magic DRC|MIM.e)" build/layout.binmod.log; \
+	grep -q '^Magic DRC errors: 0$$' build/layout.binmod.log || { echo "Magic DRC errors in binmod, see build/layout.binmod.log"; exit 1; }
 
 build/%.gds: layout/%.tcl layout/common.tcl build/%.spice scripts/add_extblock.py
 	@mkdir -p build
@@ -69,16 +77,18 @@ build/binmod.lef: build/binmod.gds
 # the fingers of each device merged into one instance of m copies, which
 # simulates three times faster and gives the same delay and power (layout
 # notes).
-pex: $(PEXES) build/binmod.pex.spice
+pex: leaves-pex build/binmod.pex.spice
 
 build/binmod.pex.spice: build/binmod.gds build/binmod.spice scripts/merge_fingers.py
 	signoff extract $(MACRO_CONFIG) binmod -D extracted=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/binmod.spice $@
 
-# The filter has no MOS to merge, so its file is Magic's extraction as it is.
-build/binmod_lf.pex.spice: build/binmod_lf.gds build/binmod_lf.spice
+# The filter has no MOS to merge. Its coupling capacitors under 1 fF go onto
+# VSS, which keeps each net's load and makes a modulator transient about 1.5
+# times faster (modulator notes, CPU time).
+build/binmod_lf.pex.spice: build/binmod_lf.gds build/binmod_lf.spice scripts/fold_caps.py
 	signoff extract signoff/binmod_lf.toml binmod_lf
-	cp build/extracted/binmod_lf.spice $@
+	$(PYTHON) scripts/fold_caps.py build/extracted/binmod_lf.spice $@
 
 build/%.pex.spice: build/%.gds build/%.spice scripts/merge_fingers.py
 	signoff extract signoff/$*.toml $*

@@ -150,6 +150,12 @@ place binmod_core $core_x [expr {$row_y - [rail_base binmod_core]}]
 set dac_x [expr {$core_x + [width_of binmod_core] + $q_gap}]
 place binmod_dac $dac_x [expr {$row_y - [rail_base binmod_dac]}]
 
+# the middle of a leaf's port label in macro coordinates
+proc middle_y {leaf name} {
+    lassign [pin $leaf $name] x0 y0 x1 y1
+    return [expr {($y0 + $y1) / 2.0}]
+}
+
 # core coordinates to macro coordinates
 lassign [dict get $origin binmod_core] core_dx core_dy
 proc core {x y} {
@@ -164,16 +170,17 @@ proc core {x y} {
 # where the core has no Metal4 above y = 11.64. The track that runs farthest
 # east lies highest, so no two of them cross.
 set gap_x [expr {$clkbuf_x + [width_of binmod_clkbuf]}]
-set taps {DONE {0.7 -40.0 13.5 9.96} CKE {1.5 -50.0 12.9 8.43} CKL {2.3 -57.6 12.3 8.43}}
+set taps {DONE {0.7 -40.0 13.5} CKE {1.5 -50.0 12.9} CKL {2.3 -57.6 12.3}}
 dict for {net tap} $taps {
-    lassign $tap column tap_x track_y core_y
+    lassign $tap column tap_x track_y
+    set core_y [middle_y binmod_core $net]
     lassign [pin binmod_clkbuf $net] x0 y0 x1 y1
     set y [expr {($y0 + $y1) / 2.0}]
     set x [expr {$gap_x + $column}]
     wire m3 0.5 $x0 $y $x $y
     cut 3 $x $y
     lassign [core $tap_x $track_y] east high
-    lassign [core $tap_x $core_y] - low
+    set low $core_y
     wire m4 0.3 $x $y $x $high $east $high $east $low
     via 3 $east $low 0.15 0.15
 }
@@ -186,8 +193,9 @@ dict for {net tap} $taps {
 set core_east [expr {$dac_x - $q_gap}]
 set q_x [expr {$core_east + 0.8}]
 set qb_x [expr {$core_east + 1.7}]
-foreach {net column track_end track_y} [list Q $q_x 67.76 13.02 QB $qb_x 69.275 8.43] {
-    lassign [core $track_end $track_y] x y
+foreach {net column} [list Q $q_x QB $qb_x] {
+    lassign [pin binmod_core $net] - - x
+    set y [middle_y binmod_core $net]
     wire m3 0.3 $x $y $column $y
     cut 3 $column $y
     lassign [pin binmod_dac $net] x0 y0 x1 y1
@@ -213,9 +221,9 @@ set lf_bottom [lindex [pin binmod_lf VSS] 1]
 set land_y [expr {$lf_bottom - 0.7}]
 set plate_top [expr {$lf_bottom - 1.4}]
 lassign [core 0 5.9] - plate_bottom
-foreach {net track_y side} {OUTP 3.4 -1 OUTN 4.93 1} {
+foreach {net port side} {OUTP INP -1 OUTN INN 1} {
     set x [expr {$center + 1.2 * $side}]
-    lassign [core 0 $track_y] - y
+    set y [middle_y binmod_core $port]
     via 3 $x $y 0.15 0.15
     rect m4 [expr {$x - 0.105}] [expr {$y - 0.35}] [expr {$x + 0.105}] [expr {$y + 0.35}]
     rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]

@@ -113,17 +113,57 @@ benches/power.sp runs under signoff/binmod_macro.toml, one transient at 0 V
 with the balanced start, and its post step (`python3 -m binmod_meas
 density_0`) prints the run's own ones-density. The project's row
 density_error_0 holds that error within 0.25 % FS, so that a clock or Q edge
-coupled onto x2 by the macro's wiring shows. The macro is still a
-schematic, so both its rows stand on signoff/pending. `signoff sim
-signoff/binmod_macro.toml power --corner tt_1v20_27 --out
-build/signoff/macro_power` (every leaf from its schematic) gave:
+coupled onto x2 by the macro's wiring shows. The macro signs off on Magic's
+extraction of the whole drawn macro with each MOS's fingers merged, every
+coupling capacitor of the filter and of the wires between the leaves kept.
 
-| Figure | Value |
+| Figure | Schematic macro | Extracted macro |
+|---|---|---|
+| power_uw | 8.07 µW (VDD 6.82, VREF 1.25) | 12.64 µW (VDD 11.08, VREF 1.56) |
+| d_0 | 0.50006 | 0.5 |
+| error_0_pct | 0.006 % FS | 0 % FS |
+| CPU | 296 s (ngspice) | 814 s (GNU time, whole command) |
+
+Both are `signoff sim signoff/binmod_macro.toml power --corner tt_1v20_27`,
+the schematic one before the macro was drawn and the extracted one at
+c80f205, on this eight-core machine with other simulations beside it. The
+extracted macro's power is 0.86 µW over the leaves' own extraction in the
+density bench (11.78 µW at 0 V, schematic filter, DAC and clock buffer),
+about the wires between the leaves and the drawn DAC and clock buffer.
+
+### CPU of the drawn filter
+
+With every leaf extracted, a modulator transient took about 2.4 times as
+long as with the schematic filter of ten devices. To see why, the power
+deck's first 20 µs (40 cycles) ran on its own at tt_1v20_27 with each
+variant of the filter below, every other leaf extracted as in binmod.toml,
+one ngspice thread each, four at a time (GNU time, user and system):
+
+| Filter | CPU for 20 µs (s) |
 |---|---|
-| power_uw | 8.07 µW (VDD 6.82, VREF 1.25) |
-| d_0 | 0.50006 |
-| error_0_pct | 0.006 % FS |
-| ngspice CPU | 296 s, 4 min 57 s of wall time |
+| The schematic of ten rppd devices, before the filter was drawn | 40.3 |
+| The schematic of 150 unit strips | 53.5 |
+| Magic's extraction, 150 strips and 2,253 capacitors | 96.0 |
+| The same with capacitors under 0.1 fF dropped | 70.3 |
+| The same with capacitors under 1 fF dropped | 65.8 |
+| The same with capacitors under 1 fF moved onto VSS at both nets | 63.2 |
+| The same with every capacitor on an inner net moved onto VSS | 60.7 |
+| The whole extracted macro, every capacitor kept | 100.2 |
+
+The 150 strips cost about 13 s over ten devices (each rppd is an r3_cmc
+instance with a thermal node), and the couplings between the strips' joints
+cost 35 s more. Those couplings are 0.1 to 1 fF each between nets that sit
+near 0.3 V with slow signals. The filter's extraction in binmod.toml is
+therefore Magic's with every capacitor under 1 fF moved onto VSS at both of
+its nets and every net's capacitance to VSS joined into one
+(scripts/fold_caps.py, `make pex`). It keeps each net's load, so it holds
+all of Magic's capacitance, and drops only couplings under 1 fF. A
+transient then costs about 1.6 times what it cost with the ten-device
+schematic filter. Longer unit strips (120 kΩ, five a role and side) would
+take about 100 of the 150 strips away, worth about 10 s of the 63 s above,
+but they would not fit the row under the capacitors without bends, and the
+filter was not redrawn for it. The macro keeps every capacitor, because its
+own 0 V row is there to see small couplings onto x2.
 
 ## Results with the extracted core
 
