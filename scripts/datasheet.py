@@ -220,9 +220,12 @@ def figure_conditions(records):
         "moves VDD from 1.08 to 1.32 V at -40 and 125 °C within each corner.",
         table(["Corner", "MOS", "VDD (V)", "Temperature (°C)", "Resistors and capacitors"], corners),
         "Each figure names its view. A model figure comes from the real-number model, fitted at "
-        "its corner from the comparator and loop-filter benches. An extracted-core figure "
-        "simulates binmod_core from its extracted layout (capacitance only) with the schematics "
-        "of the other blocks. A schematic figure simulates every block from its schematic. "
+        "its corner from the comparator and loop-filter benches. An extracted-leaves figure "
+        "simulates each of the four drawn leaves from its extracted layout (capacitance only), "
+        "joined by the hand-written netlist, and a figure that names some leaves simulates "
+        "those that its bench uses. An extracted-macro figure simulates the whole drawn macro "
+        "from its extraction, the wires between the leaves included. A schematic figure "
+        "simulates every block from its schematic. "
         "Comparator and resistor noise are .noise estimates, because ngspice has no periodic "
         "noise analysis.",
     ]

@@ -44,23 +44,27 @@ def need(path):
 
 
 def transistor_view(folder):
-    """What the run simulated: the extracted macro, the extracted leaves (naming any
+    """What the run simulated: the extracted macro, its extracted leaves (naming any
     schematic one), or the schematic."""
     cells = folder / "cells.spice"
     if not cells.is_file():
         return "schematic"
-    extracted = set(EXTRACTED.findall(cells.read_text(errors="replace")))
+    text = cells.read_text(errors="replace")
+    extracted = set(EXTRACTED.findall(text))
+    present = set(SUBCKT.findall(text)) & set(LEAVES)
     if "binmod" in extracted:
         return "extracted macro"
     if not extracted:
         return "schematic"
-    schematic = sorted(set(LEAVES) - extracted)
-    if not schematic:
+    schematic = sorted(present - extracted)
+    if not schematic and extracted >= set(LEAVES):
         return "extracted leaves"
-    return "extracted " + ", ".join(sorted(extracted)) + "; schematic " + ", ".join(schematic)
+    view = "extracted " + ", ".join(sorted(extracted))
+    return view + ("; schematic " + ", ".join(schematic) if schematic else "")
 
 
 LEAVES = ("binmod_core", "binmod_lf", "binmod_dac", "binmod_clkbuf")
+SUBCKT = re.compile(r"^\.subckt\s+(\w+)", re.I | re.M)
 LOGIC_VIEWS = {"decim_bench": "RTL, Icarus", "decim_reset": "RTL, Icarus", "decim_flow": "routed layout, OpenROAD"}
 
 # figures of the density bench (and the agreement bench of older runs) that
@@ -103,7 +107,11 @@ def figures(run, label):
         # A command bench runs the project's decks in folders of its own (the
         # model's comp_noise at the corner), and their cells are the bench's.
         if (folder / "command.log").is_file():
-            for deck in sorted(path for path in folder.iterdir() if (path / "run.log").is_file()):
+            # The filter's fixture deck prints a conductance and a capacitance
+            # for each of its devices, 300 of them on the drawn filter, which
+            # the datasheet never shows.
+            for deck in sorted(path for path in folder.iterdir()
+                               if (path / "run.log").is_file() and path.name != "passives"):
                 view = transistor_view(folder)
                 for name, value in log_figures(deck):
                     rows.append([f"{bench}/{deck.name}", where, name, value, view, label])
@@ -205,7 +213,7 @@ def rows_of(config, seen=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="folder of a finished `signoff run`")
-    parser.add_argument("extra", type=Path, nargs="*", help="folders of `signoff sim` runs (model, density, the macro's power)")
+    parser.add_argument("extra", type=Path, nargs="*", help="folders of other runs: the macro's signoff run, or signoff sim runs")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "binmod.toml")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "records")
     args = parser.parse_args(argv)
@@ -224,7 +232,16 @@ def main(argv=None):
     runs = [(args.run, "signoff run", f"SIGNOFF {verdict}", stamp(report_path), inputs_changed(report))]
     for folder in args.extra:
         need(folder / "spec" / "values.csv")
-        runs.append((folder, "signoff sim", "no verdict", stamp(folder / "spec" / "values.csv"), []))
+        extra_report = folder / "report.json"
+        if extra_report.is_file():
+            try:
+                extra = json.loads(extra_report.read_text())
+                extra_verdict = extra["verdict"]
+            except (json.JSONDecodeError, KeyError) as error:
+                raise RecordError(f"{extra_report} can't be read: {error}")
+            runs.append((folder, "signoff run", f"SIGNOFF {extra_verdict}", stamp(extra_report), inputs_changed(extra)))
+        else:
+            runs.append((folder, "signoff sim", "no verdict", stamp(folder / "spec" / "values.csv"), []))
     labels = [folder.resolve().name for folder, *_ in runs]
     if len(set(labels)) != len(labels):
         raise RecordError(f"two run folders share a name: {labels}")

@@ -152,6 +152,8 @@ def test_record_copies_a_run(tmp_path):
     (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npower,tt_1v20_27,21.2,uW,schematic\n")
     (bench / "command.log").write_text("d_0 = 0.5\npower_uw = 21.2\nmodel_d_0 = 0.5003\nagreement_pct = 0.03\n")
     (deck / "run.log").write_text("power_avg = 2.12e-05 from= 3.2e-05 to= 1.6e-04\nDoing TEMP = 27\n")
+    (bench / "passives").mkdir()
+    (bench / "passives" / "run.log").write_text("g0 = 3.3e-06\nc0 = 1.2e-15\n")
     out = tmp_path / "records"
     assert record_runs.main([str(run), "--out", str(out)]) == 0
     assert (out / "values.csv").read_text() == (run / "spec" / "values.csv").read_text()
@@ -172,9 +174,11 @@ def test_record_names_what_was_extracted(tmp_path):
     folder.mkdir()
     cells = folder / "cells.spice"
     assert record_runs.transistor_view(folder) == "schematic"
-    cells.write_text("* The cells of bench density\n* binmod_core, extracted by the project\n")
-    assert record_runs.transistor_view(folder) == \
-        "extracted binmod_core; schematic binmod_clkbuf, binmod_dac, binmod_lf"
+    cells.write_text("* The cells of bench density\n* binmod_core, extracted by the project\n"
+                     ".subckt binmod_core INP\n.ends\n.subckt binmod_lf INP\n.ends\n")
+    assert record_runs.transistor_view(folder) == "extracted binmod_core; schematic binmod_lf"
+    cells.write_text("* binmod_core, extracted by the project\n.subckt binmod_core INP\n.ends\n")
+    assert record_runs.transistor_view(folder) == "extracted binmod_core"
     cells.write_text("".join(f"* {leaf}, extracted by Magic\n" for leaf in record_runs.LEAVES))
     assert record_runs.transistor_view(folder) == "extracted leaves"
     cells.write_text("* The cells of bench power\n* binmod, extracted by the project\n")

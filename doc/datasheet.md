@@ -58,23 +58,14 @@ Every figure is taken at one of four corners, with VREF at 1.0 V. The density-sh
 | ss_1v08_m40 | slow | 1.08 | -40 | worst case |
 | ff_1v32_m40 | fast | 1.32 | -40 | best case |
 
-Each figure names its view. A model figure comes from the real-number model, fitted at its corner from the comparator and loop-filter benches. An extracted-core figure simulates binmod_core from its extracted layout (capacitance only) with the schematics of the other blocks. A schematic figure simulates every block from its schematic. Comparator and resistor noise are .noise estimates, because ngspice has no periodic noise analysis.
+Each figure names its view. A model figure comes from the real-number model, fitted at its corner from the comparator and loop-filter benches. An extracted-leaves figure simulates each of the four drawn leaves from its extracted layout (capacitance only), joined by the hand-written netlist, and a figure that names some leaves simulates those that its bench uses. An extracted-macro figure simulates the whole drawn macro from its extraction, the wires between the leaves included. A schematic figure simulates every block from its schematic. Comparator and resistor noise are .noise estimates, because ngspice has no periodic noise analysis.
 
-The records were taken at commit cf228c11a8b8 with uncommitted changes on 2026-12-26 00:01 UTC, from these runs:
+The records were taken at commit a3121a08ee97 on 2026-12-26 07:46 UTC, from these runs:
 
 | Run | Command | Verdict | Finished |
 |---|---|---|---|
-| binmod | signoff run | SIGNOFF PASS | 2026-12-25 23:59 UTC |
-| pulse.tt_1v20_27 | signoff sim | no verdict | 2026-12-25 22:17 UTC |
-| pulse.ss_1v08_125 | signoff sim | no verdict | 2026-12-25 22:17 UTC |
-| pulse.ss_1v08_m40 | signoff sim | no verdict | 2026-12-25 22:17 UTC |
-| pulse.ff_1v32_m40 | signoff sim | no verdict | 2026-12-25 22:17 UTC |
-| pulse.ffhot | signoff sim | no verdict | 2026-12-25 22:26 UTC |
-| power_split.tt | signoff sim | no verdict | 2026-12-25 22:17 UTC |
-| kick.tt_1v20_27 | signoff sim | no verdict | 2026-12-25 22:22 UTC |
-| kick.ss_1v08_125 | signoff sim | no verdict | 2026-12-25 22:22 UTC |
-| kick.ss_1v08_m40 | signoff sim | no verdict | 2026-12-25 22:22 UTC |
-| kick.ff_1v32_m40 | signoff sim | no verdict | 2026-12-25 22:22 UTC |
+| binmod | signoff run | SIGNOFF PASS | 2026-12-26 07:41 UTC |
+| binmod_macro | signoff run | SIGNOFF PASS | 2026-12-26 07:16 UTC |
 
 ## Results
 
@@ -82,24 +73,24 @@ Every row of the specification with its worst recorded value.
 
 | Row | Limit | Worst | Where | View | Status | Run |
 |---|---|---|---|---|---|---|
-| Ones-density error at -400, 0, +400 mV, whole modulator at typical | ≤ 2 % FS | 0.08721 | tt_1v20_27 | extracted core | met | binmod |
-| Comparator delay at 5 mV overdrive, worst polarity, on extracted layout | ≤ 5 ns | 3.814 | ss_1v08_m40 | extracted core | met | binmod |
-| Comparator offset sigma before trim, 20 seeds, schematic at 1.2 V and 27 C | ≤ 8 mV | 1.011 | tt_1v20_27, sigma of 20 samples | extracted core | met | binmod |
-| Ones-density error against 0.5 + Vin/2 V at -400, 0, +400 mV, transistors with the extracted core | ≤ 2 % FS | 0.09932 | ss_1v08_m40 | extracted core | met | binmod |
-| Ones-density shift at +400 mV between 1.08 and 1.32 V supply, at -40 and 125 C | ≤ 0.5 % FS | 0.04239 | ss_1v08_125 temp=-40 | extracted core | met | binmod |
-| Peak SNDR in 2.5 kHz, on the model, worst corner | ≥ 66 dB | 73.34 | ss_1v08_m40 | model | met | binmod |
-| Power from VDD and VREF together, transistors at 1.2 V and 27 C | ≤ 80 uW | 11.24 | tt_1v20_27 | extracted core | met | binmod |
-| Model ones-density against transistors at -400, 0, +400 mV | ≤ 1 % FS | 0.0606 | tt_1v20_27 | model against extracted core | met | binmod |
-| Ones-density error at 0 V after a supply ramp from 0 V, transistors | ≤ 2 % FS | 0.03634 | ff_1v32_m40 | extracted core | met | binmod |
+| Ones-density error at -400, 0, +400 mV, whole modulator at typical | ≤ 2 % FS | 0.08115 | tt_1v20_27 | extracted leaves | met | binmod |
+| Comparator delay at 5 mV overdrive, worst polarity, on extracted layout | ≤ 5 ns | 3.935 | ss_1v08_m40 | extracted binmod_clkbuf, binmod_core | met | binmod |
+| Comparator offset sigma before trim, 20 seeds, schematic at 1.2 V and 27 C | ≤ 8 mV | 1.015 | tt_1v20_27, sigma of 20 samples | extracted binmod_clkbuf, binmod_core | met | binmod |
+| Ones-density error against 0.5 + Vin/2 V at -400, 0, +400 mV, transistors with the extracted core | ≤ 2 % FS | 0.09932 | ss_1v08_125 | extracted leaves | met | binmod |
+| Ones-density shift at +400 mV between 1.08 and 1.32 V supply, at -40 and 125 C | ≤ 0.5 % FS | 0.04845 | tt_1v20_27 temp=125 | extracted leaves | met | binmod |
+| Peak SNDR in 2.5 kHz, on the model, worst corner | ≥ 66 dB | 73.73 | ss_1v08_m40 | model | met | binmod |
+| Power from VDD and VREF together, transistors at 1.2 V and 27 C, the highest of the density bench's three inputs | ≤ 80 uW | 12.65 | tt_1v20_27 | extracted leaves | met | binmod |
+| Model ones-density against transistors at -400, 0, +400 mV, the density bench's own transients | ≤ 1 % FS | 0.08479 | ss_1v08_125 | model against extracted leaves | met | binmod |
+| Ones-density error at 0 V after VDD and VREF ramp from 0 V in 5 us, transistors | ≤ 2 % FS | 0.09084 | ss_1v08_m40 | extracted leaves | met | binmod |
 | Worst ones-density error of the model over DC inputs from -0.8 to +0.8 V | ≤ 2 % FS | 0.1013 | ss_1v08_m40 | model | met | binmod |
 | Sinc3 decimator against its reference model, mismatched codes | ≤ 0 | 0 | tt_1v20_27 | RTL, Icarus | met | binmod |
 | Unknown output bits after reset, Icarus | ≤ 0 | 0 | tt_1v20_27 | RTL, Icarus | met | binmod |
 | Worst setup slack at the slow and fast corners, 5 % derate, routed | ≥ 0 ns | 235.3 | tt_1v20_27 | routed layout, OpenROAD | met | binmod |
 | Worst hold slack at the slow and fast corners, 5 % derate, routed | ≥ 0 ns | 0.1269 | tt_1v20_27 | routed layout, OpenROAD | met | binmod |
 | Detailed-route violations of the decimator | ≤ 0 | 0 | tt_1v20_27 | routed layout, OpenROAD | met | binmod |
-| Peak SNDR in 2.5 kHz, on the model, worst corner (stretch) | ≥ 72 dB | 73.34 | ss_1v08_m40 | model | met | binmod |
-| Comparator offset sigma before trim, 20 seeds (stretch) | ≤ 4 mV | 1.011 | tt_1v20_27, sigma of 20 samples | extracted core | met | binmod |
-| Comparator delay at 5 mV overdrive, ff transistors at 125 C and 1.08 V | ≤ 5 ns | 1.922 | ff_1v32_m40 temp=125 vdd=1.08 | extracted core | met | binmod |
+| Peak SNDR in 2.5 kHz, on the model, worst corner (stretch) | ≥ 72 dB | 73.73 | ss_1v08_m40 | model | met | binmod |
+| Comparator offset sigma before trim, 20 seeds (stretch) | ≤ 4 mV | 1.015 | tt_1v20_27, sigma of 20 samples | extracted binmod_clkbuf, binmod_core | met | binmod |
+| Comparator delay at 5 mV overdrive, ff transistors at 125 C and 1.08 V | ≤ 5 ns | 2.007 | ff_1v32_m40 temp=125 vdd=1.08 | extracted binmod_clkbuf, binmod_core | met | binmod |
 
 ## SNDR
 
@@ -109,10 +100,10 @@ SNDR against the amplitude of a 579.8 Hz tone, on the model at each corner. The 
 
 | Corner | Peak SNDR (dB) | At (dBFS) | Run |
 |---|---|---|---|
-| tt_1v20_27 | 75.69 | -3 | binmod |
-| ss_1v08_125 | 74.8 | -3 | binmod |
-| ss_1v08_m40 | 73.34 | -4 | binmod |
-| ff_1v32_m40 | 74.83 | -1 | binmod |
+| tt_1v20_27 | 75.71 | -3 | binmod |
+| ss_1v08_125 | 75.19 | -4 | binmod |
+| ss_1v08_m40 | 73.73 | -4 | binmod |
+| ff_1v32_m40 | 74.77 | -1 | binmod |
 
 ## Spectrum
 
@@ -128,18 +119,18 @@ The ones-density error against 0.5 + Vin / 2 V over DC inputs from -0.8 to +0.8 
 
 | Corner | Vin (mV) | Ones-density | Error (% FS) | View | Run |
 |---|---|---|---|---|---|
-| tt_1v20_27 | -400 | 0.30045 | +0.045 | extracted core | binmod |
-| tt_1v20_27 | +0 | 0.49988 | -0.012 | extracted core | binmod |
-| tt_1v20_27 | +400 | 0.69913 | -0.087 | extracted core | binmod |
-| ss_1v08_125 | -400 | 0.30033 | +0.033 | extracted core | binmod |
-| ss_1v08_125 | +0 | 0.50000 | +0.000 | extracted core | binmod |
-| ss_1v08_125 | +400 | 0.69925 | -0.075 | extracted core | binmod |
-| ss_1v08_m40 | -400 | 0.30014 | +0.015 | extracted core | binmod |
-| ss_1v08_m40 | +0 | 0.49933 | -0.067 | extracted core | binmod |
-| ss_1v08_m40 | +400 | 0.69901 | -0.099 | extracted core | binmod |
-| ff_1v32_m40 | -400 | 0.30069 | +0.069 | extracted core | binmod |
-| ff_1v32_m40 | +0 | 0.49988 | -0.012 | extracted core | binmod |
-| ff_1v32_m40 | +400 | 0.69907 | -0.093 | extracted core | binmod |
+| tt_1v20_27 | -400 | 0.30027 | +0.027 | extracted leaves | binmod |
+| tt_1v20_27 | +0 | 0.49921 | -0.079 | extracted leaves | binmod |
+| tt_1v20_27 | +400 | 0.69919 | -0.081 | extracted leaves | binmod |
+| ss_1v08_125 | -400 | 0.30063 | +0.063 | extracted leaves | binmod |
+| ss_1v08_125 | +0 | 0.49927 | -0.073 | extracted leaves | binmod |
+| ss_1v08_125 | +400 | 0.69901 | -0.099 | extracted leaves | binmod |
+| ss_1v08_m40 | -400 | 0.29996 | -0.004 | extracted leaves | binmod |
+| ss_1v08_m40 | +0 | 0.49909 | -0.091 | extracted leaves | binmod |
+| ss_1v08_m40 | +400 | 0.69913 | -0.087 | extracted leaves | binmod |
+| ff_1v32_m40 | -400 | 0.30033 | +0.033 | extracted leaves | binmod |
+| ff_1v32_m40 | +0 | 0.49964 | -0.036 | extracted leaves | binmod |
+| ff_1v32_m40 | +400 | 0.69907 | -0.093 | extracted leaves | binmod |
 
 ## Comparator delay and noise
 
@@ -147,10 +138,10 @@ The comparator's delay from the clock's rising edge to the latch output, at ±5 
 
 | Corner | Delay (ns) | View, run | Noise (µV rms) | View, run |
 |---|---|---|---|---|
-| tt_1v20_27 | 2.29 | extracted core, binmod | 105 | extracted core, binmod |
-| ss_1v08_125 | 2.98 | extracted core, binmod | 114 | extracted core, binmod |
-| ss_1v08_m40 | 3.81 | extracted core, binmod | 167 | extracted core, binmod |
-| ff_1v32_m40 | 1.63 | extracted core, binmod | 92.9 | extracted core, binmod |
+| tt_1v20_27 | 2.38 | extracted binmod_clkbuf, binmod_core, binmod | 105 | extracted leaves, binmod |
+| ss_1v08_125 | 3.11 | extracted binmod_clkbuf, binmod_core, binmod | 114 | extracted leaves, binmod |
+| ss_1v08_m40 | 3.94 | extracted binmod_clkbuf, binmod_core, binmod | 167 | extracted leaves, binmod |
+| ff_1v32_m40 | 1.69 | extracted binmod_clkbuf, binmod_core, binmod | 92.9 | extracted leaves, binmod |
 
 The dashed lines are the specification's 5 ns delay limit and the 200 µV noise budget.
 
@@ -186,14 +177,14 @@ The comparator evaluates only from the clock's rise until its latch holds the de
 
 | Figure | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 |
 |---|---|---|---|---|
-| Decision at 5 mV, CKE rise to the final level (ns) | 1.88 | 2.42 | 3.21 | 1.33 |
-| DONE rise to CKE fall (ps) | 341 | 548 | 659 | 213 |
-| CKE pulse (ns) | 2.99 | 4.17 | 5.09 | 2.02 |
-| Delay line's own pulse, the time-out (ns) | 15.9 | 25.5 | 17 | 11.4 |
-| Time-out over the decision | 8.45 | 10.5 | 5.3 | 8.58 |
-| Lowest OAI output in the common-mode fall over the first buffer's threshold (mV) | 116 | 34.5 | 40.7 | 185 |
+| Decision at 5 mV, CKE rise to the final level (ns) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
+| DONE rise to CKE fall (ps) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
+| CKE pulse (ns) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
+| Delay line's own pulse, the time-out (ns) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
+| Time-out over the decision | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
+| Lowest OAI output in the common-mode fall over the first buffer's threshold (mV) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
 
-From extracted core, pulse.ff_1v32_m40; extracted core, pulse.ss_1v08_125; extracted core, pulse.ss_1v08_m40; extracted core, pulse.tt_1v20_27.
+From not recorded (no comp_pulse run).
 
 ## Power
 
@@ -201,10 +192,10 @@ Power from VDD and VREF, averaged over the 256 clock cycles after the first 64, 
 
 | Corner | VDD and VREF (µW) | VDD (µW) | VREF (µW) | View, run |
 |---|---|---|---|---|
-| tt_1v20_27 | not recorded (no density run at that corner printed power_uw) |  |  |  |
-| ss_1v08_125 | not recorded (no density run at that corner printed power_uw) |  |  |  |
-| ss_1v08_m40 | not recorded (no density run at that corner printed power_uw) |  |  |  |
-| ff_1v32_m40 | not recorded (no density run at that corner printed power_uw) |  |  |  |
+| tt_1v20_27 | 12.6 | 11.1 | 1.52 | extracted leaves, binmod |
+| ss_1v08_125 | 11.4 | 10.1 | 1.36 | extracted leaves, binmod |
+| ss_1v08_m40 | 7.69 | 6.28 | 1.41 | extracted leaves, binmod |
+| ff_1v32_m40 | 15.5 | 13.9 | 1.66 | extracted leaves, binmod |
 
 ## Figure of merit
 
@@ -212,14 +203,33 @@ Schreier's figure of merit, peak SNDR + 10·log10(bandwidth / power), at tt_1v20
 
 | Term | Value | View, run |
 |---|---|---|
-| Peak SNDR, mean of four noise seeds (dB) | 75.69 | model, binmod |
+| Peak SNDR, mean of four noise seeds (dB) | 75.71 | model, binmod |
 | Bandwidth (Hz) | 2500 | specification |
-| Power from VDD and VREF (µW) | 11.24 | extracted core, binmod |
-| Figure of merit (dB) | 159.2 | computed from the two runs above |
+| Power from VDD and VREF (µW) | 12.64 | extracted macro, binmod_macro |
+| Figure of merit (dB) | 158.7 | computed from the two runs above |
 
 ## Macro
 
-The macro's size and pins are not recorded (doc/records/macro.csv is missing).
+The macro is 304.1 by 333.2 µm, 0.1014 mm². layout/binmod.tcl places the four drawn leaves under the loop filter and wires them, and Magic writes the LEF abstract (build/binmod.lef), whose pins are these rectangles on the edge. Places are the lower-left corners in µm from the macro's lower-left corner.
+
+| Pin | Edge | Layer | Place (µm) | Size (µm) |
+|---|---|---|---|---|
+| VINP | east | Metal3 | 303.64, 15.80 | 0.50 x 0.40 |
+| VINN | east | Metal3 | 303.64, 12.80 | 0.50 x 0.40 |
+| CLK | west | Metal3 | 0.00, 8.40 | 0.50 x 0.50 |
+| BS | south | Metal4 | 180.46, 0.00 | 0.40 x 0.50 |
+| VDD | west | Metal3 | 0.00, 24.96 | 0.50 x 0.80 |
+| VREF | south | Metal3 | 193.79, 0.00 | 1.00 x 0.50 |
+| VSS | west | Metal2 | 0.00, 0.00 | 3.00 x 0.50 |
+
+At tt_1v20_27 the macro's own configuration runs one transient at 0 V on its merged-finger extraction, wires between the leaves included.
+
+| Figure | Value | View, run |
+|---|---|---|
+| Power from VDD and VREF at 0 V (µW) | 12.64 | extracted macro, binmod_macro |
+| Ones-density error at 0 V (% FS) | 0 | extracted macro, binmod_macro |
+
+![binmod macro layout](binmod_layout.png)
 
 ## Layout
 
