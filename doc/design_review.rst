@@ -6,7 +6,9 @@ cases through it at the worst corner. A second reading of the architecture and
 the specification added four cases (R1 to R4 below), and a second round after
 the first modulator ran on transistors added DR10 to DR16. A third round, on the
 self-timed evaluate pulse, the peak SNDR at the slow cold corner and CI's CPU
-time, added DR17 to DR20. Each finding is kept here with its fix and the
+time, added DR17 to DR20. A fourth round, before the macro was drawn, added
+DR21 to DR24 on the model's reading of the drawn filter, the c2 fault, the
+balanced start of the density runs and CI on two cores. Each finding is kept here with its fix and the
 test or run that covers it. A finding whose part is not built yet is marked so,
 and its part stands on the pending list in signoff/pending.
 
@@ -271,3 +273,67 @@ and its part stands on the pending list in signoff/pending.
        before it takes the peak, and prints the single-run peak beside it.
      - The model bench at every corner, with sndr_peak_db (four seeds) and
        sndr_peak_single_db recorded side by side (model notes, datasheet).
+   * - DR21
+     - The model bench read the filter one device a role between two named
+       nodes and stopped on anything else. Magic's extraction of the drawn
+       filter has series unit strips with inner nets, dummy strips and
+       coupling and substrate capacitance on every net, so the fit would
+       stop at every corner and every row that the model feeds would fail.
+     - blocks the specification
+     - The reader takes each role as a chain of units whose inner nets join
+       nothing but capacitance and adds them up, drops a strip with both ends
+       on one net, counts capacitance between x1p and x1n (zp and zn) in c1
+       (c2), and puts every other capacitance on the x1 or z node that it
+       loads.
+     - tests/test_lf_reader.py on an extraction-style netlist of the filter
+       (tests/cases/lf_extracted). The model bench on the extracted filter
+       and core at the four corners: 75.90, 74.92, 73.49 and 75.00 dB
+       (loop-filter notes), and the density bench at every corner in CI's
+       run.
+   * - DR22
+     - The c2 fault patched the schematic alone, with l in nanometres, and
+       built only the netlist. With the filter drawn, the model would read the
+       unchanged layout and miss the fault, and a 70 nm cap_cmim cannot be
+       drawn.
+     - blocks CI
+     - The filter's script takes every size from its netlist. The fault
+       enters c2's units at 1/32 of their side (2.21 µm squares) in the
+       filter's generator and schematic, and its build is `make netlist
+       layout pex`.
+     - In a patched copy built that way the model fitted c2 at 102 to 114 fF
+       and the peak SNDR fell to 53.8, 59.5, 59.6 and 55.5 dB at the four
+       corners (model notes, planted fault). CI's run catches it at every
+       corner through sndr_peak.
+   * - DR23
+     - A power-on start at -400 and +400 mV leaves 109 to 150 mV across c1
+       and c2, which the loop needs about 150 cycles to work off, so BS
+       would be stuck inside the density window. The balanced .ic named
+       inner nets that the drawn filter might not carry.
+     - blocks the specification
+     - Only the 0 V run starts at power-on, and it is the start-up case. The
+       -400 and +400 mV runs start with x1p, x1n, zp and zn balanced, nets
+       that the drawn filter labels and its extraction keeps, and the
+       density bench fails when such a run starts with more than 2 mV across
+       c1 or c2.
+     - The density bench at every corner in CI's run, with its start check
+       (modulator notes). At tt_1v20_27 on the schematic filter the balanced
+       runs started with under 1e-12 mV across c1 and c2.
+   * - DR24
+     - The two-core budget did not close: 188 to 202 min of CPU, about 11 min
+       of serial steps, and the last density job alone about 18.5 min.
+     - blocks CI
+     - The density bench gives every modulator figure from one transient per
+       input and corner (12 transients where CI ran 29), the input-NMOS fault
+       is caught by comparator_delay instead of a 20-sample offset search,
+       the offset search takes 5 fine trials a threshold instead of 10, the
+       macro signs off on a merged-finger extraction, and `make check` runs
+       the modulator's configuration beside the other five, started first.
+     - `.ci/run` in a fresh clone of a3121a0 on eight cores (GNU time):
+       42 min 21 s of wall time and 264.7 min of CPU, and about 134 min held
+       to two cores by the estimate (1.4 min of serial steps plus half the
+       CPU, which exceeds the longest job, 27.6 min). Not met: the drawn
+       filter's 150 strips and their couplings make each transient about 1.6
+       times as long. The CPU table by bench, the two-core estimate and the
+       attempts are in the modulator notes and the README, and the gap stands
+       on the pending list.
+
