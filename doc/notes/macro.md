@@ -43,6 +43,15 @@ and Metal1 reaches down into both n-well taps, not across the core's upper
 corners, which are substrate taps. VREF leaves the DAC's rail on a 1 µm
 Metal3 strap.
 
+The first 20 µs of the power deck on the macro's extraction at tt_1v20_27
+(a hand run of benches/power.sp on the macro's extraction from CI's run of
+a3121a0, with `wrdata` of the two supply currents, outside CI) gave a peak of 2.61 mA from VDD, against a mean of 9.2 µA, and a peak of 0.93 mA from
+VREF. The VDD strap carries that peak on 2 µm of Metal1 and 2 µm of Metal2
+in parallel, about 0.65 mA a µm of width on each, and the VREF strap
+carries 0.93 mA on 1 µm of Metal3. The kit's
+current-density limits are in its process specification, a PDF that could
+not be read on this machine, so the widths were not checked against them.
+
 | Pin | Edge | Layer | Place (µm, lower left) | Direction |
 |---|---|---|---|---|
 | VINP | east | Metal3 | (303.77, 15.80) | input |
@@ -67,6 +76,19 @@ own, so the script prints those flags on a line of their own and leaves them
 out of the count. The kit's KLayout deck, run by `signoff run
 signoff/binmod_macro.toml`, judges the whole macro, and so does the rule
 script (`make rules`: LU.b and the wide-metal spacing).
+
+## Results
+
+In CI's run of a3121a0 (`.ci/run` in a fresh clone, README), `signoff run
+signoff/binmod_macro.toml` ended SIGNOFF PASS: KLayout's DRC deck found
+nothing, netgen matched the flattened macro to build/binmod.spice, the
+merged extraction held its share of Magic's 3,922 fF of wiring, and the LEF
+has its seven pins on the macro's metal with every other shape under an
+obstruction. Its power deck at tt_1v20_27 on the merged extraction gave
+12.64 µW (VDD 11.08, VREF 1.56) against the 80 µW row and the 12.5 µW
+target of the architecture's Power budget, and a ones-density of exactly 0.5
+at 0 V, so the project's row of 0.25 % FS sees no clock or Q edge on x2. The
+deck took 14.22 min of CPU with every core busy.
 
 ## Design failures met
 
