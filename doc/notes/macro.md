@@ -85,8 +85,8 @@ nothing, netgen matched the flattened macro to build/binmod.spice, the
 merged extraction held its share of Magic's 3,922 fF of wiring, and the LEF
 has its seven pins on the macro's metal with every other shape under an
 obstruction. Its power deck at tt_1v20_27 on the merged extraction gave
-12.64 µW (VDD 11.08, VREF 1.56) against the 80 µW row and the 12.5 µW
-target of the architecture's Power budget, and a ones-density of exactly 0.5
+12.64 µW (VDD 11.08, VREF 1.56), well within the 80 µW row but 0.14 µW
+over the 12.5 µW target of the architecture's Power budget, and a ones-density of exactly 0.5
 at 0 V, so the project's row of 0.25 % FS sees no clock or Q edge on x2. The
 deck took 14.22 min of CPU with every core busy.
 
