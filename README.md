@@ -103,7 +103,8 @@ amplitude to the next. Both stretch rows are met. The drawn macro draws
 12.64 µW at 0 V where the leaves' extractions joined by ideal wires draw
 12.65 µW at the density bench's highest input (tt_1v20_27), and 11.24 µW
 when only the core was drawn, so the three new leaves cost about 1.4 µW, most
-of it in VDD.
+of it in VDD, and the macro misses the architecture's 12.5 µW target by
+0.14 µW.
 
 The comparator's evaluate pulse ends a few gate delays after its latch holds
 the decision. These figures come from `signoff sim signoff/binmod.toml
