@@ -60,12 +60,16 @@ Every figure is taken at one of four corners, with VREF at 1.0 V. The density-sh
 
 Each figure names its view. A model figure comes from the real-number model, fitted at its corner from the comparator and loop-filter benches. An extracted-leaves figure simulates each of the four drawn leaves from its extracted layout (capacitance only), joined by the hand-written netlist, and a figure that names some leaves simulates those that its bench uses. An extracted-macro figure simulates the whole drawn macro from its extraction, the wires between the leaves included. A schematic figure simulates every block from its schematic. Comparator and resistor noise are .noise estimates, because ngspice has no periodic noise analysis.
 
-The records were taken at commit a3121a08ee97 on 2026-12-26 07:46 UTC, from these runs:
+The records were taken at commit a3121a08ee97 on 2026-12-26 07:53 UTC, from these runs:
 
 | Run | Command | Verdict | Finished |
 |---|---|---|---|
 | binmod | signoff run | SIGNOFF PASS | 2026-12-26 07:41 UTC |
 | binmod_macro | signoff run | SIGNOFF PASS | 2026-12-26 07:16 UTC |
+| pulse.tt_1v20_27 | signoff sim | no verdict | 2026-12-26 07:53 UTC |
+| pulse.ss_1v08_125 | signoff sim | no verdict | 2026-12-26 07:53 UTC |
+| pulse.ss_1v08_m40 | signoff sim | no verdict | 2026-12-26 07:53 UTC |
+| pulse.ff_1v32_m40 | signoff sim | no verdict | 2026-12-26 07:53 UTC |
 
 ## Results
 
@@ -177,14 +181,14 @@ The comparator evaluates only from the clock's rise until its latch holds the de
 
 | Figure | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 |
 |---|---|---|---|---|
-| Decision at 5 mV, CKE rise to the final level (ns) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
-| DONE rise to CKE fall (ps) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
-| CKE pulse (ns) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
-| Delay line's own pulse, the time-out (ns) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
-| Time-out over the decision | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
-| Lowest OAI output in the common-mode fall over the first buffer's threshold (mV) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) | not recorded (no comp_pulse run) |
+| Decision at 5 mV, CKE rise to the final level (ns) | 1.88 | 2.42 | 3.21 | 1.33 |
+| DONE rise to CKE fall (ps) | 413 | 674 | 787 | 255 |
+| CKE pulse (ns) | 3.09 | 4.35 | 5.26 | 2.07 |
+| Delay line's own pulse, the time-out (ns) | 20.2 | 33 | 23 | 14.1 |
+| Time-out over the decision | 10.7 | 13.6 | 7.15 | 10.6 |
+| Lowest OAI output in the common-mode fall over the first buffer's threshold (mV) | 116 | 34.3 | 40.6 | 184 |
 
-From not recorded (no comp_pulse run).
+From extracted binmod_clkbuf, binmod_core, pulse.ff_1v32_m40; extracted binmod_clkbuf, binmod_core, pulse.ss_1v08_125; extracted binmod_clkbuf, binmod_core, pulse.ss_1v08_m40; extracted binmod_clkbuf, binmod_core, pulse.tt_1v20_27.
 
 ## Power
 
