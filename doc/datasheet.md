@@ -66,10 +66,10 @@ The records were taken at commit a3121a08ee97 on 2026-12-26 07:53 UTC, from thes
 |---|---|---|---|
 | binmod | signoff run | SIGNOFF PASS | 2026-12-26 07:41 UTC |
 | binmod_macro | signoff run | SIGNOFF PASS | 2026-12-26 07:16 UTC |
-| pulse.tt_1v20_27 | signoff sim | no verdict | 2026-12-26 07:53 UTC |
-| pulse.ss_1v08_125 | signoff sim | no verdict | 2026-12-26 07:53 UTC |
-| pulse.ss_1v08_m40 | signoff sim | no verdict | 2026-12-26 07:53 UTC |
-| pulse.ff_1v32_m40 | signoff sim | no verdict | 2026-12-26 07:53 UTC |
+| pulse.tt_1v20_27 | signoff sim | no verdict | 2026-12-26 06:02 UTC |
+| pulse.ss_1v08_125 | signoff sim | no verdict | 2026-12-26 06:02 UTC |
+| pulse.ss_1v08_m40 | signoff sim | no verdict | 2026-12-26 06:09 UTC |
+| pulse.ff_1v32_m40 | signoff sim | no verdict | 2026-12-26 06:09 UTC |
 
 ## Results
 
