@@ -156,7 +156,7 @@ The clock buffer's edges are under 140 ps into its loads at every corner, so its
 
 ## Not run here
 
-The noise and SNDR figures above are from the behavioural script with an ideal comparator plus Gaussian noise, and the loop-filter figures in "Checks on the schematic" from the schematic with the estimated wire loads it had then (240 fF on each of x1p, x1n, zp and zn). The drawn filter's figures are in the Layout section. The DAC and clock-buffer tables above are from the first modulator's runs, before the clock buffer got its evaluate pulse. The comparator notes give the clock buffer's new figures and the crossing notes the DAC's at the crossings.
+The noise and SNDR figures above are from the behavioural script with an ideal comparator plus Gaussian noise, and the loop-filter figures in "Checks on the schematic" from the schematic with the estimated wire loads it had then (240 fF on each of x1p, x1n, zp and zn). The drawn filter's figures are in the Layout section. The DAC and clock-buffer tables above are from the first modulator's runs, on their schematics, before the clock buffer got its evaluate pulse. The drawn DAC and clock buffer and their figures on their extractions are in the layout notes, the evaluate pulse on the extracted core and clock buffer in the comparator notes, and the DAC's figures at the crossings in the crossing notes.
 
 ## Design failures met
 
