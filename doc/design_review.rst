@@ -286,10 +286,9 @@ and its part stands on the pending list in signoff/pending.
        (c2), and puts every other capacitance on the x1 or z node that it
        loads.
      - tests/test_lf_reader.py on an extraction-style netlist of the filter
-       (tests/cases/lf_extracted). The model bench on the extracted filter
-       and core at the four corners: 75.90, 74.92, 73.49 and 75.00 dB
-       (loop-filter notes), and the density bench at every corner in CI's
-       run.
+       (tests/cases/lf_extracted). In CI's run of a3121a0 the model bench on
+       the extracted leaves gave 75.71, 75.20, 73.73 and 74.77 dB at the four
+       corners, and the density bench's agreement 0.036 to 0.085 % FS.
    * - DR22
      - The c2 fault patched the schematic alone, with l in nanometres, and
        built only the netlist. With the filter drawn, the model would read the
@@ -302,8 +301,9 @@ and its part stands on the pending list in signoff/pending.
        layout pex`.
      - In a patched copy built that way the model fitted c2 at 102 to 114 fF
        and the peak SNDR fell to 53.8, 59.5, 59.6 and 55.5 dB at the four
-       corners (model notes, planted fault). CI's run catches it at every
-       corner through sndr_peak.
+       corners (model notes, planted fault). In CI's run of a3121a0 it was
+       caught at every corner through sndr_peak, at 53.7, 59.9, 59.8 and
+       55.4 dB.
    * - DR23
      - A power-on start at -400 and +400 mV leaves 109 to 150 mV across c1
        and c2, which the loop needs about 150 cycles to work off, so BS
@@ -315,9 +315,10 @@ and its part stands on the pending list in signoff/pending.
        that the drawn filter labels and its extraction keeps, and the
        density bench fails when such a run starts with more than 2 mV across
        c1 or c2.
-     - The density bench at every corner in CI's run, with its start check
-       (modulator notes). At tt_1v20_27 on the schematic filter the balanced
-       runs started with under 1e-12 mV across c1 and c2.
+     - The density bench at every corner in CI's run of a3121a0 on the
+       extracted leaves, with its start check, and the start-up row at 0.036
+       to 0.091 % FS (modulator notes). At tt_1v20_27 on the schematic filter
+       the balanced runs started with under 1e-12 mV across c1 and c2.
    * - DR24
      - The two-core budget did not close: 188 to 202 min of CPU, about 11 min
        of serial steps, and the last density job alone about 18.5 min.
