@@ -46,21 +46,8 @@ load binmod_dac
 foreach slot [concat $upper $lower] { draw_device $slot }
 
 # taps, well and rails
-# Every PMOS, the pre-drivers too, sits in one n-well whose tap is VREF. The
-# well stops 0.6 um short of the sides, so a neighbour's substrate tap can
-# abut.
-lassign [slots_extent $upper diff] - well_y0 - -
-lassign [slots_extent $upper body] - - - upper_top
-lassign [slots_extent $lower body] - lower_bottom - -
-set ptap_y1 [snap [expr {$lower_bottom - 0.4}]]
-set ptap_y0 [snap [expr {$ptap_y1 - 1.0}]]
-set ntap_y0 [snap [expr {$upper_top + 0.4}]]
-set ntap_y1 [snap [expr {$ntap_y0 + 1.0}]]
-set ceiling [snap [expr {$ntap_y1 + 0.4}]]
-tap psd psc $left $ptap_y0 $right $ptap_y1
-tap nsd nsc [expr {$left + 1.0}] $ntap_y0 [expr {$right - 1.0}] $ntap_y1
-rect nwell [expr {$left + 0.6}] [expr {$well_y0 - 0.4}] [expr {$right - 0.6}] $ceiling
-rect m1 $left $ntap_y0 $right $ceiling
+# Every PMOS, the pre-drivers too, sits in one n-well whose tap is VREF.
+lassign [row_taps binmod_dac $upper $lower $left $right] ptap_y0 ptap_y1 ntap_y0 ceiling
 
 # device wiring
 set reach [dict create]

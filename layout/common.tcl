@@ -328,3 +328,28 @@ proc label_ports {cell ports pads tracks} {
             [expr {$x0 - $bx0}] [expr {$y0 - $by0}] [expr {$x1 - $bx0}] [expr {$y1 - $by0}]]
     }
 }
+
+# The substrate tap 0.4 um under the lower row and the n-well tap 0.4 um over
+# the upper row or, given a pitch, that far above the bottom of the
+# substrate tap. The well stops 0.6 um short of the sides, so a neighbour's
+# substrate tap can abut. Returns ptap_y0 ptap_y1 ntap_y0 ceiling.
+proc row_taps {cell upper lower left right {pitch ""}} {
+    lassign [slots_extent $upper diff] - well_y0 - -
+    lassign [slots_extent $upper body] - - - upper_top
+    lassign [slots_extent $lower body] - lower_bottom - -
+    set ptap_y1 [snap [expr {$lower_bottom - 0.4}]]
+    set ptap_y0 [snap [expr {$ptap_y1 - 1.0}]]
+    if {$pitch eq ""} {
+        set ntap_y0 [snap [expr {$upper_top + 0.4}]]
+    } else {
+        set ntap_y0 [snap [expr {$ptap_y0 + $pitch - 1.0}]]
+        if {$ntap_y0 < $upper_top + 0.4} { error "$cell needs more than $pitch um between its taps" }
+    }
+    set ntap_y1 [snap [expr {$ntap_y0 + 1.0}]]
+    set ceiling [snap [expr {$ntap_y1 + 0.4}]]
+    tap psd psc $left $ptap_y0 $right $ptap_y1
+    tap nsd nsc [expr {$left + 1.0}] $ntap_y0 [expr {$right - 1.0}] $ntap_y1
+    rect nwell [expr {$left + 0.6}] [expr {$well_y0 - 0.4}] [expr {$right - 0.6}] $ceiling
+    rect m1 $left $ntap_y0 $right $ceiling
+    return [list $ptap_y0 $ptap_y1 $ntap_y0 $ceiling]
+}
