@@ -73,11 +73,6 @@ proc width_of {leaf} {
     lassign [dict get $shape $leaf bbox] x0 y0 x1 y1
     return [expr {$x1 - $x0}]
 }
-proc height_of {leaf} {
-    global shape
-    lassign [dict get $shape $leaf bbox] x0 y0 x1 y1
-    return [expr {$y1 - $y0}]
-}
 
 # A square via between two metals with 0.4 um pads, which meet the minimum
 # area of every metal; stack climbs from one metal to another.
@@ -110,7 +105,6 @@ proc via_row {level x0 y0 x1 y1} {
 proc wire {layer w args} {
     set half [expr {$w / 2.0}]
     foreach {xa ya} [lrange $args 0 end-2] {xb yb} [lrange $args 2 end] {
-        if {$xb eq ""} break
         rect $layer [expr {min($xa, $xb) - $half}] [expr {min($ya, $yb) - $half}] \
             [expr {max($xa, $xb) + $half}] [expr {max($ya, $yb) + $half}]
     }

@@ -17,7 +17,7 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 AREAS = (("ad", "as"), ("pd", "ps"))
 
@@ -27,7 +27,7 @@ class MergeError(Exception):
 
 
 def number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)", text.strip().lower())
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([afpnum]?)", text.strip().lower())
     if not match:
         raise MergeError(f"can't read the number {text!r}")
     return float(match.group(1)) * UNITS.get(match.group(2), 1.0)

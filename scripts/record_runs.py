@@ -193,6 +193,17 @@ def stamp(path):
     return moment.strftime("%Y-%m-%d %H:%M UTC")
 
 
+def signoff_run(folder):
+    """A finished `signoff run` folder as (folder, kind, verdict, finished, changed inputs)."""
+    path = need(folder / "report.json")
+    try:
+        report = json.loads(path.read_text())
+        verdict = report["verdict"]
+    except (json.JSONDecodeError, KeyError) as error:
+        raise RecordError(f"{path} can't be read: {error}")
+    return (folder, "signoff run", f"SIGNOFF {verdict}", stamp(path), inputs_changed(report))
+
+
 def rows_of(config, seen=None):
     """Every [[spec]] row of a configuration, those of the files that it includes first."""
     seen = set() if seen is None else seen
@@ -219,27 +230,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # the signoff run
-    report_path = need(args.run / "report.json")
-    try:
-        report = json.loads(report_path.read_text())
-        verdict = report["verdict"]
-    except (json.JSONDecodeError, KeyError) as error:
-        raise RecordError(f"{report_path} can't be read: {error}")
+    runs = [signoff_run(args.run)]
     table = need(args.run / "spec" / "table.md")
     values = need(args.run / "spec" / "values.csv")
 
     # every folder is read before anything is written
-    runs = [(args.run, "signoff run", f"SIGNOFF {verdict}", stamp(report_path), inputs_changed(report))]
     for folder in args.extra:
         need(folder / "spec" / "values.csv")
-        extra_report = folder / "report.json"
-        if extra_report.is_file():
-            try:
-                extra = json.loads(extra_report.read_text())
-                extra_verdict = extra["verdict"]
-            except (json.JSONDecodeError, KeyError) as error:
-                raise RecordError(f"{extra_report} can't be read: {error}")
-            runs.append((folder, "signoff run", f"SIGNOFF {extra_verdict}", stamp(extra_report), inputs_changed(extra)))
+        if (folder / "report.json").is_file():
+            runs.append(signoff_run(folder))
         else:
             runs.append((folder, "signoff sim", "no verdict", stamp(folder / "spec" / "values.csv"), []))
     labels = [folder.resolve().name for folder, *_ in runs]
