@@ -286,7 +286,7 @@ and its part stands on the pending list in signoff/pending.
        (c2), and puts every other capacitance on the x1 or z node that it
        loads.
      - tests/test_lf_reader.py on an extraction-style netlist of the filter
-       (tests/cases/lf_extracted). In CI's run of a3121a0 the model bench on
+       (tests/cases/lf_extracted). In CI's run of bd8ea02 the model bench on
        the extracted leaves gave 75.71, 75.20, 73.73 and 74.77 dB at the four
        corners, and the density bench's agreement 0.036 to 0.085 % FS.
    * - DR22
@@ -301,7 +301,7 @@ and its part stands on the pending list in signoff/pending.
        layout pex`.
      - In a patched copy built that way the model fitted c2 at 102 to 114 fF
        and the peak SNDR fell to 53.8, 59.5, 59.6 and 55.5 dB at the four
-       corners (model notes, planted fault). In CI's run of a3121a0 it was
+       corners (model notes, planted fault). In CI's run of bd8ea02 it was
        caught at every corner through sndr_peak, at 53.7, 59.9, 59.8 and
        55.4 dB.
    * - DR23
@@ -315,7 +315,7 @@ and its part stands on the pending list in signoff/pending.
        that the drawn filter labels and its extraction keeps, and the
        density bench fails when such a run starts with more than 2 mV across
        c1 or c2.
-     - The density bench at every corner in CI's run of a3121a0 on the
+     - The density bench at every corner in CI's run of bd8ea02 on the
        extracted leaves, with its start check, and the start-up row at 0.036
        to 0.091 % FS (modulator notes). At tt_1v20_27 on the schematic filter
        the balanced runs started with under 1e-12 mV across c1 and c2.
@@ -329,10 +329,10 @@ and its part stands on the pending list in signoff/pending.
        the offset search takes 5 fine trials a threshold instead of 10, the
        macro signs off on a merged-finger extraction, and `make check` runs
        the modulator's configuration beside the other five, started first.
-     - `.ci/run` in a fresh clone of a3121a0 on eight cores (GNU time):
-       42 min 21 s of wall time and 264.7 min of CPU, and about 134 min held
-       to two cores by the estimate (1.4 min of serial steps plus half the
-       CPU, which exceeds the longest job, 27.6 min). Not met: the drawn
+     - `.ci/run` in a fresh clone of bd8ea02 on eight cores (GNU time):
+       41 min 43 s of wall time and 258.7 min of CPU, and about 131 min held
+       to two cores by the estimate (1.3 min of serial steps plus half the
+       CPU, which exceeds the longest job, 27.0 min). Not met: the drawn
        filter's 150 strips and their couplings make each transient about 1.6
        times as long. The CPU table by bench, the two-core estimate and the
        attempts are in the modulator notes and the README, and the gap stands

@@ -56,7 +56,7 @@ modulator bench in `signoff run signoff/binmod.toml` simulates their
 extractions joined by the hand-written netlist. The macro's own
 configuration checks the whole drawn macro and runs its power deck on the
 macro's extraction, wires between the leaves included. The figures below
-come from one run of `.ci/run` in a fresh clone of commit a3121a0
+come from one run of `.ci/run` in a fresh clone of commit bd8ea02
 (2026-12-26) with an empty HOME and the shared folder beside it, unless a
 line says otherwise. It exited 0, and all six configurations ended SIGNOFF
 PASS: binmod (every row met at every corner, the three planted faults
@@ -109,7 +109,7 @@ of it in VDD, and the macro misses the architecture's 12.5 µW target by
 The comparator's evaluate pulse ends a few gate delays after its latch holds
 the decision. These figures come from `signoff sim signoff/binmod.toml
 comp_pulse --corner C` on the extracted core and clock buffer (commit
-c6eba85, whose core and clock buffer are those of a3121a0), outside CI,
+c6eba85, whose core and clock buffer are those of bd8ea02), outside CI,
 because no row uses that bench:
 
 | Figure | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 |
@@ -140,16 +140,16 @@ tt_1v20_27 of the same run, the model under Verilator ran 446,600 cycles a
 second and the whole modulator on transistors, with every leaf extracted,
 0.558 cycles a second, a ratio of 800,700.
 
-CI's time budget is not met. GNU time gave 42 min 21 s of wall time and
-264.7 min of CPU (user and system of every child) for the whole `.ci/run` of
-a3121a0 on eight cores, against 30 min and 180 min. Held to two cores it
-would take about 134 min, its serial steps (about 1.4 min) plus half its
+CI's time budget is not met. GNU time gave 41 min 43 s of wall time and
+258.7 min of CPU (user and system of every child) for the whole `.ci/run` of
+bd8ea02 on eight cores, against 30 min and 180 min. Held to two cores it
+would take about 131 min, its serial steps (about 1.3 min) plus half its
 CPU, which is larger than its longest job (the density bench at
-ss_1v08_m40, 27.6 min), against 100 min. The CPU table of the run
+ss_1v08_m40, 27.0 min), against 100 min. The CPU table of the run
 (`python3 scripts/cpu_table.py` on each configuration's folder, modulator
-notes) puts 219.6 of the 254.3 minutes that it counts in the density,
-density_shift and power benches and their 25 modulator transients, at 7.5 to
-8.9 min a transient with every core busy, where one
+notes) puts 215.7 of the 248.4 minutes that it counts in the density,
+density_shift and power benches and their 25 modulator transients, at 7.3 to
+8.7 min a transient with every core busy, where one
 transient cost 5.3 to 5.6 min before the filter, the DAC and the clock
 buffer were drawn. The 150 unit strips of the drawn filter and their
 couplings make each transient about 1.6 times as long even after the

@@ -60,12 +60,12 @@ Every figure is taken at one of four corners, with VREF at 1.0 V. The density-sh
 
 Each figure names its view. A model figure comes from the real-number model, fitted at its corner from the comparator and loop-filter benches. An extracted-leaves figure simulates each of the four drawn leaves from its extracted layout (capacitance only), joined by the hand-written netlist, and a figure that names some leaves simulates those that its bench uses. An extracted-macro figure simulates the whole drawn macro from its extraction, the wires between the leaves included. A schematic figure simulates every block from its schematic. Comparator and resistor noise are .noise estimates, because ngspice has no periodic noise analysis.
 
-The records were taken at commit a3121a08ee97 on 2026-12-26 07:53 UTC, from these runs:
+The records were taken at commit bd8ea02fb4cc on 2026-12-26 08:45 UTC, from these runs:
 
 | Run | Command | Verdict | Finished |
 |---|---|---|---|
-| binmod | signoff run | SIGNOFF PASS | 2026-12-26 07:41 UTC |
-| binmod_macro | signoff run | SIGNOFF PASS | 2026-12-26 07:16 UTC |
+| binmod | signoff run | SIGNOFF PASS | 2026-12-26 08:42 UTC |
+| binmod_macro | signoff run | SIGNOFF PASS | 2026-12-26 08:18 UTC |
 | pulse.tt_1v20_27 | signoff sim | no verdict | 2026-12-26 06:02 UTC |
 | pulse.ss_1v08_125 | signoff sim | no verdict | 2026-12-26 06:02 UTC |
 | pulse.ss_1v08_m40 | signoff sim | no verdict | 2026-12-26 06:09 UTC |

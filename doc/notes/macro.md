@@ -79,7 +79,7 @@ script (`make rules`: LU.b and the wide-metal spacing).
 
 ## Results
 
-In CI's run of a3121a0 (`.ci/run` in a fresh clone, README), `signoff run
+In CI's run of bd8ea02 (`.ci/run` in a fresh clone, README), `signoff run
 signoff/binmod_macro.toml` ended SIGNOFF PASS: KLayout's DRC deck found
 nothing, netgen matched the flattened macro to build/binmod.spice, the
 merged extraction held its share of Magic's 3,922 fF of wiring, and the LEF
@@ -88,7 +88,7 @@ obstruction. Its power deck at tt_1v20_27 on the merged extraction gave
 12.64 µW (VDD 11.08, VREF 1.56), well within the 80 µW row but 0.14 µW
 over the 12.5 µW target of the architecture's Power budget, and a ones-density of exactly 0.5
 at 0 V, so the project's row of 0.25 % FS sees no clock or Q edge on x2. The
-deck took 14.22 min of CPU with every core busy.
+deck took 14.13 min of CPU with every core busy.
 
 ## Design failures met
 

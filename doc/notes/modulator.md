@@ -412,57 +412,58 @@ pending list.
 
 ### CI at the drawn macro
 
-`.ci/run` in a fresh clone of a3121a0 (empty HOME, the shared folder beside
-it, eight cores, nothing else running) exited 0 in 42 min 21 s of wall time
-and 15,884 s (264.7 min) of CPU, user and system of every child by GNU time.
+`.ci/run` in a fresh clone of bd8ea02 (empty HOME, the shared folder beside
+it, eight cores, nothing else running) exited 0 in 41 min 43 s of wall time
+and 15,519 s (258.7 min) of CPU, user and system of every child by GNU time.
 Its serial steps (packages, the datasheet, netlists, layouts, extractions,
-pytest and the rule script) took about 1.4 min. `make check` then ran the
+pytest and the rule script) took about 1.3 min. `make check` then ran the
 modulator's configuration with every core and the five others one job at a
 time beside it: binmod_macro, binmod_clkbuf, binmod_core, binmod_dac and
-binmod_lf had ended after about 26 min, and binmod.toml's spec took 37.1 min and
-its three faults 4.1 min more. The table below is `python3
+binmod_lf had ended after about 26 min, and binmod.toml's spec took 36.6 min
+and its three faults 4.1 min more. The table below is `python3
 scripts/cpu_table.py build/signoff/binmod` on that run's folder. The
-macro's folder adds its power deck, 14.22 min, and the other configurations
+macro's folder adds its power deck, 14.13 min, and the other configurations
 about 10 min of DRC, LVS, extraction and short benches that the table does
-not count.
+not count. An earlier run the same way, of a3121a0 (the same circuits and
+layouts), gave every row the same value in 42 min 21 s and 264.7 min.
 
 | Bench | Corner | Runs | CPU (min) |
 |---|---|---:|---:|
-| comp_delay | ff_1v32_m40 | 1 | 0.45 |
-| comp_delay | ff_1v32_m40_temp_125_vdd_1.08 | 1 | 0.40 |
-| comp_delay | ss_1v08_125 | 1 | 0.44 |
-| comp_delay | ss_1v08_m40 | 1 | 0.42 |
-| comp_delay | tt_1v20_27 | 1 | 0.48 |
-| comp_offset | tt_1v20_27 | 20 | 11.04 |
-| decim_flow | tt_1v20_27 | 1 | 4.57 |
-| density | ff_1v32_m40 | 1 | 27.42 |
-| density | ss_1v08_125 | 1 | 25.32 |
-| density | ss_1v08_m40 | 1 | 27.58 |
-| density | tt_1v20_27 | 1 | 27.06 |
-| density_shift | ff_1v32_m40_temp_-40 | 1 | 16.51 |
-| density_shift | ff_1v32_m40_temp_125 | 1 | 15.07 |
-| density_shift | ss_1v08_125_temp_-40 | 1 | 17.54 |
-| density_shift | ss_1v08_125_temp_125 | 1 | 16.31 |
-| density_shift | tt_1v20_27_temp_-40 | 1 | 16.81 |
-| density_shift | tt_1v20_27_temp_125 | 1 | 15.71 |
-| model | ff_1v32_m40 | 1 | 1.89 |
-| model | ss_1v08_125 | 1 | 1.89 |
-| model | ss_1v08_m40 | 1 | 1.96 |
-| model | tt_1v20_27 | 1 | 1.96 |
-| model (faults/c2_small/run) | ff_1v32_m40 | 1 | 1.82 |
-| model (faults/c2_small/run) | ss_1v08_125 | 1 | 1.91 |
-| model (faults/c2_small/run) | ss_1v08_m40 | 1 | 1.87 |
-| model (faults/c2_small/run) | tt_1v20_27 | 1 | 1.95 |
-| comp_delay (faults/comp_input_default_size/run) | ff_1v32_m40 | 1 | 0.42 |
-| comp_delay (faults/comp_input_default_size/run) | ss_1v08_125 | 1 | 0.42 |
-| comp_delay (faults/comp_input_default_size/run) | ss_1v08_m40 | 1 | 0.42 |
+| comp_delay | ff_1v32_m40 | 1 | 0.38 |
+| comp_delay | ff_1v32_m40_temp_125_vdd_1.08 | 1 | 0.37 |
+| comp_delay | ss_1v08_125 | 1 | 0.39 |
+| comp_delay | ss_1v08_m40 | 1 | 0.38 |
+| comp_delay | tt_1v20_27 | 1 | 0.39 |
+| comp_offset | tt_1v20_27 | 20 | 10.36 |
+| decim_flow | tt_1v20_27 | 1 | 3.97 |
+| density | ff_1v32_m40 | 1 | 26.48 |
+| density | ss_1v08_125 | 1 | 24.74 |
+| density | ss_1v08_m40 | 1 | 27.02 |
+| density | tt_1v20_27 | 1 | 26.24 |
+| density_shift | ff_1v32_m40_temp_-40 | 1 | 16.17 |
+| density_shift | ff_1v32_m40_temp_125 | 1 | 14.60 |
+| density_shift | ss_1v08_125_temp_-40 | 1 | 17.49 |
+| density_shift | ss_1v08_125_temp_125 | 1 | 16.27 |
+| density_shift | tt_1v20_27_temp_-40 | 1 | 16.88 |
+| density_shift | tt_1v20_27_temp_125 | 1 | 15.69 |
+| model | ff_1v32_m40 | 1 | 1.76 |
+| model | ss_1v08_125 | 1 | 1.77 |
+| model | ss_1v08_m40 | 1 | 1.82 |
+| model | tt_1v20_27 | 1 | 1.81 |
+| model (faults/c2_small/run) | ff_1v32_m40 | 1 | 1.78 |
+| model (faults/c2_small/run) | ss_1v08_125 | 1 | 1.99 |
+| model (faults/c2_small/run) | ss_1v08_m40 | 1 | 1.82 |
+| model (faults/c2_small/run) | tt_1v20_27 | 1 | 2.02 |
+| comp_delay (faults/comp_input_default_size/run) | ff_1v32_m40 | 1 | 0.44 |
+| comp_delay (faults/comp_input_default_size/run) | ss_1v08_125 | 1 | 0.40 |
+| comp_delay (faults/comp_input_default_size/run) | ss_1v08_m40 | 1 | 0.43 |
 | comp_delay (faults/comp_input_default_size/run) | tt_1v20_27 | 1 | 0.44 |
-| Total | | 51 | 240.07 |
+| Total | | 51 | 234.30 |
 
 Held to two cores the run would take about its serial steps plus the larger
-of half its CPU (132.4 min) and its longest job (the density bench at
-ss_1v08_m40, 27.6 min), about 134 min. That is past both the 100 min of the
-budget and CI's 120 min, on this machine. A transient costs 7.5 to 8.9 min
+of half its CPU (129.4 min) and its longest job (the density bench at
+ss_1v08_m40, 27.0 min), about 131 min. That is past both the 100 min of the
+budget and CI's 120 min, on this machine. A transient costs 7.3 to 8.7 min
 here with every core busy, against 5.3 to 5.6 min before the filter, the DAC
 and the clock buffer were drawn.
 
@@ -474,7 +475,7 @@ Attempts at the budget since the previous ones, each with what it gave:
    for those rows. The startup, power and agreement benches are gone.
 5. The offset search with 11 coarse trials and a 0.4 mV guard, five fine
    trials a threshold instead of ten: the same offsets on the same 20 seeds
-   at 9.4 against 13.8 min (comparator notes), 11.0 min in this run.
+   at 9.4 against 13.8 min (comparator notes), 10.4 min in CI's run of bd8ea02.
 6. The input-NMOS fault aimed at comparator_delay: its four comp_delay runs
    take 1.7 min, where its rerun of comp_offset took 15.4 min.
 7. The drawn filter's couplings under 1 fF moved onto VSS (CPU of the drawn
