@@ -141,7 +141,7 @@ offset-share: netlist
 RUN ?= build/signoff/binmod
 EXTRA_RUNS ?=
 record:
-	$(PYTHON) scripts/record_runs.py $(RUN) $(EXTRA_RUNS)
+	$(PYTHON) scripts/datasheet.py record $(RUN) $(EXTRA_RUNS)
 
 datasheet:
 	$(PYTHON) scripts/datasheet.py
