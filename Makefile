@@ -19,14 +19,14 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: netlist
 
-netlist: $(NETLISTS) build/binmod.spice
+netlist: $(NETLISTS) build/binmod_macro.spice
 
-# the macro's schematic for its LVS: the hand-written level with its leaves
-build/binmod.spice: spice/binmod.spice $(NETLISTS)
+# the macro's schematic for its LVS: the hand-written levels with their leaves
+build/binmod_macro.spice: spice/binmod.spice spice/binmod_macro.spice $(NETLISTS)
 	@mkdir -p build
-	{ echo "* binmod with its leaf cells, written by make from spice/binmod.spice and the leaf netlists"; \
+	{ echo "* binmod_macro with its leaf cells, written by make from spice/ and the leaf netlists"; \
 	  for leaf in $(NETLISTS); do sed -e '/^\.end$$/d' $$leaf; done; \
-	  sed -e '1d' spice/binmod.spice; } > $@
+	  sed -e '1d' spice/binmod.spice; sed -e '1d' spice/binmod_macro.spice; } > $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem, and runs that start
 # within one second of each other need the in-memory undo buffer. The core's
@@ -56,9 +56,9 @@ leaves: $(GDSES)
 
 leaves-pex: $(PEXES)
 
-layout: leaves build/binmod.gds
-	@grep -E "^(binmod:|Magic DRC|MIM.e)" build/layout.binmod.log; \
-	grep -q '^Magic DRC errors: 0$$' build/layout.binmod.log || { echo "Magic DRC errors in binmod, see build/layout.binmod.log"; exit 1; }
+layout: leaves build/binmod_macro.gds
+	@grep -E "^(binmod_macro:|Magic DRC|MIM.e)" build/layout.binmod_macro.log; \
+	grep -q '^Magic DRC errors: 0$$' build/layout.binmod_macro.log || { echo "Magic DRC errors in binmod_macro, see build/layout.binmod_macro.log"; exit 1; }
 
 build/%.gds: layout/%.tcl layout/common.tcl build/%.spice scripts/add_extblock.py
 	@mkdir -p build
@@ -70,18 +70,18 @@ build/%.gds: layout/%.tcl layout/common.tcl build/%.spice scripts/add_extblock.p
 
 # The macro's script reads every leaf's GDS and writes the LEF abstract
 # beside its own GDS.
-build/binmod.gds: $(GDSES)
-build/binmod.lef: build/binmod.gds
+build/binmod_macro.gds: $(GDSES)
+build/binmod_macro.lef: build/binmod_macro.gds
 
 # Magic's extraction of each drawn leaf through its own configuration, with
 # the fingers of each device merged into one instance of m copies, which
 # simulates three times faster and gives the same delay and power (layout
 # notes).
-pex: leaves-pex build/binmod.pex.spice
+pex: leaves-pex build/binmod_macro.pex.spice
 
-build/binmod.pex.spice: build/binmod.gds build/binmod.spice scripts/merge_fingers.py
-	signoff extract $(MACRO_CONFIG) binmod -D extracted=
-	$(PYTHON) scripts/merge_fingers.py build/extracted/binmod.spice $@
+build/binmod_macro.pex.spice: build/binmod_macro.gds build/binmod_macro.spice scripts/merge_fingers.py
+	signoff extract $(MACRO_CONFIG) binmod_macro -D extracted=
+	$(PYTHON) scripts/merge_fingers.py build/extracted/binmod_macro.spice $@
 
 # The filter has no MOS to merge. Its coupling capacitors under 1 fF go onto
 # VSS, which keeps each net's load and makes a modulator transient about 1.5
@@ -152,8 +152,8 @@ test:
 	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; \
 	exit $$status
 
-rules: $(GDSES) build/binmod.gds
-	@status=0; for cell in $(DRAWN) binmod; do \
+rules: $(GDSES) build/binmod_macro.gds
+	@status=0; for cell in $(DRAWN) binmod_macro; do \
 	  $(PYTHON) scripts/check_rules.py build/$$cell.gds --top $$cell || status=1; \
 	done; exit $$status
 

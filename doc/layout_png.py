@@ -1,4 +1,4 @@
-# Draws a PNG of a GDS: $PYTHON_EXE doc/layout_png.py build/binmod.gds doc/binmod_layout.png
+# Draws a PNG of a GDS: $PYTHON_EXE doc/layout_png.py build/binmod_macro.gds doc/binmod_layout.png
 import sys
 
 import klayout.db as db

@@ -417,7 +417,7 @@ def record(argv=None):
         writer.writerows(spec_rows)
 
     # the macro's abstract as the run's checkout drew it
-    lef = checkout / "build" / "binmod.lef"
+    lef = checkout / "build" / "binmod_macro.lef"
     if lef.is_file():
         with (out / "macro.csv").open("w", newline="") as handle:
             handle.write(generated(shown(lef)))

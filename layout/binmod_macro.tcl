@@ -1,7 +1,7 @@
 # Assembles the binmod macro from its drawn leaves; run by make layout
 
-set gdsout build/binmod.gds
-set lefout build/binmod.lef
+set gdsout build/binmod_macro.gds
+set lefout build/binmod_macro.lef
 
 source layout/common.tcl
 
@@ -46,7 +46,7 @@ foreach leaf $leaves {
     select clear
 }
 
-load binmod
+load binmod_macro
 
 set origin [dict create]
 proc place {leaf x y} {
@@ -352,7 +352,7 @@ select top cell
 lassign [box values] x0 y0 x1 y1
 set width [expr {$x1 - $x0}]
 set height [expr {$y1 - $y0}]
-puts [format "binmod: %.2f x %.2f um, %.4f mm2" $width $height [expr {$width * $height * 1e-6}]]
+puts [format "binmod_macro: %.2f x %.2f um, %.4f mm2" $width $height [expr {$width * $height * 1e-6}]]
 # Magic reads the filter's cap_cmim back from its GDS with TopMetal1 apart
 # from the MIM layer and then flags MIM.e around the units, which it does
 # not on the filter as drawn (its own script counts no error). The macro
