@@ -242,20 +242,21 @@ foreach side {-1 1} {
 
 # DAC to filter
 
-# DACP and DACN rise out of the DAC on Metal2, run east on Metal3 beside the
-# filter's lower edge and climb into it on Metal4. The two runs differ by
-# about 3 um in about 105 um.
-foreach {net run_y} {DACP 1.3 DACN 2.3} {
+# DACP and DACN climb out of the DAC on Metal4, run east on Metal3 along the
+# filter's lower edge, above the row, and rise into the filter on Metal4, so
+# the corner below them is left to the input matrix. The two runs differ by
+# about 3 um in about 100 um.
+foreach {net run_y} {DACP 26.6 DACN 27.6} {
     lassign [pin binmod_dac $net] x0 y0 x1 y1
     set x [expr {($x0 + $x1) / 2.0}]
-    set y [expr {$y1 + $run_y}]
-    wire m2 0.4 $x $y1 $x $y
-    cut 2 $x $y
+    stack 2 4 $x [expr {$y1 - 0.2}]
+    wire m4 0.4 $x [expr {$y1 - 0.2}] $x $run_y
+    cut 3 $x $run_y
     lassign [pin binmod_lf $net] lx0 ly0 lx1 ly1
     set lx [expr {($lx0 + $lx1) / 2.0}]
-    wire m3 0.4 $x $y $lx $y
-    cut 3 $lx $y
-    wire m4 0.4 $lx $y $lx $ly1
+    wire m3 0.4 $x $run_y $lx $run_y
+    cut 3 $lx $run_y
+    wire m4 0.4 $lx $run_y $lx $ly1
 }
 
 # supplies
