@@ -9,7 +9,7 @@ CROSSINGS := studies/binmod_crossings.toml
 CROSSING_CORNERS := ss_1v32_m40 ff_1v08_125 ss_rcfast_1v08_m40 ss_rcfast_1v32_m40 ff_rcslow_1v08_125 ff_rcslow_1v32_125
 JOBS ?= 2
 
-LEAVES := binmod_core binmod_dac binmod_clkbuf binmod_lf
+LEAVES := binmod_core binmod_dac binmod_clkbuf binmod_lf binmod_inmux
 NETLISTS := $(LEAVES:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -42,7 +42,7 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 # errors on each cell, which its script prints, and fails unless every count
 # is zero. Magic writes rppd without EXTBlock, which the kit's deck and
 # Magic's own GDS reader need, so add_extblock.py puts it in.
-DRAWN := binmod_core binmod_dac binmod_clkbuf binmod_lf
+DRAWN := binmod_core binmod_dac binmod_clkbuf binmod_lf binmod_inmux
 GDSES := $(DRAWN:%=build/%.gds)
 PEXES := $(DRAWN:%=build/%.pex.spice)
 
@@ -54,7 +54,7 @@ leaves: $(GDSES)
 	  grep -q '^Magic DRC errors: 0$$' build/layout.$$cell.log || { echo "Magic DRC errors in $$cell, see build/layout.$$cell.log"; status=1; }; \
 	done; exit $$status
 
-leaves-pex: $(PEXES)
+leaves-pex: $(PEXES) build/binmod_lf.reduced.spice
 
 layout: leaves build/binmod_macro.gds
 	@grep -E "^(binmod_macro:|Magic DRC|MIM.e)" build/layout.binmod_macro.log; \
@@ -79,9 +79,10 @@ build/binmod_macro.lef: build/binmod_macro.gds
 # notes).
 pex: leaves-pex build/binmod_macro.pex.spice
 
-build/binmod_macro.pex.spice: build/binmod_macro.gds build/binmod_macro.spice scripts/merge_fingers.py
+build/binmod_macro.pex.spice: build/binmod_macro.gds build/binmod_macro.spice scripts/merge_fingers.py scripts/reduce_filter.py
 	signoff extract $(MACRO_CONFIG) binmod_macro -D extracted=
-	$(PYTHON) scripts/merge_fingers.py build/extracted/binmod_macro.spice $@
+	$(PYTHON) scripts/merge_fingers.py build/extracted/binmod_macro.spice build/binmod_macro.merged.spice
+	$(PYTHON) scripts/reduce_filter.py build/binmod_macro.merged.spice $@
 
 # The filter has no MOS to merge. Its coupling capacitors under 1 fF go onto
 # VSS, which keeps each net's load and makes a modulator transient about 1.5
@@ -89,6 +90,13 @@ build/binmod_macro.pex.spice: build/binmod_macro.gds build/binmod_macro.spice sc
 build/binmod_lf.pex.spice: build/binmod_lf.gds build/binmod_lf.spice scripts/fold_caps.py
 	signoff extract signoff/binmod_lf.toml binmod_lf
 	$(PYTHON) scripts/fold_caps.py build/extracted/binmod_lf.spice $@
+
+# The modulator benches simulate each chain of unit strips as one rppd, with
+# the capacitance of its inner nets at its two ends (modulator notes, Reduced
+# filter). lf_noise, the model's fit and binmod_lf's own sign-off keep the
+# full extraction.
+build/binmod_lf.reduced.spice: build/binmod_lf.pex.spice scripts/reduce_filter.py
+	$(PYTHON) scripts/reduce_filter.py build/binmod_lf.pex.spice $@
 
 build/%.pex.spice: build/%.gds build/%.spice scripts/merge_fingers.py
 	signoff extract signoff/$*.toml $*
@@ -119,6 +127,17 @@ mismatch: netlist
 	@for run in $(MISMATCH_OUT)/spec/density/tt_1v20_27_sample_*; do \
 	  printf 'seed %s: ' $${run##*_}; grep -h '^error_pct = ' $$run/*.log || { echo "no error_pct"; exit 1; }; \
 	done
+
+# chop_residual at typical over SEEDS mismatch seeds, outside CI, then each
+# seed's pair and the window's own pattern in doc/records/chop*.csv. The
+# records are written from the seeds that finished even when some did not.
+CHOP_OUT := build/signoff/chop.seeds
+.PHONY: chop
+chop: netlist leaves-pex
+	@status=0; \
+	signoff sim $(CONFIG) chop_residual --corner tt_1v20_27 --samples $(SEEDS) -j $(JOBS) --out $(CHOP_OUT) || status=1; \
+	$(PYTHON) scripts/chop_records.py $(CHOP_OUT) --seeds $(SEEDS) || status=1; \
+	exit $$status
 
 # signoff run skips a bench that no row uses, so comp_pulse, lf_noise, dac_ron and dac_clk run
 # through signoff sim at each crossing, the six crossings at once

@@ -131,4 +131,42 @@ def density_0(folder):
     return {"d_0": level, "error_0_pct": abs(level - ideal(0.0)) * 100}
 
 
-BENCHES = {"density": density, "density_shift": density_shift, "density_0": density_0}
+def density_in(folder):
+    """Density and its error at the DC input that the raw file's channel sources carry."""
+    path = folder / "density_in.raw"
+    plot = raw.read(path)
+    vin = raw.vector(plot, "in0p_src", path) - raw.vector(plot, "in0n_src", path)
+    if vin.max() - vin.min() > 1e-6:
+        raise MeasureError(f"{path.name}: the input moves by {(vin.max() - vin.min()) * 1e3:.3g} mV, not a DC input")
+    level = measure(path)
+    return {"vin_mv": float(vin.mean()) * 1e3, "d_in": level,
+            "error_in_pct": abs(level - ideal(float(vin.mean()))) * 100}
+
+
+# chop_residual: channel 0 of the macro at +20 mV, each phase in a folder of its own
+CHOP_INPUT = 0.02
+CHOP_PHASES = {"straight": 0, "crossed": 1}
+
+
+def chop_pair(straight, crossed, vin=CHOP_INPUT):
+    """Errors of a straight and a crossed conversion of vin and their mean, in % FS.
+
+    The crossed phase converts -vin, so its density is taken as 1 - d before
+    it is compared with the ideal, as the sequencer inverts BS on that phase.
+    """
+    for name, level in (("straight", straight), ("crossed", crossed)):
+        if not 0.0 <= level <= 1.0:
+            raise MeasureError(f"the {name} phase's density {level!r} is no ones-density")
+    error_straight = (straight - ideal(vin)) * 100
+    error_crossed = (1.0 - crossed - ideal(vin)) * 100
+    residual = (error_straight + error_crossed) / 2
+    return {"d_straight": straight, "d_crossed": crossed, "error_straight_pct": error_straight,
+            "error_crossed_pct": error_crossed, "residual_signed_pct": residual, "residual_pct": abs(residual)}
+
+
+def chop(folder):
+    return chop_pair(*(measure(folder / f"chop_{phase}" / "chop.raw") for phase in CHOP_PHASES))
+
+
+BENCHES = {"density": density, "density_shift": density_shift, "density_0": density_0, "density_in": density_in,
+            "chop": chop}

@@ -13,7 +13,7 @@ source layout/common.tcl
 # random seed, so two leaves can bring different device cells of one name.
 # Each of those leaves' cells gets the leaf's name as a prefix before the
 # next leaf is read.
-set leaves {binmod_lf binmod_clkbuf binmod_core binmod_dac}
+set leaves {binmod_lf binmod_clkbuf binmod_core binmod_dac binmod_inmux}
 gds readonly true
 gds read build/binmod_lf.gds
 gds readonly false
@@ -113,16 +113,18 @@ proc wire {layer w args} {
 # floorplan
 
 # The filter fills the top. Below it one row, west to east: the clock
-# buffer, the core and the DAC, with their substrate rails on one line and a
-# VSS strap under them. The inputs come in on the east edge and the clock on
-# the west edge. East of the DAC the row is left empty for the input
-# switches of the chopped and multiplexed modes.
+# buffer, the core, the DAC and the input matrix, with their substrate rails
+# on one line and a VSS strap under them. The matrix is the tallest leaf of
+# the row and sets the filter's height. The channels come in on the east
+# edge, the clock on the west edge, and BS, VREF and the matrix's selects on
+# the south edge.
 set strap 2.0
 set row_y $strap
 set clock_gap 3.2
 set q_gap 2.6
-set lf_y 28.5
 set east_margin 4.0
+set inmux_margin 1.0
+set run_gap 0.6
 
 # Rails line up on the bottom of each leaf's VSS label
 proc rail_base {leaf} {
@@ -133,6 +135,14 @@ proc rail_base {leaf} {
 }
 # The core's centre lies midway between the filter's OUTP and OUTN, so that
 # each input climbs straight from its tap, 1.2 um either side of the centre.
+lassign [dict get $shape binmod_lf bbox] lx0 ly0 lx1 ly1
+set macro_east [expr {$lx1 - $lx0 + $east_margin}]
+set inmux_x [expr {$macro_east - $inmux_margin - [width_of binmod_inmux]}]
+set inmux_y [expr {$row_y - [rail_base binmod_inmux]}]
+lassign [dict get $shape binmod_inmux bbox] - iy0 - iy1
+set inmux_top [expr {$inmux_y + $iy1 - $iy0}]
+set run_y [list [expr {$inmux_top + $run_gap}] [expr {$inmux_top + $run_gap + 1.0}]]
+set lf_y [expr {[lindex $run_y 1] + 0.9}]
 place binmod_lf 0 $lf_y
 lassign [pin binmod_lf OUTP] outp_x0
 lassign [pin binmod_lf OUTN] - - outn_x1
@@ -143,6 +153,7 @@ place binmod_clkbuf $clkbuf_x [expr {$row_y - [rail_base binmod_clkbuf]}]
 place binmod_core $core_x [expr {$row_y - [rail_base binmod_core]}]
 set dac_x [expr {$core_x + [width_of binmod_core] + $q_gap}]
 place binmod_dac $dac_x [expr {$row_y - [rail_base binmod_dac]}]
+place binmod_inmux $inmux_x $inmux_y
 
 # the middle of a leaf's port label in macro coordinates
 proc middle_y {leaf name} {
@@ -243,10 +254,9 @@ foreach side {-1 1} {
 # DAC to filter
 
 # DACP and DACN climb out of the DAC on Metal4, run east on Metal3 along the
-# filter's lower edge, above the row, and rise into the filter on Metal4, so
-# the corner below them is left to the input matrix. The two runs differ by
-# about 3 um in about 100 um.
-foreach {net run_y} {DACP 26.6 DACN 27.6} {
+# filter's lower edge, above the input matrix, and rise into the filter on
+# Metal4. The two runs differ by about 3 um in about 100 um.
+foreach net {DACP DACN} run_y $run_y {
     lassign [pin binmod_dac $net] x0 y0 x1 y1
     set x [expr {($x0 + $x1) / 2.0}]
     stack 2 4 $x [expr {$y1 - 0.2}]
@@ -266,8 +276,6 @@ foreach {net run_y} {DACP 26.6 DACN 27.6} {
 # above the clock buffer and the core, where Metal1 reaches down into both
 # n-well taps (not across the core's upper corners, which are substrate
 # taps). VREF leaves the DAC's rail on Metal3 for its pin on the south edge.
-lassign [dict get $shape binmod_lf bbox] lx0 ly0 lx1 ly1
-set macro_east [expr {$lx1 - $lx0 + $east_margin}]
 set row_east [expr {$dac_x + [width_of binmod_dac]}]
 rect m1 0 0 $macro_east [expr {$row_y + 0.5}]
 rect m2 0 0 $macro_east $strap
@@ -298,11 +306,43 @@ rect m3 [expr {$vref_x - 0.5}] 0 [expr {$vref_x + 0.5}] $vref_y1
 rect via1 [expr {$vref_x - 0.3}] [expr {$vref_y0 + 0.2}] [expr {$vref_x + 0.3}] [expr {$vref_y1 - 0.2}]
 rect via2 [expr {$vref_x - 0.3}] [expr {$vref_y0 + 0.2}] [expr {$vref_x + 0.3}] [expr {$vref_y1 - 0.2}]
 
+# The matrix takes VDD from the bar on its Metal2 strap at its west edge,
+# and VSS from the row's rail.
+lassign [pin binmod_inmux VDD] inmux_x0
+rect m2 $core_east $vdd_y [expr {$inmux_x0 + 0.4}] [expr {$vdd_y + $vdd_w}]
+
+# input matrix to filter and pins
+
+# INP and INN leave the matrix's north edge on Metal4, east of the filter,
+# climb to the filter's input pads and turn west into them.
+foreach net {INP INN} {
+    lassign [pin binmod_inmux $net] x0 - x1
+    set x [expr {($x0 + $x1) / 2.0}]
+    set y [middle_y binmod_lf $net]
+    set level [level_of [pin_layer binmod_lf $net]]
+    lassign [pin binmod_lf $net] pad_x0 - pad_x1
+    wire m4 0.3 $x $inmux_top $x $y
+    stack $level 4 $x $y
+    wire m$level 0.4 $pad_x1 $y $x $y
+}
+
+# each channel pin runs east on Metal3 to a pin on the macro's edge
+set channels {VIN0P VIN0N VIN1P VIN1N VIN2P VIN2N VIN3P VIN3N}
+foreach net $channels {
+    lassign [pin binmod_inmux $net] x0 y0 x1 y1
+    rect m3 $x0 $y0 $macro_east $y1
+}
+
+# the selects drop on Metal4 to the south edge
+foreach net {SEL0 SEL1 CHOP} {
+    lassign [pin binmod_inmux $net] x0 y0 x1 y1
+    rect m4 $x0 0 $x1 $y1
+}
+
 # pins
 
-# CLK, VDD and VSS on the west edge, BS and VREF on the south edge, VINP
-# and VINN on the east edge, low enough to leave the filter's inputs a
-# stretch of wire for the input switches.
+# CLK, VDD and VSS on the west edge, BS, VREF and the selects on the south
+# edge, and the channels on the east edge.
 lassign [pin binmod_clkbuf CLK] x0 y0 x1 y1
 wire m3 0.5 0.25 [expr {($y0 + $y1) / 2.0}] $x1 [expr {($y0 + $y1) / 2.0}]
 set clk_y [expr {($y0 + $y1) / 2.0}]
@@ -310,28 +350,24 @@ set clk_y [expr {($y0 + $y1) / 2.0}]
 stack 2 3 [expr {$vdd_x + 0.5}] [expr {$vdd_y + $vdd_w / 2.0}]
 wire m3 0.8 0.4 [expr {$vdd_y + $vdd_w / 2.0}] [expr {$vdd_x + 0.5}] [expr {$vdd_y + $vdd_w / 2.0}]
 
-foreach {net pin_y column} {VINP 16.0 1.0 VINN 13.0 2.2} {
-    lassign [pin binmod_lf [string range $net 1 end]] x0 y0 x1 y1
-    set y [expr {($y0 + $y1) / 2.0}]
-    set x [expr {$x1 + $column}]
-    set layer [pin_layer binmod_lf [string range $net 1 end]]
-    set level [level_of $layer]
-    wire m$level 0.4 $x0 $y $x $y
-    stack $level 4 $x $y
-    wire m4 0.4 $x $y $x $pin_y
-    cut 3 $x $pin_y
-    wire m3 0.4 $x $pin_y [expr {$macro_east - 0.2}] $pin_y
+set pins {}
+foreach net $channels {
+    lassign [pin binmod_inmux $net] - y0 - y1
+    lappend pins $net [list m3 [expr {$macro_east - 0.5}] $y0 $macro_east $y1]
 }
-
-set pins [list \
-    VINP [list m3 [expr {$macro_east - 0.5}] 15.8 $macro_east 16.2] \
-    VINN [list m3 [expr {$macro_east - 0.5}] 12.8 $macro_east 13.2] \
+foreach net {SEL0 SEL1 CHOP} {
+    lassign [pin binmod_inmux $net] x0 - x1
+    lappend pins $net [list m4 $x0 0 $x1 0.5]
+}
+lappend pins \
     CLK [list m3 0 [expr {$clk_y - 0.25}] 0.5 [expr {$clk_y + 0.25}]] \
     BS [list m4 [expr {$q_x - 0.2}] 0 [expr {$q_x + 0.2}] 0.5] \
     VDD [list m3 0 [expr {$vdd_y + $vdd_w / 2.0 - 0.4}] 0.5 [expr {$vdd_y + $vdd_w / 2.0 + 0.4}]] \
     VREF [list m3 [expr {$vref_x - 0.5}] 0 [expr {$vref_x + 0.5}] 0.5] \
-    VSS [list m2 0 0 $west 0.5]]
-set uses {VINP {input signal} VINN {input signal} CLK {input signal} BS {output signal} \
+    VSS [list m2 0 0 $west 0.5]
+set uses {VIN0P {input analog} VIN0N {input analog} VIN1P {input analog} VIN1N {input analog} \
+    VIN2P {input analog} VIN2N {input analog} VIN3P {input analog} VIN3N {input analog} \
+    SEL0 {input signal} SEL1 {input signal} CHOP {input signal} CLK {input signal} BS {output signal} \
     VDD {inout power} VREF {inout power} VSS {inout ground}}
 set index 1
 foreach {net geometry} $pins {

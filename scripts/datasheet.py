@@ -500,9 +500,21 @@ def pins():
         ("code[25:0]", "out", "bitstream weighted by the sinc3 kernel, 0 to 64,000,000"),
         ("valid", "out", "high for one clock with each new code"),
     ]
+    macro_pins = [
+        ("VIN0P, VIN0N to VIN3P, VIN3N", "analog in", "four differential channels, 0.6 V common mode, 1 kΩ source a side"),
+        ("SEL0, SEL1", "in", "channel select, 0 to VDD, channel 2·SEL1 + SEL0 is converted"),
+        ("CHOP", "in", "0 joins VINkP to the filter's INP, 1 crosses the channel's pins"),
+        ("CLK, BS, VDD, VREF, VSS", "", "as binmod"),
+    ]
     return "\n\n".join([
         "The modulator is the SPICE subcircuit binmod (spice/binmod.spice).",
         table(["Pin", "Direction", "Function"], modulator),
+        "The drawn macro is binmod_macro (spice/binmod_macro.spice): binmod behind binmod_inmux, "
+        "a matrix of 16 transmission gates that joins one of four channels to VINP and VINN, "
+        "straight or crossed. With CHOP = 1 the bitstream converts the channel's negative, so it "
+        "is inverted before decimation. SEL0, SEL1 and CHOP change between conversions, and the decoder breaks "
+        "the old channel before it makes the new one.",
+        table(["Pin", "Direction", "Function"], macro_pins),
         "The decimator is the SystemVerilog module binmod_sinc3 (rtl/binmod_sinc3.sv). "
         "Its ones-density is code / 64,000,000. After reset, valid stays low until the whole "
         "kernel holds bits taken after reset.",
@@ -854,7 +866,7 @@ def edge(x0, y0, x1, y1, width, height):
 
 
 def macro(records):
-    """The drawn macro: its size and pins from the LEF, its power and 0 V error from the power run."""
+    """The drawn macro: its size and pins from the LEF, its power and density error from the power run."""
     if records.macro is None:
         return "The macro's size and pins are " + missing("doc/records/macro.csv is missing") + "."
     size = records.macro[0]
@@ -865,19 +877,20 @@ def macro(records):
         rows.append((item["pin"], edge(x0, y0, x1, y1, width, height), item["layer"],
                      f"{x0:.2f}, {y0:.2f}", f"{x1 - x0:.2f} x {y1 - y0:.2f}"))
     figures = []
-    for name, label in (("power_uw", "Power from VDD and VREF at 0 V (µW)"),
-                        ("error_0_pct", "Ones-density error at 0 V (% FS)")):
+    for name, label in (("power_uw", "Power from VDD and VREF, channel 0 at +100 mV (µW)"),
+                        ("error_in_pct", "Ones-density error, channel 0 at +100 mV (% FS)")):
         hit = records.figure("power", name, "tt_1v20_27")
         figures.append((label, fmt(hit["number"], 4) if hit else missing("no power run of the macro"),
                         f"{hit['view']}, {hit['run']}" if hit else ""))
     return "\n\n".join([
         f"The macro is {width:.1f} by {height:.1f} µm, {width * height * 1e-6:.4f} mm². "
-        "layout/binmod.tcl places the four drawn leaves under the loop filter and wires them, and "
-        "Magic writes the LEF abstract (build/binmod.lef), whose pins are these rectangles on the edge. "
+        "layout/binmod_macro.tcl places the five drawn leaves under the loop filter and wires them, and "
+        "Magic writes the LEF abstract (build/binmod_macro.lef), whose pins are these rectangles on the edge. "
         "Places are the lower-left corners in µm from the macro's lower-left corner.",
         table(["Pin", "Edge", "Layer", "Place (µm)", "Size (µm)"], rows),
-        "At tt_1v20_27 the macro's own configuration runs one transient at 0 V on its merged-finger "
-        "extraction, wires between the leaves included.",
+        "At tt_1v20_27 the macro's own configuration runs one transient with channel 0 at +100 mV "
+        "on its merged-finger extraction, wires between the leaves included. The input sits off the "
+        "0 V idle tone, where a noiseless loop reads exactly 0.5 whatever the wiring adds.",
         table(["Figure", "Value", "View, run"], figures),
         "![binmod macro layout](binmod_layout.png)",
     ])

@@ -2,33 +2,37 @@
 
 Binmod is a second-order continuous-time sigma-delta modulator for the
 housekeeping ADC of a processor die, on IHP SG13G2, delivered as one drawn
-macro of 304.1 by 333.2 µm (0.1014 mm²). It has no amplifier in its loop. A
+macro of 304.1 by 360.5 µm (0.1096 mm²). It has no amplifier in its loop. A
 passive two-pole RC filter feeds a dynamic comparator built from two
 cross-coupled OR-AND-Invert gates and a NAND reset latch, a transistor
 flip-flop retimes the decision, and inverter DACs on a 1.0 V reference close
 the loop. It turns a differential input of ±1.0 V full scale into a bitstream
 at 2 MHz whose ones-density is 0.5 + Vin/2 V, and binmod_sinc3 decimates it.
+An input switch matrix in the macro picks one of four differential channels
+and can cross its two pins, for the multiplexed and chopped modes.
 
-![The binmod macro as drawn: the loop filter's 120 pF on top, the clock buffer, core and DAC in the row below](doc/binmod_layout.png)
+![The binmod macro as drawn: the loop filter's 120 pF on top, the clock buffer, core, DAC and input matrix in the row below](doc/binmod_layout.png)
 
 The loop filter fills the top of the macro: a 4 by 4 array of cap_cmim units
 for c1 and c2 with 150 interleaved rppd unit strips under its lowest row.
-Below it one row holds, west to east, the clock buffer, the comparator core
-and the DAC. The filter's outputs climb straight down to the core's inputs on
-Metal5 between VSS lines, over a VSS plate that hides them from the clock
-tracks of the core's upper row. The corner east of the DAC is left empty for
-the input switches of the chopped and multiplexed modes (doc/notes/macro.md).
+Below it one row holds, west to east, the clock buffer, the comparator core,
+the DAC and the input switch matrix. The filter's outputs climb straight down
+to the core's inputs on Metal5 between VSS lines, over a VSS plate that hides
+them from the clock tracks of the core's upper row. The matrix's INP and INN
+climb east of the filter into its input pads (doc/notes/macro.md).
 
 | Pin | Edge | Layer | Direction | Function |
 |---|---|---|---|---|
-| VINP, VINN | east | Metal3 | input | differential input, 0.6 V common mode, 1 kΩ source a side |
+| VIN0P, VIN0N … VIN3P, VIN3N | east | Metal3 | input | four differential channels, 0.6 V common mode, 1 kΩ source a side |
+| SEL0, SEL1 | south | Metal4 | input | channel select, 0 to VDD, change between conversions |
+| CHOP | south | Metal4 | input | 1 crosses the selected channel's pins, and BS is then inverted before decimation |
 | CLK | west | Metal3 | input | 2 MHz clock, 0 to VDD |
 | BS | south | Metal4 | output | bitstream, changes on the falling edge of CLK |
 | VDD | west | Metal3 | power | 1.08 to 1.32 V |
 | VREF | south | Metal3 | power | 1.0 V DAC reference |
 | VSS | south and west | Metal2 | ground | |
 
-build/binmod.lef is Magic's abstract of the macro, written by `make layout`,
+build/binmod_macro.lef is Magic's abstract of the macro, written by `make layout`,
 and the datasheet (doc/datasheet.md) gives each pin's place.
 
 The comparator is sized for noise, and it draws current only while it
@@ -37,6 +41,9 @@ the comparator ends it with DONE a few gate delays after its latch holds the
 decision, with a delay line in the clock buffer as the time-out.
 
 ```
+ VIN0P … VIN3N ──► binmod_inmux ──► INP, INN (the filter's VINP, VINN)
+ SEL0, SEL1, CHOP ──┘ (16 transmission gates, break-before-make decoder)
+
             binmod_lf                                   binmod_core
  VINP ─rin─┬───────r2─┬──────────┐        ┌───────────────────────────────┐
            │ x1p      │ outp     │        │ binmod_comp       binmod_dff  │
@@ -174,7 +181,9 @@ the common-mode dip at least 34 mV over the first buffer's threshold
 
 | Block | Source | Layout | Ports |
 |---|---|---|---|
-| binmod | spice/binmod.spice | layout/binmod.tcl | VINP VINN CLK BS VDD VREF VSS |
+| binmod_macro | spice/binmod_macro.spice | layout/binmod_macro.tcl | VIN0P VIN0N VIN1P VIN1N VIN2P VIN2N VIN3P VIN3N SEL0 SEL1 CHOP CLK BS VDD VREF VSS |
+| binmod | spice/binmod.spice | in binmod_macro | VINP VINN CLK BS VDD VREF VSS |
+| binmod_inmux | cells/binmod_inmux.sch | layout/binmod_inmux.tcl | VIN0P … VIN3N SEL0 SEL1 CHOP INP INN VDD VSS |
 | binmod_core | cells/binmod_core.sch | layout/binmod_core.tcl | INP INN CKE CKL OAIP OAIN LP LN DONE Q QB VDD VSS |
 | binmod_comp | cells/binmod_comp.sch | in binmod_core | INP INN CLK OAIP OAIN LP LN DONE VDD VSS |
 | binmod_dff | cells/binmod_dff.sch | in binmod_core | D CLK Q QB VDD VSS |
@@ -189,15 +198,17 @@ The loop filter's schematic is a regular array of 30 kΩ unit strips and
 cap_cmim units, written by cells/binmod_lf.py. Each leaf is drawn by one
 Magic script of its own, which takes every device's size from the leaf's
 netlist, and the procedures that the scripts share are in layout/common.tcl.
-`make layout` draws the four leaves and then the macro, and fails unless
+`make layout` draws the five leaves and then the macro, and fails unless
 Magic's DRC count of each is zero. The core's input pairs are
 common-centroid with dummies and its two comparator halves mirror each
 other, the filter's rin, rfb and r2 are interleaved strips of one unit with
 a shared centroid under a 4 by 4 cap_cmim array with the plate swap, the
-DAC's P and N drivers mirror each other on VREF, and the clock buffer's
-delay-line device sits beside its capacitor (doc/notes/layout.md,
-loop-filter.md and macro.md). The modulator is a hand-written SPICE
-subcircuit above the leaves, and layout/binmod.tcl draws it as the macro.
+DAC's P and N drivers mirror each other on VREF, the clock buffer's
+delay-line device sits beside its capacitor, and in the input matrix each
+channel's four gates stand side by side with the crossed pair inside the
+straight pair (doc/notes/layout.md, loop-filter.md, inmux-layout.md and
+macro.md). The modulator and the macro are hand-written SPICE subcircuits
+above the leaves, and layout/binmod_macro.tcl draws the macro.
 The loop-filter values come from studies/choose_lf.py, and doc/notes/ says
 how they were chosen and keeps every design failure met on the way with its
 cause and fix. The design review's findings and the test that covers each
@@ -218,7 +229,7 @@ flow/binmod_sinc3/ (doc/notes/decimator.md and decimator-flow.md).
 
 ```
 make netlist              # leaf netlists into build/
-make layout               # draw the four leaves and the macro, Magic's DRC count of each, the LEF
+make layout               # draw the five leaves and the macro, Magic's DRC count of each, the LEF
 make pex                  # the extractions the benches simulate: merged fingers, the filter's small couplings on VSS
 make rules                # LU.b and wide-metal spacing on every drawn GDS
 make tran                 # density bench on the schematic: densities at -400, 0, +400 mV, start-up, power, model agreement

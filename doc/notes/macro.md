@@ -1,11 +1,11 @@
 # Macro layout
 
-The binmod macro is 304.1 by 333.2 µm, 0.1014 mm², against the 0.12 mm² of
-the architecture's Area budget. layout/binmod.tcl reads the GDS of the four
-drawn leaves, places them and draws the wires between them, the supply straps
-and the seven pins. `make layout` runs it after the leaves and writes
-build/binmod.gds and Magic's LEF abstract, build/binmod.lef. doc/binmod_layout.png
-is a picture of the GDS (doc/layout_png.py draws it).
+The binmod macro is 304.1 by 360.5 µm, 0.1096 mm², against the 0.12 mm² of
+the architecture's Area budget. layout/binmod_macro.tcl reads the GDS of the
+five drawn leaves, places them and draws the wires between them, the supply
+straps and the 16 pins. `make layout` runs it after the leaves and writes
+build/binmod_macro.gds and Magic's LEF abstract, build/binmod_macro.lef.
+doc/binmod_layout.png is a picture of the GDS (doc/layout_png.py draws it).
 
 ![binmod macro](../binmod_layout.png)
 
@@ -13,12 +13,19 @@ is a picture of the GDS (doc/layout_png.py draws it).
 
 The loop filter (300.1 by 304.6 µm, nearly all of it the 120 pF of cap_cmim)
 fills the top. Under it a single row holds, west to east, the clock buffer,
-the core and the DAC, with their substrate rails on one line. A 4.7 µm
-channel between the row and the filter carries the VDD strap and the filter's
-outputs. The row ends at x = 193 µm, so the 110 by 28 µm corner east of the
-DAC is empty. It lies between the filter's INP and INN and the VINP and VINN
-pins, and it is kept for the input switches of the chopped and multiplexed
-modes (architecture, Later: the two modes).
+the core, the DAC and the input switch matrix, with their substrate rails on
+one line. The matrix (104.5 by 51.4 µm) stands 1 µm from the east edge and is
+the tallest leaf of the row, so it sets the filter's height: the filter sits
+2.5 µm above the matrix's top, which leaves room for the DACP and DACN runs
+between them. West of the matrix the channel between the row and the filter
+is 30 µm tall and carries the VDD strap, the filter's outputs over their VSS
+plate, and the DAC's two outputs.
+
+The plan left a corner of 110 by 28 µm for the matrix. Its 16 gates of
+32/64 µm at 0.35 µm and its decoder need three two-row strips, which do not
+fit in 28 µm (input matrix layout notes, Size against the corner), so the
+filter moved up by 27.25 µm and the macro grew by 8,300 µm², from 0.1014 to
+0.1096 mm².
 
 The core sits with its centre midway between the filter's OUTP and OUTN
 ports, so that each filter output climbs straight down to its own tap on the
@@ -31,8 +38,10 @@ core's input track, 1.2 µm either side of the centre.
 | OUTP, OUTN (x2) | Metal5 from a via stack on the core's INP and INN tracks straight up to the filter, 2.4 µm apart, about 16 µm long | VSS lines on Metal5 at the centre and 2.4 µm either side of it, a VSS plate on Metal4 under both from above the core's own Metal4 to under the filter, so CKE, DONE and the other tracks of the upper row see ground; mirror images of each other |
 | CKE, CKL, DONE | Metal3 out of the clock buffer, Metal4 up in the 3.2 µm gap, east over the core's upper row at y = 12.3 to 13.5 µm (core coordinates), down to each one's track | west of x = -40 µm in core coordinates, about 39 µm from the x2 wires |
 | Q (BS), QB | Metal3 out of the core's east end, Metal4 down in the 2.6 µm gap, Metal3 into the DAC; Q goes on down to the BS pin | east of the core, away from x2 |
-| DACP, DACN | Metal2 up out of the DAC, Metal3 east beside the filter's lower edge, Metal4 up into the filter | parallel, about 106 µm each, within 3.5 µm of each other |
-| VINP, VINN | Metal3 out of the filter's east edge, Metal4 down, Metal3 to the east edge | parallel, 1.2 µm apart |
+| DACP, DACN | Metal4 up about 40 µm out of the DAC, Metal3 east about 92 µm along the filter's lower edge, 0.6 and 1.6 µm above the matrix, Metal4 up into the filter | parallel, 136 and 133 µm long |
+| INP, INN (VINP, VINN of the modulator) | Metal4 up from the matrix's north edge, east of the filter, then the filter pads' Metal2 west into the pads | parallel, 0.7 µm apart, about 9 µm each |
+| VIN0P … VIN3N | Metal3 from the matrix's east edge to the macro's edge, 1 µm | in the matrix's pin order |
+| SEL0, SEL1, CHOP | Metal4 down from the matrix's south edge across the VSS strap to the south edge, 2 µm | |
 
 ## Supplies and pins
 
@@ -40,8 +49,9 @@ VSS runs under the whole width on Metal1 and Metal2 (2 µm) and reaches into
 each leaf's substrate rail, and up the west edge (3 µm) to the filter's rail.
 VDD runs above the clock buffer and the core on Metal1 and Metal2 (2 µm),
 and Metal1 reaches down into both n-well taps, not across the core's upper
-corners, which are substrate taps. VREF leaves the DAC's rail on a 1 µm
-Metal3 strap.
+corners, which are substrate taps. The Metal2 part goes on east over the DAC
+to the matrix's VDD strap on its west edge. VREF leaves the DAC's rail on a
+1 µm Metal3 strap.
 
 The first 20 µs of the power deck on the macro's extraction at tt_1v20_27
 (a hand run of benches/power.sp on the macro's extraction from CI's run of
@@ -54,15 +64,19 @@ not be read on this machine, so the widths were not checked against them.
 
 | Pin | Edge | Layer | Place (µm, lower left) | Direction |
 |---|---|---|---|---|
-| VINP | east | Metal3 | (303.77, 15.80) | input |
-| VINN | east | Metal3 | (303.77, 12.80) | input |
+| VIN0P, VIN0N | east | Metal3 | (303.64, 44.72), (303.64, 43.70) | input, analog |
+| VIN1P, VIN1N | east | Metal3 | (303.64, 42.68), (303.64, 41.66) | input, analog |
+| VIN2P, VIN2N | east | Metal3 | (303.64, 25.28), (303.64, 24.26) | input, analog |
+| VIN3P, VIN3N | east | Metal3 | (303.64, 23.24), (303.64, 22.22) | input, analog |
+| SEL0, SEL1, CHOP | south | Metal4 | (200.56, 0), (201.26, 0), (201.96, 0) | input |
 | CLK | west | Metal3 | (0, 8.40) | input |
-| BS | south | Metal4 | (180.49, 0) | output |
+| BS | south | Metal4 | (180.46, 0) | output |
 | VDD | west | Metal3 | (0, 24.96) | power |
-| VREF | south | Metal3 | (193.83, 0) | power |
+| VREF | south | Metal3 | (193.80, 0) | power |
 | VSS | south and west | Metal2 | (0, 0) | ground |
 
-The LEF is Magic's `lef write -hide -pinonly`: each pin is its labelled
+Every pin is 0.5 µm deep, and the channel pins and the selects are 0.5 and
+0.3 µm wide. The LEF is Magic's `lef write -hide -pinonly`: each pin is its labelled
 rectangle on the edge and every other shape is an obstruction.
 
 ## Checks
