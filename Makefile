@@ -91,10 +91,10 @@ build/binmod_lf.pex.spice: build/binmod_lf.gds build/binmod_lf.spice scripts/fol
 	signoff extract signoff/binmod_lf.toml binmod_lf
 	$(PYTHON) scripts/fold_caps.py build/extracted/binmod_lf.spice $@
 
-# The modulator benches simulate each chain of unit strips as one rppd, with
-# the capacitance of its inner nets at its two ends (modulator notes, Reduced
-# filter). lf_noise, the model's fit and binmod_lf's own sign-off keep the
-# full extraction.
+# The modulator benches simulate each chain of unit strips as its two end
+# strips with two rppd devices between them, the capacitance of each dropped
+# joint at the nearest kept one (modulator notes, Reduced filter). lf_noise,
+# the model's fit and binmod_lf's own sign-off keep the full extraction.
 build/binmod_lf.reduced.spice: build/binmod_lf.pex.spice scripts/reduce_filter.py
 	$(PYTHON) scripts/reduce_filter.py build/binmod_lf.pex.spice $@
 

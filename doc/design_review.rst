@@ -8,7 +8,9 @@ the first modulator ran on transistors added DR10 to DR16. A third round, on the
 self-timed evaluate pulse, the peak SNDR at the slow cold corner and CI's CPU
 time, added DR17 to DR20. A fourth round, before the macro was drawn, added
 DR21 to DR24 on the model's reading of the drawn filter, the c2 fault, the
-balanced start of the density runs and CI on two cores. Each finding is kept here with its fix and the
+balanced start of the density runs and CI on two cores. A fifth round, on
+the plan for the input switch matrix and the two modes and on CI's time with
+the matrix, added DR25 to DR30. Each finding is kept here with its fix and the
 test or run that covers it. A finding whose part is not built yet is marked so,
 and its part stands on the pending list in signoff/pending.
 
@@ -337,4 +339,74 @@ and its part stands on the pending list in signoff/pending.
        times as long. The CPU table by bench, the two-core estimate and the
        attempts are in the modulator notes and the README, and the gap stands
        on the pending list.
-
+   * - DR25
+     - The planned gate (NMOS 60 µm, PMOS 120 µm at 0.13 µm) peaks at 1.17 to
+       1.23 kΩ near 0.55 V at ss_1v08_m40, where both devices are near
+       threshold, between two points of a coarse scan that read 450 and
+       551 Ω, so inmux_ron would fail.
+     - blocks CI
+     - Gates of 32/64 µm at L = 0.35 µm, chosen from a scan of one gate in
+       5 mV steps over eight lengths (input matrix notes, Gates), and
+       inmux_ron steps 10 mV from 0.08 to 1.12 V in both phases. The model's
+       table of Ron against the pin voltage belongs to the model's modes,
+       which are not built yet.
+     - inmux_ron on the extracted matrix at every corner: 164.6 / 272.2 /
+       455.0 / 99.8 Ω (tt_1v20_27 / ss_1v08_125 / ss_1v08_m40 /
+       ff_1v32_m40), peak at 0.62 V at ss_1v08_m40 (run inmux.run, input
+       matrix notes).
+   * - DR26
+     - At 1.08 V a full-scale input puts the selected pin at 1.1 V, above VDD,
+       where the seven off PMOS on that node conduct; at ff transistors,
+       125 C, 1.08 V the planned gate lost 0.62 % FS at 1.0 V.
+     - costs margin
+     - inmux_leak sets the selected channel to 0, ±400 and ±800 mV with every
+       other channel at ±1.0 V, at every corner and at that crossing, and
+       prints the ±1.0 V error for the datasheet.
+     - inmux_leak and inmux_leak_ff_hot on the extracted matrix: at most
+       0.0041 % FS at the corners and 0.0218 % FS at the crossing up to
+       ±0.8 V; at ±1.0 V 0.0158 % FS at ss_1v08_125 and 0.143 % FS at the
+       crossing, printed only (run inmux.run).
+   * - DR27
+     - With the matrix in all 27 modulator transients, CI would take about
+       130 min on two cores, because the 16 gates and the decoder nearly
+       double a transient's CPU.
+     - blocks CI
+     - density and density_shift keep judging binmod, whose VINP and VINN
+       meet rin, and the matrix rides only in the macro's power deck and in
+       chop_residual. The modulator benches simulate a reduced extraction of
+       the filter, each chain's inner strips merged into two rppd devices,
+       and a third lever is sought (modulator notes, Reduced filter and
+       Integration method).
+     - The CPU table by bench and the two-core estimate of CI's run are in
+       the README and the modulator notes.
+   * - DR28
+     - SETTLE set from the x1 pole assumes a decay that a running loop does
+       not have, and the sequencer's planted fault (no wait) would be missed
+       because the decimator's first valid code comes 400 cycles later
+       anyway.
+     - blocks CI
+     - The model sets SETTLE, and the sequencer's planted fault is BS left
+       uninverted on CHOP = 1.
+     - Not built yet: the sequencer, seq_bench and settle_error belong to the
+       next step, and they stand on the pending list.
+   * - DR29
+     - Densities move in steps of 0.0061 % FS (the weights sum to 16,512), so
+       a 0.005 % test of the reduced filter demands identical bits, and the
+       window's own pattern moves a chopped pair by up to 0.017 % FS.
+     - costs margin
+     - The reduced filter is judged on each role's R and each node's C
+       within 0.01 % and on densities within one step. chop_residual holds
+       the residual to 0.03 % FS on fixed mismatch seeds, and `make chop`
+       runs 20 seeds outside CI.
+     - The comparison of full and reduced filter at tt_1v20_27 and
+       ss_1v08_m40 (modulator notes, Reduced filter); chop_residual in CI;
+       the 20 seeds of `make chop` (chopped-pair notes).
+   * - DR30
+     - While VDD ramps up the decoder's outputs sit near 0 V, so every PMOS
+       conducts and all channels are joined for a while.
+     - costs margin
+     - inmux_switch ramps VDD and prints the VDD at which the channels part,
+       and the datasheet states it as an application condition.
+     - inmux_switch on the extracted matrix: the channels part at 0.90 /
+       0.96 / 0.80 / 0.88 V, and the break-before-make gap is at least
+       7.2 ns against the 0.1 ns row (run inmux.run).

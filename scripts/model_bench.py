@@ -3,12 +3,14 @@
 
 python3 scripts/model_bench.py model     SNDR against amplitude and the DC sweep
 python3 scripts/model_bench.py density   transistor densities, power and start-up, and the model against them
+python3 scripts/model_bench.py chop      the macro's straight and crossed phases at +20 mV, and the model's step there
 
 Both run under signoff as command benches, which set SIGNOFF_DIR,
 SIGNOFF_HEADER and SIGNOFF_NETLIST for the corner.
 """
 
 import argparse
+import concurrent.futures
 import json
 import os
 import re
@@ -53,6 +55,11 @@ SEEDS = [1, 2, 3, 4]
 DENSITY_INPUTS = transistor_density.RUNS
 START_LIMIT_MV = 2.0
 
+# chop_residual: one input, two phases, and the model 1 mV above it
+CHOP_INPUT = transistor_density.CHOP_INPUT
+CHOP_PHASES = transistor_density.CHOP_PHASES
+CHOP_STEP = 0.001
+
 
 class BenchError(Exception):
     pass
@@ -87,7 +94,7 @@ def set_parameters(lines, parameters, deck):
     return lines
 
 
-def run_deck(name, deck, folder, needed, parameters=None):
+def run_deck(name, deck, folder, needed, parameters=None, netlist=None):
     """One of the project's decks with signoff's header and cells, its 'name = value' lines."""
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
@@ -96,7 +103,7 @@ def run_deck(name, deck, folder, needed, parameters=None):
         lines = set_parameters(lines, parameters, deck)
     text = [lines[0],
             f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {netlist or os.environ['SIGNOFF_NETLIST']}",
             *lines[1:]]
     (work / "run.sp").write_text("\n".join(text) + "\n")
     started = time.monotonic()
@@ -125,6 +132,9 @@ def subcircuit(netlist, name):
     body = [line for line in match.group(2).splitlines() if line.strip() and line.strip()[0] not in "*."]
     return ports, body
 
+
+# Magic's netlist of the filter, which `make pex` reduces for the transients
+FULL_FILTER = ROOT / "build" / "extracted" / "binmod_lf.spice"
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 PORTS = ["INP", "INN", "DACP", "DACN", "OUTP", "OUTN", "VSS"]
@@ -250,9 +260,34 @@ def filter_roles(ports, devices):
     return values
 
 
-def passive_values(folder):
+def drawn_filter(folder):
+    """The corner's cells with binmod_lf as Magic extracted it, where signoff gave the reduced filter.
+
+    The modulator transients simulate the filter with each chain of strips
+    reduced to two rppd devices (scripts/reduce_filter.py), which carry
+    rzspec. The fit reads the full extraction, so that its capacitances and
+    lf_noise are those of the filter that binmod_lf's own configuration
+    signs off.
+    """
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    _, body = subcircuit(netlist, "binmod_lf")
+    if not any("rppd" in line.split() and "rzspec=" in line for line in body):
+        return netlist
+    if not FULL_FILTER.is_file():
+        raise BenchError(f"the filter is reduced, and its full extraction {FULL_FILTER} is missing (make pex)")
+    full = re.search(r"^\.subckt\s+binmod_lf\s.*?^\.ends\b.*?$", FULL_FILTER.read_text(), re.M | re.S | re.I)
+    if not full:
+        raise BenchError(f"{FULL_FILTER} has no subcircuit binmod_lf")
+    text = netlist.read_text()
+    ours = re.search(r"^\.subckt\s+binmod_lf\s.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
+    path = folder / "cells_full_filter.spice"
+    path.write_text(text[:ours.start()] + full.group(0) + text[ours.end():])
+    return path
+
+
+def passive_values(folder, netlist=None):
     """Every resistor and capacitor of binmod_lf at the corner, by role."""
-    ports, body = subcircuit(os.environ["SIGNOFF_NETLIST"], "binmod_lf")
+    ports, body = subcircuit(netlist or os.environ["SIGNOFF_NETLIST"], "binmod_lf")
 
     # A plain capacitor is read from its line. Every other device gets nodes
     # of its own: 10 mV across it about 0.30 V for its resistance, and 1 V of
@@ -276,7 +311,9 @@ def passive_values(folder):
         fixture.append(f"vb{index} b{index} 0 dc 0.30")
     measures = []
     for index in range(len(devices)):
-        measures.append(f"let g{index} = -i(va{index}) / 0.01")
+        # the mean of both ends' currents, because rshunt leaks from the
+        # device's inner nodes, which reads a 600 kOhm device 0.004 % low from one end
+        measures.append(f"let g{index} = (i(vb{index}) - i(va{index})) / 0.02")
         measures.append(f"print g{index}")
     ac_measures = []
     for index in range(len(devices)):
@@ -298,7 +335,8 @@ def passive_values(folder):
 def fit(folder, noise):
     """Model parameters at this corner, each with the deck and figure it comes from."""
     parameters, sources = {}, {}
-    lf = passive_values(folder)
+    filter_netlist = drawn_filter(folder)
+    lf = passive_values(folder, filter_netlist)
     for role, key in (("rin", "RIN"), ("rfb", "RFB"), ("rsh", "RSH"), ("r2", "R2"), ("rz", "RZ"),
                       ("c1", "C1"), ("c2", "C2"), ("cp1", "CP1"), ("cp2", "CP2")):
         parameters[key] = lf[role]
@@ -333,7 +371,8 @@ def fit(folder, noise):
         figures, _ = run_deck("comp_noise", ROOT / "benches" / "comp_noise.sp", folder, ["noise_uv"])
         parameters["NOISE"] = figures["noise_uv"] * 1e-6
         sources["NOISE"] = "comp_noise noise_uv, a .noise estimate with the source resistance"
-        figures, _ = run_deck("lf_noise", ROOT / "benches" / "lf_noise.sp", folder, ["noise_nv"])
+        figures, _ = run_deck("lf_noise", ROOT / "benches" / "lf_noise.sp", folder, ["noise_nv"],
+                              netlist=filter_netlist)
         parameters["INPUT_NOISE_DENSITY"] = figures["noise_nv"] * 1e-9 / np.sqrt(spectrum.BAND - 1.0)
         sources["INPUT_NOISE_DENSITY"] = "lf_noise noise_nv over 1 Hz to 2.5 kHz, a .noise estimate, as white noise"
     else:
@@ -542,9 +581,62 @@ def density_bench(folder):
     print(f"speed_ratio = {model_speed / transistor_speed:.4g}")
 
 
+def macro_cells():
+    """signoff's cells for the corner, which must carry the input matrix."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    if not re.search(r"^\.subckt\s+binmod_inmux\s", netlist.read_text(), re.M | re.I):
+        raise BenchError(f"{netlist} has no binmod_inmux; chop_residual must list it among its cells")
+    return netlist
+
+
+def chop_bench(folder):
+    # transistors, the straight and the crossed phase on one mismatch draw
+    cells = macro_cells()
+
+    # The two phases run side by side, one ngspice thread each, so that a
+    # sample is not CI's longest job. Each run_deck would count the other's
+    # CPU too, so the decks' CPU is taken once around both.
+    deck_cpu, before = DECK_CPU[0], children_cpu()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CHOP_PHASES)) as pool:
+        runs = {phase: pool.submit(run_deck, f"chop_{phase}", ROOT / "benches" / "chop.sp", folder,
+                                   ["c1_start_mv", "c2_start_mv", "filter_in_mv"],
+                                   {"vin": CHOP_INPUT, "chop": chop}, netlist=cells)
+                for phase, chop in CHOP_PHASES.items()}
+        results = {phase: run.result() for phase, run in runs.items()}
+    DECK_CPU[0] = deck_cpu + children_cpu() - before
+
+    for phase, (figures, _) in results.items():
+        print(f"filter_in_{phase}_mv = {figures['filter_in_mv']:.6g}")
+        for name in ("c1_start_mv", "c2_start_mv"):
+            print(f"{name[:-3]}_{phase}_mv = {figures[name]:.4g}")
+            if abs(figures[name]) > START_LIMIT_MV:
+                raise BenchError(f"the {phase} phase starts with {figures[name]:.3g} mV across {name[:2]}, "
+                                 f"more than {START_LIMIT_MV:g} mV")
+
+    for name, value in transistor_density.chop(folder).items():
+        print(f"{name} = {value:.6g}")
+
+    # The noiseless model's step between the input and 1 mV above it is the
+    # window's resolution there.
+    parameters, sources = fit(folder, noise=False)
+    if os.environ.get("SIGNOFF_SEED"):
+        sources["OFFSET"] = f"comp_offset offset_mv, the core alone under mismatch seed {os.environ['SIGNOFF_SEED']}"
+    report(parameters, sources, [])
+    (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    verilator, _ = build(parameters, folder, icarus=False)
+    weight = transistor_density.weights()
+    levels = []
+    for vin in (CHOP_INPUT, CHOP_INPUT + CHOP_STEP):
+        tag = f"p{round(vin * 1e3)}"
+        bits, _ = simulate(verilator, folder, f"model_{tag}", transistor_density.RISES, dc=vin)
+        levels.append(float(weight @ bits[transistor_density.SETTLE:transistor_density.RISES] / weight.sum()))
+        print(f"model_d_{tag} = {levels[-1]:.6g}")
+    print(f"resolution_pct = {abs(levels[1] - levels[0]) * 100:.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["model", "density"])
+    parser.add_argument("bench", choices=["model", "density", "chop"])
     args = parser.parse_args()
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
@@ -558,6 +650,8 @@ def main():
     try:
         if args.bench == "model":
             model_bench(folder)
+        elif args.bench == "chop":
+            chop_bench(folder)
         else:
             density_bench(folder)
         report_cpu()

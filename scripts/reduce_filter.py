@@ -2,21 +2,21 @@
 """Reduce each chain of series rppd strips in an extracted netlist to a few rppd devices.
 
 A chain is a run of rppd devices joined through nets that are not ports and
-touch exactly two resistor terminals and otherwise only capacitors. The
-chain becomes SEGMENTS devices (two by default) joined at the inner nets
-nearest its evenly spaced points. A device of several strips has their
-whole length, and the kit's end resistance (rzspec) times the number of
-strips, which keeps the chain's resistance at every corner and temperature
-because the ends have a temperature coefficient of their own. lhead and cpx
-are scaled in the same way so that the device keeps the strips' substrate
-capacitance.
+touch exactly two resistor terminals and otherwise only capacitors. Its
+first and last strips stay as drawn, and the strips between them become
+SEGMENTS devices joined at the inner nets nearest their evenly spaced
+points. A device of several strips has their whole length and the kit's
+end resistance (rzspec) times the number of strips, which keeps the chain's
+resistance at every corner and temperature because the ends have a
+temperature coefficient of their own. lhead and cpx are scaled in the same
+way so that the device keeps the strips' substrate capacitance.
 
-Each dropped inner net's capacitance moves to the kept joint nearest to it
-along the chain. A chain of 600 kOhm and 0.2 pF has its pole near 8 MHz,
-which a clock cycle of 500 ns sees, so the capacitance must stay inside the
-chain. The model bench reads every inner net as a load on its chain's x1
-or z node, which the joint still is, so it reads the same values from the
-reduced filter as from the full one.
+The end strips stay because a long device puts half of its substrate
+capacitance on each of its ends, and one end of r2 and rz is OUTP or OUTN,
+the comparator's input. Each dropped inner net's capacitance moves to the
+kept joint nearest to it along the chain. The model bench reads every inner
+net as a load on its chain's x1 or z node, which the joint still is, so it
+reads the same values from the reduced filter as from the full one.
 """
 
 import argparse
@@ -34,6 +34,7 @@ NODE_COUNTS = {"r": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2, "
 KIT_PARAMETERS = ("rzspec", "lhead", "cpx")
 GROUND = "VSS"
 SEGMENTS = 2
+ENDS = 1
 
 
 class ReduceError(Exception):
@@ -166,7 +167,7 @@ def device_line(words, start, end, bulk, sizes, kit):
             f"rzspec={count * kit['rzspec']:.10g} lhead={lhead:.10g} cpx={cpx:.10g}")
 
 
-def reduce_body(lines, ports, kit, segments=SEGMENTS):
+def reduce_body(lines, ports, kit, segments=SEGMENTS, ends=ENDS):
     """The body's lines with its chains reduced, and the chains, strips and devices."""
     body = OrderedDict()
     for index, line in enumerate(lines):
@@ -186,10 +187,15 @@ def reduce_body(lines, ports, kit, segments=SEGMENTS):
             raise ReduceError(f"a chain of strips with unequal widths or bulks: {names}")
         bulk = bulks.pop()
 
-        # joints at evenly spaced strips, each dropped net to the nearest
+        # the end strips as they are, joints at evenly spaced strips between
+        # them, and each dropped net to the nearest joint
         count = len(order)
-        parts = min(segments, count)
-        bounds = [round(k * count / parts) for k in range(parts + 1)]
+        keep = min(ends, (count - 1) // 2)
+        middle = count - 2 * keep
+        parts = min(segments if keep else max(segments, 2), middle)
+        bounds = [keep + round(k * middle / parts) for k in range(parts + 1)]
+        if keep:
+            bounds = [0, *bounds, count]
         nets = [start, *passed, end]
         place = [0.0]
         for strip_length, _ in sizes:
@@ -207,7 +213,7 @@ def reduce_body(lines, ports, kit, segments=SEGMENTS):
                 dropped.update(order[first + 1:last])
         chains += 1
         strips += count
-        devices += parts
+        devices += len(bounds) - 1
 
     # A capacitor between two nets that fall on one joint would vanish, but
     # the model bench reads it as a load on both, so it goes to VSS twice.
@@ -218,7 +224,7 @@ def reduce_body(lines, ports, kit, segments=SEGMENTS):
         farads = number(words[3])
         first, second = (joint.get(net, net) for net in nets)
         if first == second:
-            first, second, farads = first, GROUND, 2 * farads
+            second, farads = GROUND, 2 * farads
         if first != second:
             pair = tuple(sorted((first, second)))
             moved[pair] = moved.get(pair, 0.0) + farads
@@ -238,10 +244,10 @@ def reduce_body(lines, ports, kit, segments=SEGMENTS):
     return out[:-1] + tail + out[-1:], (chains, strips, devices)
 
 
-def reduce_netlist(text, kit, segments=SEGMENTS):
+def reduce_netlist(text, kit, segments=SEGMENTS, ends=ENDS):
     """The netlist's lines with every chain reduced, and its chains, strips and devices."""
-    if segments < 2:
-        raise ReduceError(f"{segments} segments a chain: the inner capacitance needs a joint to go to")
+    if segments < 1 or (segments < 2 and ends < 1):
+        raise ReduceError(f"{segments} segments and {ends} end strips a chain: the inner capacitance needs a joint")
     lines = joined_lines(text)
     out, counts, found = [], [0, 0, 0], False
     index = 0
@@ -251,16 +257,16 @@ def reduce_netlist(text, kit, segments=SEGMENTS):
             out.append(lines[index])
             index += 1
             continue
-        ends = next((k for k in range(index + 1, len(lines))
-                     if lines[k].split()[:1] and lines[k].split()[0].lower() in (".ends", ".subckt")), None)
-        if ends is None or lines[ends].split()[0].lower() != ".ends":
+        last = next((k for k in range(index + 1, len(lines))
+                    if lines[k].split()[:1] and lines[k].split()[0].lower() in (".ends", ".subckt")), None)
+        if last is None or lines[last].split()[0].lower() != ".ends":
             raise ReduceError(f"the subcircuit {words[1] if len(words) > 1 else ''} has no .ends of its own")
         ports = {word for word in words[2:] if "=" not in word}
-        body, subckt_counts = reduce_body(lines[index + 1:ends + 1], ports, kit, segments)
+        body, subckt_counts = reduce_body(lines[index + 1:last + 1], ports, kit, segments, ends)
         out += [lines[index], *body]
         counts = [total + part for total, part in zip(counts, subckt_counts)]
         found = True
-        index = ends + 1
+        index = last + 1
     if not found:
         raise ReduceError("no subcircuit")
     if not counts[0]:
@@ -273,11 +279,13 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path)
     parser.add_argument("out", type=Path)
     parser.add_argument("--kit", type=Path, help="the kit's resistors_mod.lib (default under PDK_ROOT)")
-    parser.add_argument("--segments", type=int, default=SEGMENTS, help="devices a chain (default %(default)s)")
+    parser.add_argument("--segments", type=int, default=SEGMENTS,
+                        help="devices a chain between its end strips (default %(default)s)")
+    parser.add_argument("--ends", type=int, default=ENDS, help="strips kept as they are at each end (default %(default)s)")
     args = parser.parse_args(argv)
     try:
         kit = kit_defaults(args.kit)
-        lines, (chains, strips, devices) = reduce_netlist(args.netlist.read_text(), kit, args.segments)
+        lines, (chains, strips, devices) = reduce_netlist(args.netlist.read_text(), kit, args.segments, args.ends)
     except (OSError, ReduceError, MergeError) as error:
         print(f"reduce_filter: {args.netlist}: {error}", file=sys.stderr)
         return 1

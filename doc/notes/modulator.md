@@ -257,6 +257,202 @@ comparator's decisions and the clock edges, where the steps fall to a few
 ps. The full configuration runs 29 modulator transients, about 12 minutes of
 wall time on eight cores.
 
+## Reduced filter
+
+The drawn filter's extraction holds 150 rppd unit strips of 58.8 by 0.5 µm,
+30 kΩ each. rin, rfb and r2 are chains of 20 strips a side, rsh a chain of
+12, rz a single strip, and six strips are dummies. Every strip is an r3_cmc
+instance with a thermal node, and the joints between strips carry most of
+the extraction's couplings, so the modulator benches simulate
+build/binmod_lf.reduced.spice, which scripts/reduce_filter.py writes from
+build/binmod_lf.pex.spice. In each chain the first and the last strip stay
+as drawn, and the strips between them become two rppd devices (nine strips
+each for rin, rfb and r2, five for rsh) that meet at the chain's middle
+joint. A merged device has its strips' whole length and the kit's rzspec,
+lhead and cpx times its number of strips, so its resistance follows the
+strips' at every corner and temperature. Every capacitor on a dropped joint
+moves to the nearest kept joint of the same chain. The 144 strips of the
+eight chains become 32 devices, and 24 of their 136 joints are kept.
+
+Two things decide how far a chain can be merged. A chain of 20 strips has
+about 80 fF on its joints and as much again in its strips' own substrate
+capacitance, so its 600 kΩ and 0.2 pF make about 100 ns, a fifth of the
+500 ns cycle, and the joints' capacitance must stay inside the chain. And a
+long device puts half of its substrate capacitance (2.8 fF a strip, as the
+model bench reads it) on each of its ends. r2 ends on OUTP and OUTN, the
+comparator's inputs, which have about 53 fF of their own in the filter's
+extraction, so a merged end strip adds tens of fF there and moves the
+comparator's decisions. With the end strips kept, OUTP and OUTN see the same
+strip as in the full extraction.
+
+The model bench reads every joint as a load on the x1 or z node of its
+chain. The kept joints are still joints, so the model reads the same values
+from the reduced filter as from the full one. lf_noise, the model's fit and
+binmod_lf's own sign-off keep the full extraction (Magic's netlist, as
+binmod_lf.toml extracts it).
+
+### Reduced against full
+
+`signoff sim studies/binmod_cpu.toml filter_values --corner C --out
+build/signoff/cpu.values_C` reads every device of both netlists with the
+model bench's own fixture, extracted filter. "Full" is the folded
+extraction, which the modulator benches simulated until now.
+
+| Figure | tt_1v20_27 | ss_1v08_m40 |
+|---|---|---|
+| rin, rfb, r2 (each 20 strips a side) | 599,987.9 Ω, -0.00002 % | 653,582.3 Ω, -0.00002 % |
+| rsh (12 strips a side) | 359,992.8 Ω, -0.00001 % | 392,149.4 Ω, -0.00001 % |
+| rz (one strip, not merged) | 29,999.4 Ω, 0 | 32,679.1 Ω, 0 |
+| c1, c2 | 60.177, 60.160 pF, 0 | 66.153, 66.137 pF, 0 |
+| cp1 | 761.32 fF, -0.00000003 % | 761.34 fF, -0.00000003 % |
+| cp2 | 234.90 fF, 0 | 234.90 fF, 0 |
+
+Against Magic's own netlist, before fold_caps.py moved its couplings under
+1 fF onto VSS, cp1 and cp2 read 0.00001 % and 0.0002 % lower and the rest
+the same.
+
+One density transient at +400 mV from the balanced start then ran on the
+full and on the reduced filter at two corners, extracted leaves, one ngspice
+thread each, on this eight-core machine with other simulations beside it.
+The study's benches transient_full and transient_variant run
+benches/density.sp with the filter swapped in, the variant from CPU_FILTER
+(the netlists are kept in build/signoff/cpu.filters/, and
+binmod_lf.s2e1.spice there is build/binmod_lf.reduced.spice). The densities are
+multiples of one step of the window, 1/16,512 or 0.0061 % FS.
+
+| Filter | Corner | d_p400 | Steps from full | Power (µW) | Against full | CPU (s) | Time points | Run (build/signoff/) |
+|---|---|---|---:|---|---:|---:|---:|---|
+| full | tt_1v20_27 | 0.699188 | | 12.123 | | 594 | 159,881 | cpu.full_tt_1v20_27 |
+| reduced | tt_1v20_27 | 0.699188 | 0 | 12.126 | +0.02 % | 415 | 161,349 | cpu.s2e1_tt_1v20_27 |
+| full | ss_1v08_m40 | 0.699128 | | 7.284 | | 614 | 164,649 | cpu.full_ss_1v08_m40 |
+| reduced | ss_1v08_m40 | 0.699128 | 0 | 7.288 | +0.05 % | 431 | 166,274 | cpu.s2e1_ss_1v08_m40 |
+
+The reduced filter gives every one of the 320 bits of the full one at both
+corners. It took about 30 % less CPU per transient here, with 1 % more time
+points.
+
+### Attempts on the way
+
+Every reduction below ran the same transient. Two controls on the full
+filter (cpu.control_tt_1v20_27 with its capacitor lines in reverse order,
+cpu.control_caps_tt_1v20_27 with every capacitor 0.01 % larger) gave all
+320 bits of the full run, so the loop does not leave its trajectory on
+numerical noise or on a change within the 0.01 % of the values check. A
+reduction that moves bits is a different circuit.
+
+| Filter | Corner | Steps from full | Power against full | CPU (s) | Run (build/signoff/) |
+|---|---|---:|---:|---:|---|
+| full, capacitor lines reversed | tt_1v20_27 | 0 | 0 | 574 | cpu.control_tt_1v20_27 |
+| full, every capacitor 0.01 % larger | tt_1v20_27 | 0 | 0 | 530 | cpu.control_caps_tt_1v20_27 |
+| one device a chain, joints' capacitance on x1 or z | tt_1v20_27 | +3 | +1.66 % | 434 | cpu.reduced_tt_1v20_27 |
+| two devices a chain | tt_1v20_27 | -2 | -0.84 % | 430 | cpu.seg2_tt_1v20_27 |
+| two devices a chain | ss_1v08_m40 | -3 | -0.48 % | 450 | cpu.seg2_ss_1v08_m40 |
+| four devices a chain | tt_1v20_27 | -3 | -0.12 % | 487 | cpu.seg4_tt_1v20_27 |
+| one device between the end strips | tt_1v20_27 | 0 | +0.48 % | 397 | cpu.s1e1_tt_1v20_27 |
+| one device between the end strips | ss_1v08_m40 | -1 | +0.44 % | 416 | cpu.s1e1_ss_1v08_m40 |
+
+1. One device a chain, with each joint's capacitance split between the
+   chain's two ends by its place along the chain (the first version of the
+   script): the model bench read cp1 19.8 % low and c1 0.008 % high at both
+   corners, because it counts a joint's capacitance on x1 and the split put
+   a fifth of it on INP, DACP, OUTP and VSS (a filter_values run since
+   overwritten by the one above).
+2. One device a chain, with the joints' capacitance on the chain's x1 or z
+   end as capacitance to VSS: every value within 0.0001 %, but +3 steps and
+   1.7 % more power at tt_1v20_27 (cpu.reduced_tt_1v20_27). We put it down
+   to each device's substrate capacitance on OUTP and OUTN, since keeping
+   the end strips cured it.
+3. Two and four devices a chain, the capacitance at the nearest joint: 2
+   to 3 steps off (cpu.seg2_* and cpu.seg4_tt_1v20_27). The bits leave the
+   full run's after 18 and 133 cycles.
+4. One device between the end strips: 0 and 1 step, 0.5 % more power
+   (cpu.s1e1_*), but with 36 and 56 of the 320 bits moved by a cycle, which
+   cancel in the window. Two devices between the end strips (cpu.s2e1_*)
+   moved none and were kept.
+
+
+## Integration method
+
+ngspice takes the last `.options method=` that it reads, and signoff's
+header comes before a deck's own lines (run.sp in each run folder), so a
+line `.options method=trap` in benches/density.sp sets trap for the
+modulator transients alone while every other deck keeps the header's gear.
+ngspice prints the method in use only when asked, so the study's decks run
+its `option` command after the transient, and each of their run.log files
+reads `Integration Method = TRAPEZOIDAL` with signoff's header in front.
+The CI decks carry only the one line and no report. In their runs
+(run.sp of each density folder below) the header's `.option ... method=gear`
+comes first and the deck's `.options method=trap` after it, and the time
+points fall by 22 % against gear's.
+
+### Stall stress
+
+The stress that chose trtol 3 (Design failures met) ran again with trap on
+the reduced filter: `signoff sim studies/binmod_cpu.toml trap_stress
+--corner C --out build/signoff/cpu.stress_C`, twelve runs of 40 µs a corner
+from a balanced start (inputs of -0.4, 0.003, 0.4 and 0.8 V, step limits
+of 4.5, 5 and 6 ns), with the header's options otherwise. A run that stops
+early, or with "timestep too small", counts as a stop.
+
+| Corner | Runs | Stops | CPU (s) | CPU a run (s) | Time points a run | Filter | Run (build/signoff/) |
+|---|---:|---:|---:|---|---|---|---|
+| tt_1v20_27 | 12 | 0 | 978 | 67 to 94 | 27,904 to 32,460 | two devices a chain | cpu.stress_tt_1v20_27 |
+| ss_1v08_m40 | 12 | 0 | 1,018 | 73 to 118 | 28,730 to 34,596 | two devices a chain | cpu.stress_ss_1v08_m40 |
+| ss_1v08_125 | 12 | 0 | 912 | 67 to 96 | 26,465 to 31,665 | reduced | cpu.stress_ss_1v08_125 |
+| ff_1v32_m40 | 12 | 0 | 988 | 72 to 103 | 28,715 to 34,677 | reduced | cpu.stress_ff_1v32_m40 |
+
+None of the 48 runs stopped, and every run.log reads `Integration Method =
+TRAPEZOIDAL`. The runs at tt_1v20_27 and ss_1v08_m40 were made on the
+second attempt at the filter (two devices a chain, Attempts on the way)
+before the end strips were kept. The stress ran again at tt_1v20_27 on the
+reduced filter (cpu.stress2_tt_1v20_27): 12 runs, no stop, 77 to 97 s a
+run, 1,033 s in all.
+
+At +400 mV and a 5 ns step the 80 bits of the stress run equal the first
+80 of the gear transient on the same filter (cpu.seg2_tt_1v20_27 and
+cpu.seg2_ss_1v08_m40).
+
+### Densities with trap and with gear
+
+`signoff sim signoff/binmod.toml density --corner C --out
+build/signoff/cpu.gear_density_C`, then the same with the trap line in
+benches/density.sp (cpu.trap_density_C), reduced filter, extracted leaves.
+Steps are trap's density less gear's in steps of the window.
+
+| Corner | Input | d gear | d trap | Steps | CPU gear (s) | CPU trap (s) | Time points gear | Time points trap |
+|---|---|---|---|---:|---:|---:|---:|---:|
+| tt_1v20_27 | -400 mV | 0.300266 | 0.300266 | 0 | 394 | 337 | 161,092 | 125,713 |
+| tt_1v20_27 | 0 V | 0.499213 | 0.499213 | 0 | 436 | 341 | 169,744 | 131,660 |
+| tt_1v20_27 | +400 mV | 0.699188 | 0.699188 | 0 | 422 | 373 | 161,349 | 125,810 |
+| ss_1v08_m40 | -400 mV | 0.299964 | 0.299964 | 0 | 425 | 359 | 166,195 | 129,706 |
+| ss_1v08_m40 | 0 V | 0.499152 | 0.499031 | -2 | 473 | 380 | 174,698 | 136,045 |
+| ss_1v08_m40 | +400 mV | 0.699128 | 0.699128 | 0 | 462 | 394 | 166,274 | 129,679 |
+| ff_1v32_m40 | -400 mV | 0.300327 | 0.300327 | 0 | 447 | 343 | 164,961 | 128,705 |
+| ff_1v32_m40 | 0 V | 0.499637 | 0.499637 | 0 | 479 | 395 | 173,402 | 134,428 |
+| ff_1v32_m40 | +400 mV | 0.699067 | 0.699067 | 0 | 437 | 364 | 165,150 | 128,461 |
+
+| Row | Limit | tt_1v20_27 gear, trap | ss_1v08_m40 gear, trap | ff_1v32_m40 gear, trap |
+|---|---|---|---|---|
+| error_pct (% FS) | ≤ 2 | 0.081, 0.081 | 0.087, 0.097 | 0.093, 0.093 |
+| error_0_pct (% FS) | ≤ 2 | 0.079, 0.079 | 0.085, 0.097 | 0.036, 0.036 |
+| power_uw (µW) | ≤ 80 at typical | 12.713, 12.741 | 7.709, 7.723 | 15.597, 15.634 |
+| agreement_pct (% FS) | ≤ 1 | 0.079, 0.079 | 0.030, 0.042 | 0.061, 0.061 |
+
+Every row is still met, and the power moves by 0.2 % or less. But the 0 V
+run at ss_1v08_m40, which starts at power-on, moved by two steps, past the
+one step allowed, so trap fails the density test and benches/density.sp
+keeps the header's gear. Trap kept all 320 bits in three of the nine runs
+(+400 mV at every corner), and in the other six its bits left gear's after
+5 to 238 cycles, with 12 to 118 bits moved by a cycle. Five of those six
+still landed on gear's density. With trap a transient took 12 to 23 % less
+CPU here and 22 % fewer time points.
+
+Not run for lack of time: the density bench at ss_1v08_125 with either
+method, and density_shift (12 transients) with either method, so
+benches/density_shift.sp has no trap line either. The ss_1v08_m40 stress
+was not repeated on the final reduced filter.
+
+
 ## CPU time
 
 ngspice 45 prints no CPU time of its own in a batch run with a .control
@@ -486,6 +682,61 @@ filter was drawn, and the run would have needed about 370 min of CPU. The
 remaining factor of 1.6 comes from the 150 rppd strips (each an r3_cmc
 instance) and the couplings of 1 fF and more. Fewer, longer strips would take
 about 16 % off a transient, which does not close the gap on its own.
+8. The reduced filter (Reduced filter above): about 30 % off each
+   modulator transient, with the same bits as the full extraction in the
+   transient at +400 mV at tt_1v20_27 and ss_1v08_m40.
+9. trap in the density deck (Integration method above): about a fifth off
+   each transient and no stop in 48 stress runs, but one density of the
+   nine compared moved by two steps, so the deck keeps gear.
+
+### Runs with the reduced filter and trap
+
+The runs behind the reduced filter and trap (the two sections above), on
+this eight-core machine with up to seven other ngspice runs beside them.
+The CPU is `python3 scripts/cpu_table.py build/signoff/cpu.NAME` for each
+folder, and one transient is one 320-cycle run of benches/density.sp as
+its own ngspice_cpu.txt gives it (the mean of the three in a density
+bench). CPU seconds differ by about 1.6 times between machines, and with
+the load beside a run, so only figures from one machine and one load
+compare.
+
+| Bench | Corner | Filter, method | CPU (min) | One transient (min) | Run (build/signoff/) |
+|---|---|---|---:|---:|---|
+| transient_full | tt_1v20_27 | full, gear | 9.90 | 9.90 | cpu.full_tt_1v20_27 |
+| transient_full | ss_1v08_m40 | full, gear | 10.23 | 10.23 | cpu.full_ss_1v08_m40 |
+| transient_variant | tt_1v20_27 | full reordered, gear | 9.57 | 9.57 | cpu.control_tt_1v20_27 |
+| transient_variant | tt_1v20_27 | full, capacitors +0.01 %, gear | 8.83 | 8.83 | cpu.control_caps_tt_1v20_27 |
+| transient_reduced | tt_1v20_27 | one device a chain, gear | 7.23 | 7.23 | cpu.reduced_tt_1v20_27 |
+| transient_variant | tt_1v20_27 | two devices a chain, gear | 7.16 | 7.16 | cpu.seg2_tt_1v20_27 |
+| transient_variant | ss_1v08_m40 | two devices a chain, gear | 7.51 | 7.51 | cpu.seg2_ss_1v08_m40 |
+| transient_variant | tt_1v20_27 | four devices a chain, gear | 8.12 | 8.12 | cpu.seg4_tt_1v20_27 |
+| transient_variant | tt_1v20_27 | one device between end strips, gear | 6.61 | 6.61 | cpu.s1e1_tt_1v20_27 |
+| transient_variant | ss_1v08_m40 | one device between end strips, gear | 6.94 | 6.94 | cpu.s1e1_ss_1v08_m40 |
+| transient_variant | tt_1v20_27 | reduced, gear | 6.92 | 6.92 | cpu.s2e1_tt_1v20_27 |
+| transient_variant | ss_1v08_m40 | reduced, gear | 7.19 | 7.19 | cpu.s2e1_ss_1v08_m40 |
+| trap_stress | tt_1v20_27 | two devices a chain, trap | 16.31 | 1.36 a 40 µs run | cpu.stress_tt_1v20_27 |
+| trap_stress | ss_1v08_m40 | two devices a chain, trap | 16.96 | 1.41 a 40 µs run | cpu.stress_ss_1v08_m40 |
+| trap_stress | ss_1v08_125 | reduced, trap | 15.20 | 1.27 a 40 µs run | cpu.stress_ss_1v08_125 |
+| trap_stress | ff_1v32_m40 | reduced, trap | 16.47 | 1.37 a 40 µs run | cpu.stress_ff_1v32_m40 |
+| trap_stress | tt_1v20_27 | reduced, trap | 17.21 | 1.43 a 40 µs run | cpu.stress2_tt_1v20_27 |
+| density | tt_1v20_27 | reduced, gear | 22.28 | 6.95 | cpu.gear_density_tt_1v20_27 |
+| density | ss_1v08_m40 | reduced, gear | 24.11 | 7.55 | cpu.gear_density_ss_1v08_m40 |
+| density | ff_1v32_m40 | reduced, gear | 24.14 | 7.57 | cpu.gear_density_ff_1v32_m40 |
+| density | tt_1v20_27 | reduced, trap | 19.05 | 5.84 | cpu.trap_density_tt_1v20_27 |
+| density | ss_1v08_m40 | reduced, trap | 20.43 | 6.29 | cpu.trap_density_ss_1v08_m40 |
+| density | ff_1v32_m40 | reduced, trap | 19.69 | 6.13 | cpu.trap_density_ff_1v32_m40 |
+| Total | | | 308.06 | | |
+
+The filter_values runs read passive fixtures only and are not counted.
+On this machine and load a transient took 6.6 to 8.0 min of CPU with the
+reduced filter and gear, against 8.8 to 10.2 min with the full one, and
+5.6 to 6.6 min with the reduced filter and trap. A density bench (three
+transients and the fits) took 22.3 to 24.1 min with gear and 19.1 to 20.4
+min with trap. The 30 % that the reduced filter takes off a transient is
+about what the architecture's CPU table already counts on, so that table
+still stands about 4 min over its 100 min on two cores. Trap would have
+closed the gap but fails the density test, so a third lever is still
+needed. Fewer, longer unit strips in the drawn filter were not tried here.
 
 ## Design failures met
 
