@@ -352,8 +352,8 @@ and its part stands on the pending list in signoff/pending.
        which are not built yet.
      - inmux_ron on the extracted matrix at every corner: 164.6 / 272.2 /
        455.0 / 99.8 Ω (tt_1v20_27 / ss_1v08_125 / ss_1v08_m40 /
-       ff_1v32_m40), peak at 0.62 V at ss_1v08_m40 (run inmux.run, input
-       matrix notes).
+       ff_1v32_m40) in CI's run of cdcea68, peak at 0.62 V at ss_1v08_m40
+       (input matrix notes).
    * - DR26
      - At 1.08 V a full-scale input puts the selected pin at 1.1 V, above VDD,
        where the seven off PMOS on that node conduct; at ff transistors,
@@ -365,7 +365,7 @@ and its part stands on the pending list in signoff/pending.
      - inmux_leak and inmux_leak_ff_hot on the extracted matrix: at most
        0.0041 % FS at the corners and 0.0218 % FS at the crossing up to
        ±0.8 V; at ±1.0 V 0.0158 % FS at ss_1v08_125 and 0.143 % FS at the
-       crossing, printed only (run inmux.run).
+       crossing, printed only (CI's run of cdcea68).
    * - DR27
      - With the matrix in all 27 modulator transients, CI would take about
        130 min on two cores, because the 16 gates and the decoder nearly
@@ -377,8 +377,12 @@ and its part stands on the pending list in signoff/pending.
        the filter, each chain's inner strips merged into two rppd devices,
        and a third lever is sought (modulator notes, Reduced filter and
        Integration method).
-     - The CPU table by bench and the two-core estimate of CI's run are in
-       the README and the modulator notes.
+     - `.ci/run` in a fresh clone of cdcea68 on eight cores: 59 min 39 s of
+       wall time and 383.3 min of CPU, about 194 min on two cores by the
+       estimate. Not met: the chopped pair's two samples take 72 min and the
+       loaded transients did not show the reduced filter's saving; the CPU
+       table and the attempts are in the modulator notes and the README,
+       and the gap stands on the pending list.
    * - DR28
      - SETTLE set from the x1 pole assumes a decay that a running loop does
        not have, and the sequencer's planted fault (no wait) would be missed
@@ -398,9 +402,12 @@ and its part stands on the pending list in signoff/pending.
        within 0.01 % and on densities within one step. chop_residual holds
        the residual to 0.03 % FS on fixed mismatch seeds, and `make chop`
        runs 20 seeds outside CI.
-     - The comparison of full and reduced filter at tt_1v20_27 and
-       ss_1v08_m40 (modulator notes, Reduced filter); chop_residual in CI;
-       the 20 seeds of `make chop` (chopped-pair notes).
+     - The reduced filter gave every bit of the full one in a transient at
+       +400 mV at tt_1v20_27 and ss_1v08_m40, with R and C within 0.00003 %
+       (modulator notes, Reduced filter). chop_residual in CI's run of
+       cdcea68: 0.0068 and 0.0098 % FS on seeds 1 and 2. `make chop` has run
+       4 of its 20 seeds (σ 0.0038 % FS against the model's pattern σ of
+       0.0078 % FS, chopped-pair notes); the other 16 are not run yet.
    * - DR30
      - While VDD ramps up the decoder's outputs sit near 0 V, so every PMOS
        conducts and all channels are joined for a while.
@@ -409,4 +416,4 @@ and its part stands on the pending list in signoff/pending.
        and the datasheet states it as an application condition.
      - inmux_switch on the extracted matrix: the channels part at 0.90 /
        0.96 / 0.80 / 0.88 V, and the break-before-make gap is at least
-       7.2 ns against the 0.1 ns row (run inmux.run).
+       7.2 ns against the 0.1 ns row (CI's run of cdcea68).

@@ -58,44 +58,55 @@ decision, with a delay line in the clock buffer as the time-out.
 
 ## Results
 
-All four leaves are drawn and extracted, capacitance only, and every
-modulator bench in `signoff run signoff/binmod.toml` simulates their
-extractions joined by the hand-written netlist. The macro's own
-configuration checks the whole drawn macro and runs its power deck on the
-macro's extraction, wires between the leaves included. The figures below
-come from one run of `.ci/run` in a fresh clone of commit bd8ea02
-(2026-12-26) with an empty HOME and the shared folder beside it, unless a
-line says otherwise. It exited 0, and all six configurations ended SIGNOFF
-PASS: binmod (every row met at every corner, the three planted faults
-caught), binmod_macro (KLayout's DRC, netgen's LVS, extraction and the LEF
-of the whole macro, and its power and 0 V rows), and binmod_core, binmod_lf,
-binmod_dac and binmod_clkbuf (DRC, LVS, extraction and each one's own rows).
-The same figures, with the curves, are in the datasheet (doc/datasheet.md),
-which `make datasheet` rebuilds from the run's records in doc/records/.
+All five leaves are drawn and extracted, capacitance only. Every modulator
+bench in `signoff run signoff/binmod.toml` simulates their extractions
+joined by the hand-written netlist, with the filter's extraction reduced to
+two rppd devices between the end strips of each chain (modulator notes,
+Reduced filter). The macro's own configuration checks the whole drawn macro
+and runs its power deck on the macro's extraction, wires between the leaves
+and the input matrix included. The figures below come from one run of
+`.ci/run` in a fresh clone of commit cdcea68 (2026-12-26) with an empty HOME
+and the shared folder beside it, unless a line says otherwise. It exited 0.
+Six of the seven configurations ended SIGNOFF PASS: binmod (every row met at
+every corner, the three planted faults caught), binmod_macro (KLayout's DRC,
+netgen's LVS, extraction and the LEF of the whole macro, and its power and
+density rows), and binmod_core, binmod_lf, binmod_dac and binmod_clkbuf (DRC,
+LVS, extraction and each one's own rows). binmod_inmux ended SIGNOFF OPEN:
+its DRC, LVS, extraction and four of its five rows pass, and inmux_crosstalk
+misses at ss_1v08_125 and stands on signoff/pending. The same figures, with
+the curves, are in the datasheet (doc/datasheet.md), which `make datasheet`
+rebuilds from the run's records in doc/records/.
 
 Corners in each cell: tt_1v20_27 / ss_1v08_125 / ss_1v08_m40 / ff_1v32_m40.
 The Macro column is the macro's own run at tt_1v20_27.
 
 | Figure | Limit | Value | Macro | View | Run |
 |---|---|---|---|---|---|
-| Ones-density error at -400, 0, +400 mV (% FS) | ≤ 2 | 0.081 / 0.099 / 0.091 / 0.093 | | extracted leaves | density |
-| Density shift at +400 mV, 1.08 to 1.32 V, at -40 / 125 C (% FS) | ≤ 0.5 | 0.030 / 0.048, 0.048 / 0.006, not a row corner, 0.018 / 0.012 | | extracted leaves | density_shift |
-| Start-up error at 0 V after a 5 µs supply ramp (% FS) | ≤ 2 | 0.079 / 0.073 / 0.091 / 0.036 | | extracted leaves | density |
-| Ones-density error at 0 V with the filter balanced (% FS) | ≤ 0.25 (the macro's row) | | 0 | extracted macro | power |
-| Power from VDD and VREF, highest of the three inputs (µW) | ≤ 80 at typical | 12.65 / 11.42 / 7.69 / 15.53 | 12.64 (VDD 11.08, VREF 1.56) | extracted leaves; extracted macro | density; power |
+| Ones-density error at -400, 0, +400 mV (% FS) | ≤ 2 | 0.081 / 0.097 / 0.087 / 0.093 | | extracted leaves | density |
+| Density shift at +400 mV, 1.08 to 1.32 V, at -40 / 125 C (% FS) | ≤ 0.5 | 0.024 / 0.030, 0.048 / 0.018, not a row corner, 0.024 / 0.030 | | extracted leaves | density_shift |
+| Start-up error at 0 V after a 5 µs supply ramp (% FS) | ≤ 2 | 0.079 / 0.097 / 0.085 / 0.036 | | extracted leaves | density |
+| Ones-density error, channel 0 at +100 mV through the input matrix (% FS) | ≤ 0.25 (the macro's row) | | 0.058 | extracted macro | power |
+| Power from VDD and VREF, highest of the three inputs (µW) | ≤ 80 at typical | 12.71 / 11.45 / 7.71 / 15.60 | 12.63 (VDD 11.09, VREF 1.54) | extracted leaves; extracted macro | density; power |
 | Comparator delay at ±5 mV, worst polarity (ns) | ≤ 5 | 2.38 / 3.11 / 3.94 / 1.69 | | extracted core and clock buffer | comp_delay |
 | Comparator delay, ff transistors at 125 C and 1.08 V (ns) | ≤ 5 | 2.01 | | extracted core and clock buffer | comparator_delay_ff_hot |
 | Comparator offset sigma, 20 seeds at typical (mV) | ≤ 8 (stretch 4) | 1.02 | | extracted core and clock buffer | comp_offset |
 | Comparator noise a decision, .noise estimate with the source term (µV rms) | 200 (noise budget) | 105 / 114 / 167 / 93 | | extracted leaves | model bench, comp_noise |
-| Peak SNDR in 2.5 kHz, mean of four noise seeds (dB) | ≥ 66 (stretch 72) | 75.7 / 75.2 / 73.7 / 74.8 | | model | model |
-| Peak SNDR in 2.5 kHz, one seed (dB) | | 75.4 / 74.4 / 73.1 / 75.1 | | model | model |
+| Peak SNDR in 2.5 kHz, mean of four noise seeds (dB) | ≥ 66 (stretch 72) | 75.7 / 75.2 / 73.5 / 74.8 | | model | model |
+| Peak SNDR in 2.5 kHz, one seed (dB) | | 75.4 / 74.4 / 73.2 / 75.1 | | model | model |
 | Worst ones-density error, DC sweep -0.8 to +0.8 V (% FS) | ≤ 2 | 0.071 / 0.049 / 0.101 / 0.071 | | model | model (stability) |
-| Model against transistors at -400, 0, +400 mV (% FS) | ≤ 1 | 0.079 / 0.085 / 0.036 / 0.061 | | model, extracted leaves | density |
+| Model against transistors at -400, 0, +400 mV (% FS) | ≤ 1 | 0.079 / 0.097 / 0.030 / 0.061 | | model, extracted leaves | density |
+| Chopped pair's residual at +20 mV, mismatch seeds 1 and 2 (% FS) | ≤ 0.03 (the project's row) | 0.0068, 0.0098 at typical | | extracted leaves with the matrix | chop_residual |
 | Loop filter and DAC noise referred to the input, 1 Hz to 2.5 kHz (µV) | ≤ 40 (the filter's row) | 29.5 / 36.5 / 27.5 / 24.3 | | extracted filter | binmod_lf, lf_noise |
 | DAC driver on-resistance, worst of four (Ω) | ≤ 600 (the DAC's row) | 230 / 293 / 260 / 195 | | extracted DAC | binmod_dac, dac_ron |
 | Evaluate pulse with DONE held low, the time-out (ns) | ≥ 8 (the clock buffer's row) | 20.2 / 33.0 / 23.0 / 14.1 | | extracted clock buffer | binmod_clkbuf, clkbuf_pulse |
 | DONE rise to CKE fall (ns) | ≤ 1 (the clock buffer's row) | 0.30 / 0.44 / 0.44 / 0.21 | | extracted clock buffer | binmod_clkbuf, clkbuf_pulse |
-| Macro area (mm²) | ≤ 0.12 (area budget) | | 0.1014 | layout | binmod_macro |
+| Input gate on-resistance, worst over 0.1 to 1.1 V, both phases (Ω) | ≤ 600 (the matrix's row) | 165 / 272 / 455 / 100 | | extracted matrix | binmod_inmux, inmux_ron |
+| Off-channel leakage error, selected channel up to ±0.8 V (% FS) | ≤ 0.05 (the matrix's row) | 0.00026 / 0.0041 / 0.00011 / 0.00062; 0.022 at ff, 125 C, 1.08 V | | extracted matrix | binmod_inmux, inmux_leak |
+| The same at ±1.0 V, not a row (% FS) | | 0.00048 / 0.016 / 0.00008 / 0.00099; 0.143 at ff, 125 C, 1.08 V | | extracted matrix | binmod_inmux, inmux_leak |
+| Break-before-make gap on SEL or CHOP (ns) | ≥ 0.1 (the matrix's row) | 10.8 / 16.7 / 9.8 / 7.2 | | extracted matrix | binmod_inmux, inmux_switch |
+| VDD at which the channels part during power-up (V) | | 0.90 / 0.96 / 0.80 / 0.88 | | extracted matrix | binmod_inmux, inmux_switch |
+| Off channel at 2.5 kHz on INP - INN, worst bias (dB) | ≤ -100 (the matrix's row) | -110.6 / **-83.1, missed** / -132.9 / -132.1 | | extracted matrix | binmod_inmux, inmux_crosstalk |
+| Macro area (mm²) | ≤ 0.12 (area budget) | | 0.1096 | layout | binmod_macro |
 | Decimator codes against the direct-form reference | 0 failures | 0 | | RTL, Icarus | decim_bench |
 | Unknown decimator output bits after reset | 0 | 0 | | RTL, Icarus | decim_reset |
 | Decimator setup / hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 235.34 / 0.127 | | routed layout, OpenROAD | decim_flow |
@@ -103,20 +114,38 @@ The Macro column is the macro's own run at tt_1v20_27.
 | Schreier figure of merit at typical (dB) | | | 158.7 | model SNDR and extracted-macro power | model, power |
 
 The figure of merit is the four-seed peak SNDR at typical plus
-10·log10(2.5 kHz / 12.64 µW), with the power of the whole drawn macro. The
+10·log10(2.5 kHz / 12.63 µW), with the power of the whole drawn macro. The
 peak SNDR is the mean of four noise seeds at each amplitude before the peak
 is taken, because a single run scatters by about half a decibel from one
 amplitude to the next. Both stretch rows are met. The drawn macro draws
-12.64 µW at 0 V where the leaves' extractions joined by ideal wires draw
-12.65 µW at the density bench's highest input (tt_1v20_27), and 11.24 µW
-when only the core was drawn, so the three new leaves cost about 1.4 µW, most
-of it in VDD, and the macro misses the architecture's 12.5 µW target by
-0.14 µW.
+12.63 µW with channel 0 at +100 mV, where the leaves' extractions joined by
+ideal wires draw 12.71 µW at the density bench's highest input
+(tt_1v20_27). The input matrix is static between conversions and adds no
+measurable power.
+
+The input matrix misses its crosstalk row at one corner. At ss_1v08_125,
+with the selected channel at +0.8 V and an off channel at ±1.0 V, the off
+gates leak unequally into INP at 1.0 V and INN at 0.2 V, and the off
+channel reaches INP - INN at -83.1 dB. With the off channels within ±0.8 V
+the worst is -107.4 dB. Three resizings and two T switches were tried on
+the schematic (input matrix notes, Attempts at the crosstalk row), and the
+only one that met every row needs five times the gate area and has not been
+drawn.
+
+The chopped pair converts channel 0 at +20 mV straight and crossed on one
+mismatch draw, and the mean of the two errors is its residual. On seeds 1
+and 2 in CI the straight errors were -0.061 and -0.219 % FS and the
+residuals 0.0068 and 0.0098 % FS, so the pair cancels offsets of a few
+tenths of a percent to within the 256-cycle window's own pattern. `make
+chop SEEDS=20` has so far run seeds 1 to 4 (σ of the straight error 0.168 %
+FS, of the residual 0.0038 % FS, doc/records/chop.csv); the noiseless model
+at the 20 seeds' offsets gives a pattern σ of 0.0078 % FS (chopped-pair
+notes). The other 16 seeds take about 8 h of CPU and are not run yet.
 
 The comparator's evaluate pulse ends a few gate delays after its latch holds
 the decision. These figures come from `signoff sim signoff/binmod.toml
 comp_pulse --corner C` on the extracted core and clock buffer (commit
-c6eba85, whose core and clock buffer are those of bd8ea02), outside CI,
+cdcea68, the circuit of CI's run, in build/signoff/pulse.C), outside CI,
 because no row uses that bench:
 
 | Figure | tt_1v20_27 | ss_1v08_125 | ss_1v08_m40 | ff_1v32_m40 |
@@ -143,25 +172,42 @@ corner (comparator_delay); the third comb without its delay register gives
 makes the rule script report LU.b: FAIL (binmod_core).
 
 The model runs far faster than the transistors. In the density bench at
-tt_1v20_27 of the same run, the model under Verilator ran 446,600 cycles a
+tt_1v20_27 of the same run, the model under Verilator ran 321,700 cycles a
 second and the whole modulator on transistors, with every leaf extracted,
-0.558 cycles a second, a ratio of 800,700.
+0.536 cycles a second, a ratio of 600,400.
 
-CI's time budget is not met. GNU time gave 41 min 43 s of wall time and
-258.7 min of CPU (user and system of every child) for the whole `.ci/run` of
-bd8ea02 on eight cores, against 30 min and 180 min. Held to two cores it
-would take about 131 min, its serial steps (about 1.3 min) plus half its
+CI's time budget is not met. GNU time gave 59 min 39 s of wall time and
+383.3 min of CPU (user and system of every child) for the whole `.ci/run`
+of cdcea68 on eight cores, against 30 min of wall time. Held to two cores it
+would take about 194 min, its serial steps (about 2.2 min) plus half its
 CPU, which is larger than its longest job (the density bench at
-ss_1v08_m40, 27.0 min), against 100 min. The CPU table of the run
-(`python3 scripts/cpu_table.py` on each configuration's folder, modulator
-notes) puts 215.7 of the 248.4 minutes that it counts in the density,
-density_shift and power benches and their 25 modulator transients, at 7.3 to
-8.7 min a transient with every core busy, where one
-transient cost 5.3 to 5.6 min before the filter, the DAC and the clock
-buffer were drawn. The 150 unit strips of the drawn filter and their
-couplings make each transient about 1.6 times as long even after the
-filter's couplings under 1 fF are moved onto VSS (modulator notes, CPU of
-the drawn filter). The gap stands on signoff/pending.
+ss_1v08_m40, 28.6 min), against 100 min. A density transient took 7.8 to
+9.7 min of CPU in this run, with up to eleven ngspice processes on the
+eight cores (CPU time per transient differs by about 1.6 times between
+machines and loads). `python3 scripts/cpu_table.py` on each configuration's
+folder gives:
+
+| Configuration, benches | Runs | CPU (min) |
+|---|---:|---:|
+| binmod: density (12 transients, 4 fits) | 4 | 110.4 |
+| binmod: density_shift (12 transients) | 6 | 102.4 |
+| binmod: chop_residual (4 transients with the matrix, 2 fits) | 2 | 72.2 |
+| binmod: comp_offset (20 samples) | 20 | 12.4 |
+| binmod: model, and its c2 fault | 8 | 19.6 |
+| binmod: decim_flow, comp_delay and its input-NMOS fault | 10 | 11.1 |
+| binmod_macro: power (1 transient with the matrix) | 1 | 22.3 |
+| binmod_inmux: the four rows' decks | 17 | 16.4 |
+| binmod_core, binmod_clkbuf, binmod_lf, binmod_dac | 16 | 7.8 |
+| Counted by the table | | 374.6 |
+
+The other 9 min are the builds, DRC, LVS, extraction, pytest and the rule
+script. Against CI's run of bd8ea02 (258.7 min), the chopped pair, the
+matrix in the macro's deck and the matrix's own rows add about 95 min, and
+the reduced filter, which took 30 % off a transient in a comparison side by
+side on one machine (modulator notes, Reduced filter), did not show in this
+run's loaded transients. trap was measured and not kept, because one density
+moved by two steps of the window (modulator notes, Integration method). The
+gap stands on signoff/pending.
 
 The transfer's spread under mismatch comes from `make mismatch` (the density
 deck at tt_1v20_27 with five fixed mismatch seeds, schematic, commit
@@ -230,7 +276,7 @@ flow/binmod_sinc3/ (doc/notes/decimator.md and decimator-flow.md).
 ```
 make netlist              # leaf netlists into build/
 make layout               # draw the five leaves and the macro, Magic's DRC count of each, the LEF
-make pex                  # the extractions the benches simulate: merged fingers, the filter's small couplings on VSS
+make pex                  # the extractions the benches simulate: merged fingers, the filter's small couplings on VSS, the reduced filter
 make rules                # LU.b and wide-metal spacing on every drawn GDS
 make tran                 # density bench on the schematic: densities at -400, 0, +400 mV, start-up, power, model agreement
 make tran CORNER=ss_1v08_125
@@ -242,7 +288,8 @@ make decim-flow           # the flow alone: slack at slow and fast, route violat
 make mismatch             # density at typical with 5 fixed mismatch seeds (schematic), each seed's error
 make crossings            # density and the short benches at the crossing corners, outside CI
 make offset-share         # each device group's share of the offset sigma (schematic), outside CI
-make record RUN=build/signoff/binmod EXTRA_RUNS=build/signoff/binmod_macro   # a finished run's figures into doc/records/
+make chop SEEDS=20        # the chopped pair over mismatch seeds, outside CI, into doc/records/chop*.csv
+make record RUN=build/signoff/binmod EXTRA_RUNS="build/signoff/binmod_macro build/signoff/binmod_inmux"   # a finished run's figures into doc/records/
 make datasheet            # doc/datasheet.md and its figures from doc/records/ alone
 make check                # pytest, the layout rules, then signoff run on every configuration
 python3 scripts/cpu_table.py build/signoff/binmod   # CPU minutes of a finished run by bench and corner
@@ -268,10 +315,10 @@ IHP SG13G2 PDK under PDK_ROOT, and Python with NumPy, pytest, matplotlib and
 KLayout's module. `signoff run signoff/binmod.toml` runs every modulator bench
 at the four corners on the extracted leaves and holds each figure to the
 specification. `signoff run signoff/binmod_macro.toml` checks the drawn macro
-(KLayout's DRC deck, netgen's LVS against build/binmod.spice, extraction, the
-LEF) and runs the power deck on its extraction, and signoff/binmod_core.toml,
-binmod_lf.toml, binmod_dac.toml and binmod_clkbuf.toml check each leaf alone
-with its own row. The last line of each run is its verdict, and only SIGNOFF
+(KLayout's DRC deck, netgen's LVS against build/binmod_macro.spice,
+extraction, the LEF) and runs the power deck on its extraction, and
+signoff/binmod_core.toml, binmod_lf.toml, binmod_dac.toml, binmod_clkbuf.toml
+and binmod_inmux.toml check each leaf alone with its own rows. The last line of each run is its verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list, signoff/pending, which `make check` prints with the reason for
 each entry. CI (.ci/run) installs what it uses, rebuilds the datasheet from

@@ -69,16 +69,21 @@ Every figure is taken at one of four corners, with VREF at 1.0 V. The density-sh
 
 Each figure names its view. A model figure comes from the real-number model, fitted at its corner from the comparator and loop-filter benches. An extracted-leaves figure simulates each of the four drawn leaves from its extracted layout (capacitance only), joined by the hand-written netlist, and a figure that names some leaves simulates those that its bench uses. An extracted-macro figure simulates the whole drawn macro from its extraction, the wires between the leaves included. A schematic figure simulates every block from its schematic. Comparator and resistor noise are .noise estimates, because ngspice has no periodic noise analysis.
 
-The records were taken at commit bd8ea02fb4cc on 2026-12-26 08:45 UTC, from these runs:
+The records were taken at commit cdcea680ee65 on 2026-12-26 16:32 UTC, from these runs:
 
 | Run | Command | Verdict | Finished |
 |---|---|---|---|
-| binmod | signoff run | SIGNOFF PASS | 2026-12-26 08:42 UTC |
-| binmod_macro | signoff run | SIGNOFF PASS | 2026-12-26 08:18 UTC |
-| pulse.tt_1v20_27 | signoff sim | no verdict | 2026-12-26 06:02 UTC |
-| pulse.ss_1v08_125 | signoff sim | no verdict | 2026-12-26 06:02 UTC |
-| pulse.ss_1v08_m40 | signoff sim | no verdict | 2026-12-26 06:09 UTC |
-| pulse.ff_1v32_m40 | signoff sim | no verdict | 2026-12-26 06:09 UTC |
+| binmod | signoff run | SIGNOFF PASS | 2026-12-26 16:22 UTC |
+| binmod_macro | signoff run | SIGNOFF PASS | 2026-12-26 15:51 UTC |
+| binmod_inmux | signoff run | SIGNOFF OPEN | 2026-12-26 16:19 UTC |
+| binmod_lf | signoff run | SIGNOFF PASS | 2026-12-26 16:20 UTC |
+| binmod_dac | signoff run | SIGNOFF PASS | 2026-12-26 16:02 UTC |
+| binmod_clkbuf | signoff run | SIGNOFF PASS | 2026-12-26 15:53 UTC |
+| binmod_core | signoff run | SIGNOFF PASS | 2026-12-26 16:02 UTC |
+| pulse.tt_1v20_27 | signoff sim | no verdict | 2026-12-26 16:30 UTC |
+| pulse.ss_1v08_125 | signoff sim | no verdict | 2026-12-26 16:29 UTC |
+| pulse.ss_1v08_m40 | signoff sim | no verdict | 2026-12-26 16:29 UTC |
+| pulse.ff_1v32_m40 | signoff sim | no verdict | 2026-12-26 16:30 UTC |
 
 ## Results
 
@@ -89,21 +94,22 @@ Every row of the specification with its worst recorded value.
 | Ones-density error at -400, 0, +400 mV, whole modulator at typical | ≤ 2 % FS | 0.08115 | tt_1v20_27 | extracted leaves | met | binmod |
 | Comparator delay at 5 mV overdrive, worst polarity, on extracted layout | ≤ 5 ns | 3.935 | ss_1v08_m40 | extracted binmod_clkbuf, binmod_core | met | binmod |
 | Comparator offset sigma before trim, 20 seeds, schematic at 1.2 V and 27 C | ≤ 8 mV | 1.015 | tt_1v20_27, sigma of 20 samples | extracted binmod_clkbuf, binmod_core | met | binmod |
-| Ones-density error against 0.5 + Vin/2 V at -400, 0, +400 mV, transistors with the extracted core | ≤ 2 % FS | 0.09932 | ss_1v08_125 | extracted leaves | met | binmod |
-| Ones-density shift at +400 mV between 1.08 and 1.32 V supply, at -40 and 125 C | ≤ 0.5 % FS | 0.04845 | tt_1v20_27 temp=125 | extracted leaves | met | binmod |
-| Peak SNDR in 2.5 kHz, on the model, worst corner | ≥ 66 dB | 73.73 | ss_1v08_m40 | model | met | binmod |
-| Power from VDD and VREF together, transistors at 1.2 V and 27 C, the highest of the density bench's three inputs | ≤ 80 uW | 12.65 | tt_1v20_27 | extracted leaves | met | binmod |
-| Model ones-density against transistors at -400, 0, +400 mV, the density bench's own transients | ≤ 1 % FS | 0.08479 | ss_1v08_125 | model against extracted leaves | met | binmod |
-| Ones-density error at 0 V after VDD and VREF ramp from 0 V in 5 us, transistors | ≤ 2 % FS | 0.09084 | ss_1v08_m40 | extracted leaves | met | binmod |
+| Ones-density error against 0.5 + Vin/2 V at -400, 0, +400 mV, transistors with the extracted core | ≤ 2 % FS | 0.0969 | ss_1v08_125 | extracted leaves | met | binmod |
+| Ones-density shift at +400 mV between 1.08 and 1.32 V supply, at -40 and 125 C | ≤ 0.5 % FS | 0.04845 | ss_1v08_125 temp=-40 | extracted leaves | met | binmod |
+| Peak SNDR in 2.5 kHz, on the model, worst corner | ≥ 66 dB | 73.5 | ss_1v08_m40 | model | met | binmod |
+| Power from VDD and VREF together, transistors at 1.2 V and 27 C, the highest of the density bench's three inputs | ≤ 80 uW | 12.71 | tt_1v20_27 | extracted leaves | met | binmod |
+| Model ones-density against transistors at -400, 0, +400 mV, the density bench's own transients | ≤ 1 % FS | 0.0969 | ss_1v08_125 | model against extracted leaves | met | binmod |
+| Ones-density error at 0 V after VDD and VREF ramp from 0 V in 5 us, transistors | ≤ 2 % FS | 0.0969 | ss_1v08_125 | extracted leaves | met | binmod |
 | Worst ones-density error of the model over DC inputs from -0.8 to +0.8 V | ≤ 2 % FS | 0.1013 | ss_1v08_m40 | model | met | binmod |
 | Sinc3 decimator against its reference model, mismatched codes | ≤ 0 | 0 | tt_1v20_27 | RTL, Icarus | met | binmod |
 | Unknown output bits after reset, Icarus | ≤ 0 | 0 | tt_1v20_27 | RTL, Icarus | met | binmod |
 | Worst setup slack at the slow and fast corners, 5 % derate, routed | ≥ 0 ns | 235.3 | tt_1v20_27 | routed layout, OpenROAD | met | binmod |
 | Worst hold slack at the slow and fast corners, 5 % derate, routed | ≥ 0 ns | 0.1269 | tt_1v20_27 | routed layout, OpenROAD | met | binmod |
 | Detailed-route violations of the decimator | ≤ 0 | 0 | tt_1v20_27 | routed layout, OpenROAD | met | binmod |
-| Peak SNDR in 2.5 kHz, on the model, worst corner (stretch) | ≥ 72 dB | 73.73 | ss_1v08_m40 | model | met | binmod |
+| Peak SNDR in 2.5 kHz, on the model, worst corner (stretch) | ≥ 72 dB | 73.5 | ss_1v08_m40 | model | met | binmod |
 | Comparator offset sigma before trim, 20 seeds (stretch) | ≤ 4 mV | 1.015 | tt_1v20_27, sigma of 20 samples | extracted binmod_clkbuf, binmod_core | met | binmod |
 | Comparator delay at 5 mV overdrive, ff transistors at 125 C and 1.08 V | ≤ 5 ns | 2.007 | ff_1v32_m40 temp=125 vdd=1.08 | extracted binmod_clkbuf, binmod_core | met | binmod |
+| Chopped pair's residual at +20 mV, the mean of the straight and crossed errors, macro on channel 0, fixed mismatch seeds | ≤ 0.03 % FS | 0.009811 | tt_1v20_27 sample 2 | extracted leaves | met | binmod |
 
 ## SNDR
 
@@ -115,7 +121,7 @@ SNDR against the amplitude of a 579.8 Hz tone, on the model at each corner. The 
 |---|---|---|---|
 | tt_1v20_27 | 75.71 | -3 | binmod |
 | ss_1v08_125 | 75.19 | -4 | binmod |
-| ss_1v08_m40 | 73.73 | -4 | binmod |
+| ss_1v08_m40 | 73.5 | -3 | binmod |
 | ff_1v32_m40 | 74.77 | -1 | binmod |
 
 ## Spectrum
@@ -135,11 +141,11 @@ The ones-density error against 0.5 + Vin / 2 V over DC inputs from -0.8 to +0.8 
 | tt_1v20_27 | -400 | 0.30027 | +0.027 | extracted leaves | binmod |
 | tt_1v20_27 | +0 | 0.49921 | -0.079 | extracted leaves | binmod |
 | tt_1v20_27 | +400 | 0.69919 | -0.081 | extracted leaves | binmod |
-| ss_1v08_125 | -400 | 0.30063 | +0.063 | extracted leaves | binmod |
-| ss_1v08_125 | +0 | 0.49927 | -0.073 | extracted leaves | binmod |
-| ss_1v08_125 | +400 | 0.69901 | -0.099 | extracted leaves | binmod |
+| ss_1v08_125 | -400 | 0.30069 | +0.069 | extracted leaves | binmod |
+| ss_1v08_125 | +0 | 0.49903 | -0.097 | extracted leaves | binmod |
+| ss_1v08_125 | +400 | 0.69919 | -0.081 | extracted leaves | binmod |
 | ss_1v08_m40 | -400 | 0.29996 | -0.004 | extracted leaves | binmod |
-| ss_1v08_m40 | +0 | 0.49909 | -0.091 | extracted leaves | binmod |
+| ss_1v08_m40 | +0 | 0.49915 | -0.085 | extracted leaves | binmod |
 | ss_1v08_m40 | +400 | 0.69913 | -0.087 | extracted leaves | binmod |
 | ff_1v32_m40 | -400 | 0.30033 | +0.033 | extracted leaves | binmod |
 | ff_1v32_m40 | +0 | 0.49964 | -0.036 | extracted leaves | binmod |
@@ -205,10 +211,10 @@ Power from VDD and VREF, averaged over the 256 clock cycles after the first 64, 
 
 | Corner | VDD and VREF (µW) | VDD (µW) | VREF (µW) | View, run |
 |---|---|---|---|---|
-| tt_1v20_27 | 12.6 | 11.1 | 1.52 | extracted leaves, binmod |
-| ss_1v08_125 | 11.4 | 10.1 | 1.36 | extracted leaves, binmod |
-| ss_1v08_m40 | 7.69 | 6.28 | 1.41 | extracted leaves, binmod |
-| ff_1v32_m40 | 15.5 | 13.9 | 1.66 | extracted leaves, binmod |
+| tt_1v20_27 | 12.7 | 11.2 | 1.53 | extracted leaves, binmod |
+| ss_1v08_125 | 11.4 | 10.1 | 1.38 | extracted leaves, binmod |
+| ss_1v08_m40 | 7.71 | 6.29 | 1.42 | extracted leaves, binmod |
+| ff_1v32_m40 | 15.6 | 13.9 | 1.67 | extracted leaves, binmod |
 
 ## Figure of merit
 
@@ -218,17 +224,26 @@ Schreier's figure of merit, peak SNDR + 10·log10(bandwidth / power), at tt_1v20
 |---|---|---|
 | Peak SNDR, mean of four noise seeds (dB) | 75.71 | model, binmod |
 | Bandwidth (Hz) | 2500 | specification |
-| Power from VDD and VREF (µW) | 12.64 | extracted macro, binmod_macro |
+| Power from VDD and VREF (µW) | 12.63 | extracted macro, binmod_macro |
 | Figure of merit (dB) | 158.7 | computed from the two runs above |
 
 ## Macro
 
-The macro is 304.1 by 333.2 µm, 0.1014 mm². layout/binmod_macro.tcl places the five drawn leaves under the loop filter and wires them, and Magic writes the LEF abstract (build/binmod_macro.lef), whose pins are these rectangles on the edge. Places are the lower-left corners in µm from the macro's lower-left corner.
+The macro is 304.1 by 360.5 µm, 0.1096 mm². layout/binmod_macro.tcl places the five drawn leaves under the loop filter and wires them, and Magic writes the LEF abstract (build/binmod_macro.lef), whose pins are these rectangles on the edge. Places are the lower-left corners in µm from the macro's lower-left corner.
 
 | Pin | Edge | Layer | Place (µm) | Size (µm) |
 |---|---|---|---|---|
-| VINP | east | Metal3 | 303.64, 15.80 | 0.50 x 0.40 |
-| VINN | east | Metal3 | 303.64, 12.80 | 0.50 x 0.40 |
+| VIN0P | east | Metal3 | 303.64, 44.72 | 0.50 x 0.50 |
+| VIN0N | east | Metal3 | 303.64, 43.70 | 0.50 x 0.50 |
+| VIN1P | east | Metal3 | 303.64, 42.68 | 0.50 x 0.50 |
+| VIN1N | east | Metal3 | 303.64, 41.66 | 0.50 x 0.50 |
+| VIN2P | east | Metal3 | 303.64, 25.28 | 0.50 x 0.50 |
+| VIN2N | east | Metal3 | 303.64, 24.26 | 0.50 x 0.50 |
+| VIN3P | east | Metal3 | 303.64, 23.24 | 0.50 x 0.50 |
+| VIN3N | east | Metal3 | 303.64, 22.22 | 0.50 x 0.50 |
+| SEL0 | south | Metal4 | 200.56, 0.00 | 0.30 x 0.50 |
+| SEL1 | south | Metal4 | 201.26, 0.00 | 0.30 x 0.50 |
+| CHOP | south | Metal4 | 201.96, 0.00 | 0.30 x 0.50 |
 | CLK | west | Metal3 | 0.00, 8.40 | 0.50 x 0.50 |
 | BS | south | Metal4 | 180.46, 0.00 | 0.40 x 0.50 |
 | VDD | west | Metal3 | 0.00, 24.96 | 0.50 x 0.80 |
@@ -239,8 +254,8 @@ At tt_1v20_27 the macro's own configuration runs one transient with channel 0 at
 
 | Figure | Value | View, run |
 |---|---|---|
-| Power from VDD and VREF, channel 0 at +100 mV (µW) | 12.64 | extracted macro, binmod_macro |
-| Ones-density error, channel 0 at +100 mV (% FS) | not recorded (no power run of the macro) |  |
+| Power from VDD and VREF, channel 0 at +100 mV (µW) | 12.63 | extracted macro, binmod_macro |
+| Ones-density error, channel 0 at +100 mV (% FS) | 0.05814 | extracted macro, binmod_macro |
 
 ![binmod macro layout](binmod_layout.png)
 

@@ -17,8 +17,8 @@ at tt_1v20_27 on the fixed mismatch seeds 1 and 2.
 
 chop_residual is a command bench (`python3 scripts/model_bench.py chop`).
 It runs benches/chop.sp twice on one mismatch draw: binmod_macro with
-channel 0 selected at +20 mV, first with CHOP low and then with CHOP high,
-each a 160 µs transient from a balanced start (.ic at 0.30 V on x1p, x1n,
+channel 0 selected at +20 mV, once with CHOP low and once with CHOP high,
+the two side by side, each a 160 µs transient from a balanced start (.ic at 0.30 V on x1p, x1n,
 zp, zn, outp and outn). The other three channels sit at the 0.6 V common
 mode through 1 kΩ. SEL and CHOP reach their levels at 10 ns, before the
 first clock rise at 100 ns. All five leaves are simulated as extracted,

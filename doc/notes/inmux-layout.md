@@ -94,7 +94,7 @@ apart from the strip procedures. Neither was tried.
 | Extraction, capacitance only | 1283 fF of wiring | same run |
 | Rule script | LU.b and the wide-metal rules pass | `python3 scripts/check_rules.py build/binmod_inmux.gds --top binmod_inmux` |
 
-The modulator benches use build/binmod_inmux.pex.spice (`make pex`), Magic's
+The chop_residual bench uses build/binmod_inmux.pex.spice (`make pex`), Magic's
 netlist with each device's 8 or 16 fingers merged into m copies (454
 fingers in 102 devices).
 

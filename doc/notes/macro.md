@@ -93,16 +93,33 @@ script (`make rules`: LU.b and the wide-metal spacing).
 
 ## Results
 
-In CI's run of bd8ea02 (`.ci/run` in a fresh clone, README), `signoff run
-signoff/binmod_macro.toml` ended SIGNOFF PASS: KLayout's DRC deck found
-nothing, netgen matched the flattened macro to build/binmod.spice, the
-merged extraction held its share of Magic's 3,922 fF of wiring, and the LEF
-has its seven pins on the macro's metal with every other shape under an
-obstruction. Its power deck at tt_1v20_27 on the merged extraction gave
-12.64 µW (VDD 11.08, VREF 1.56), well within the 80 µW row but 0.14 µW
-over the 12.5 µW target of the architecture's Power budget, and a ones-density of exactly 0.5
-at 0 V, so the project's row of 0.25 % FS sees no clock or Q edge on x2. The
-deck took 14.13 min of CPU with every core busy.
+In CI's run of cdcea68 (`.ci/run` in a fresh clone, README), `signoff run
+signoff/binmod_macro.toml` ended SIGNOFF PASS: KLayout's DRC deck found nothing,
+netgen matched the flattened macro to build/binmod_macro.spice, the merged
+and reduced extraction held its share of Magic's wiring capacitance, and the
+LEF has its 16 pins on the macro's metal with every other shape under an
+obstruction.
+
+The power deck runs the macro's extraction with channel 0 selected at
++100 mV, straight, and the other channels at the 0.6 V common mode through
+1 kΩ. At 0 V a noiseless loop from a balanced start sits in its 0101 idle
+tone and reads exactly 0.5 whatever the wiring adds, so the earlier row at
+0 V could not see a clock or Q edge coupled onto x2. At +100 mV the
+noiseless model moves by 0.002544 in density for 5 mV (0.549721 at +100 mV
+and 0.552265 at +105 mV, against the ideal 0.0025; studies/macro_input.py
+on the model fitted at tt_1v20_27), so an error in the wiring shows in the
+density.
+
+| Figure | Value | View |
+|---|---|---|
+| Power from VDD and VREF (µW) | 12.63 (VDD 11.09, VREF 1.54) | extracted macro |
+| Ones-density at +100 mV | 0.549419 | extracted macro |
+| Ones-density error at +100 mV (% FS) | 0.058, against 0.25 | extracted macro |
+| CPU of the deck (min) | 22.27, with every core busy | |
+
+The matrix and its decoder are static in this run, and the macro draws
+12.63 µW where it drew 12.64 µW at 0 V without the matrix, within the
+12.7 µW of the architecture's Power budget.
 
 ## Design failures met
 

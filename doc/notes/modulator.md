@@ -689,6 +689,58 @@ about 16 % off a transient, which does not close the gap on its own.
    each transient and no stop in 48 stress runs, but one density of the
    nine compared moved by two steps, so the deck keeps gear.
 
+10. The input matrix's decks (input matrix notes, CPU): inmux_switch from
+    nine matrices over 1.1 µs to eight over 620 ns with its supply ramp as a
+    DC sweep, and inmux_crosstalk from the decoder's logic levels, 38 to
+    16 min of CPU for the configuration, with the same figures.
+11. The chopped pair's two phases side by side in chop_residual, one
+    ngspice thread each: a sample's job takes about half its wall time, and
+    its CPU is unchanged.
+
+### CI with the input matrix
+
+`.ci/run` in a fresh clone of cdcea68 (empty HOME, the shared folder beside
+it, eight cores, nothing else running) exited 0 in 59 min 39 s of wall time
+and 23,001 s (383.3 min) of CPU, user and system of every child by GNU time.
+Its serial steps took about 2.2 min. The macro's configuration ran first
+beside the modulator's and took 26 min of wall time for its one power
+transient, and the six leaf and macro configurations one job at a time took
+the rest of the hour. The table is `python3 scripts/cpu_table.py` on each
+configuration's folder.
+
+| Configuration | Bench | Runs | CPU (min) |
+|---|---|---:|---:|
+| binmod | density | 4 | 110.42 |
+| binmod | density_shift | 6 | 102.35 |
+| binmod | chop_residual | 2 | 72.24 |
+| binmod | comp_offset | 20 | 12.43 |
+| binmod | model | 4 | 9.61 |
+| binmod | model (faults/c2_small) | 4 | 9.99 |
+| binmod | decim_flow | 1 | 6.15 |
+| binmod | comp_delay | 5 | 2.92 |
+| binmod | comp_delay (faults/comp_input_default_size) | 4 | 2.07 |
+| binmod_macro | power | 1 | 22.27 |
+| binmod_inmux | inmux_crosstalk, inmux_leak, inmux_ron, inmux_switch | 17 | 16.37 |
+| binmod_core | comp_delay | 4 | 6.13 |
+| binmod_clkbuf | clkbuf_pulse | 4 | 1.59 |
+| binmod_lf, binmod_dac | lf_noise, dac_ron | 8 | 0.06 |
+| Total | | | 374.6 |
+
+A density transient took 7.8 to 9.7 min of CPU here (466 to 584 s), a
+density_shift transient 7.7 to 9.3 min, and a chopped transient with the
+matrix 16.9 to 17.4 min. In CI's run of bd8ea02 a density transient on the
+full filter took 7.3 to 8.7 min. The reduced filter took 30 % off the same
+transient when both ran side by side on one machine (Reduced filter above),
+but this run had up to eleven ngspice processes on eight cores, two more
+than bd8ea02's, and CPU seconds per transient move by about 1.6 times with
+the machine and its load, so the saving does not show against the earlier
+run. Held to two cores the run would take about 194 min (2.2 min plus half
+its CPU, which is larger than its longest job, the density bench at
+ss_1v08_m40, 28.6 min). The chopped pair alone takes 72 min, because
+signoff takes no row on a single mismatch sample and each sample is two
+transients with the matrix, whose 102 devices nearly double a transient's
+cost. The budget stays on the pending list.
+
 ### Runs with the reduced filter and trap
 
 The runs behind the reduced filter and trap (the two sections above), on
