@@ -406,8 +406,9 @@ and its part stands on the pending list in signoff/pending.
        +400 mV at tt_1v20_27 and ss_1v08_m40, with R and C within 0.00003 %
        (modulator notes, Reduced filter). chop_residual in CI's run of
        cdcea68: 0.0068 and 0.0098 % FS on seeds 1 and 2. `make chop` has run
-       4 of its 20 seeds (σ 0.0038 % FS against the model's pattern σ of
-       0.0078 % FS, chopped-pair notes); the other 16 are not run yet.
+       8 of its 20 seeds (σ 0.0049 % FS against the model's pattern σ of
+       0.0074 to 0.0088 % FS, chopped-pair notes); the other 12 are not run
+       yet.
    * - DR30
      - While VDD ramps up the decoder's outputs sit near 0 V, so every PMOS
        conducts and all channels are joined for a while.

@@ -137,10 +137,11 @@ mismatch draw, and the mean of the two errors is its residual. On seeds 1
 and 2 in CI the straight errors were -0.061 and -0.219 % FS and the
 residuals 0.0068 and 0.0098 % FS, so the pair cancels offsets of a few
 tenths of a percent to within the 256-cycle window's own pattern. `make
-chop SEEDS=20` has so far run seeds 1 to 4 (σ of the straight error 0.168 %
-FS, of the residual 0.0038 % FS, doc/records/chop.csv); the noiseless model
-at the 20 seeds' offsets gives a pattern σ of 0.0078 % FS (chopped-pair
-notes). The other 16 seeds take about 8 h of CPU and are not run yet.
+chop` has so far run seeds 1 to 8 (σ of the straight error 0.123 % FS, of
+the residual 0.0049 % FS, doc/records/chop.csv); the noiseless model at
+those seeds' offsets gives a pattern σ of 0.0074 to 0.0088 % FS
+(chopped-pair notes). Seeds 9 to 20 take about 6 h of CPU and are not run
+yet.
 
 The comparator's evaluate pulse ends a few gate delays after its latch holds
 the decision. These figures come from `signoff sim signoff/binmod.toml

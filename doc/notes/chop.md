@@ -63,7 +63,10 @@ as it stood then (22 rppd devices), tt_1v20_27:
 | model_d_p20 / model_d_p21 | 0.509993 / 0.510477 | 0.506844 / 0.507328 |
 | resolution_pct | 0.0484 | 0.0484 |
 
-The row is met, at 0.0265 % FS against 0.03. The pair cancels offsets of
+In CI's run of cdcea68, on the reduced filter that the modulator benches
+use now, the row read 0.0068 and 0.0098 % FS on seeds 1 and 2, the same as
+seeds 1 and 2 of chop.seeds below. In chop.try the row is met, at 0.0265 %
+FS against 0.03. The pair cancels offsets of
 1.6 and 5.9 mV at the input down to 0.53 mV. The filter's input is 0.2 %
 below the 20 mV at the pins, which is the 1 kΩ source and about 200 Ω of
 gate against rin, and it turns over exactly on the crossed phase. The
@@ -92,28 +95,34 @@ reads with little margin.
 ## Twenty seeds
 
 `make chop SEEDS=20` runs chop_residual over mismatch seeds 1 to 20 at
-tt_1v20_27 into build/signoff/chop.seeds, two samples at a time, and
+tt_1v20_27 into build/signoff/chop.seeds, JOBS samples at a time, and
 scripts/chop_records.py writes each seed's errors and their σ to
-doc/records/chop.csv. At 32 min a sample the 20 seeds take about 5 h 20 min
-on two cores. The run here was stopped after seeds 1 to 4, with 5 and 6 a
-minute into their straight phase, so the σ below is of four seeds only.
+doc/records/chop.csv. At about 31 min of CPU a sample the 20 seeds take
+about 10 h of CPU. So far `make chop SEEDS=8 JOBS=4` has run seeds 1 to 8
+(47 min of wall time on eight cores, commit 66dbbb4), and the σ below is of
+those eight. Seeds 1 to 4 gave the same figures as in an earlier run that
+was stopped after them.
 
 Run folder build/signoff/chop.seeds, extracted leaves with the reduced
-filter of 38 rppd devices (Failures met), tt_1v20_27, in % FS:
+filter, tt_1v20_27, in % FS:
 
-| Seed | Straight error | Crossed error | Half difference | Residual |
-|---|---|---|---|---|
-| 1 | -0.0613 | +0.0477 | -0.0545 | -0.0068 |
-| 2 | -0.2188 | +0.1991 | -0.2089 | -0.0098 |
-| 3 | -0.0007 | -0.0310 | +0.0151 | -0.0159 |
-| 4 | +0.1870 | -0.2066 | +0.1968 | -0.0098 |
-| Mean | -0.0234 | +0.0023 | | -0.0106 |
-| σ | 0.168 | 0.169 | | 0.0038 |
+| Seed | Straight error | Crossed error | Residual |
+|---|---|---|---|
+| 1 | -0.0613 | +0.0477 | -0.0068 |
+| 2 | -0.2188 | +0.1991 | -0.0098 |
+| 3 | -0.0007 | -0.0310 | -0.0159 |
+| 4 | +0.1870 | -0.2066 | -0.0098 |
+| 5 | -0.0916 | +0.0841 | -0.0038 |
+| 6 | +0.0598 | -0.0916 | -0.0159 |
+| 7 | +0.0841 | -0.1097 | -0.0128 |
+| 8 | +0.0114 | -0.0189 | -0.0038 |
+| Mean | -0.0038 | -0.0159 | -0.0098 |
+| σ | 0.123 | 0.126 | 0.0049 |
 
-The unchopped error, the straight phase alone, spreads by 0.168 % FS σ. The
-pair takes that down to 0.0038 % FS σ and 0.016 % FS at worst, about 45
-times less. Every seed starts balanced (c1 under 3e-13 mV, c2 at 0), and
-the filter's input turns over to within 6.2 µV between the phases.
+The unchopped error, the straight phase alone, spreads by 0.123 % FS σ. The
+pair takes that down to 0.0049 % FS σ and 0.016 % FS at worst, about 25
+times less. Every seed starts balanced, and the filter's input turns over
+between the phases.
 
 ## The window's own pattern
 
@@ -124,29 +133,28 @@ at +20 mV and at -20 mV. The first 320 cycles give the window's densities, as
 in the bench, and the 262,144 cycles after the first 4,096 give the
 long-run densities. doc/records/chop_pattern.csv holds each run.
 
-The offsets are the 20 seeds' comparator offsets, from comp_offset under
-each seed (build/signoff/chop.offsets, and the fit of chop.seeds for seeds 1
-to 4, which agree). comp_offset draws its mismatch on the core alone and
-the macro's deck on all five leaves, so the core's devices need not get the
-same draw, and seed 4's pair cancels -1.0 mV where comp_offset reads +1.5
-mV. The model is therefore also run at each finished seed's equivalent
-offset, the one at which its half difference equals the pair's (1 mV at
-the comparator moves the model's half difference by 0.183 % FS).
+The offsets are the eight seeds' comparator offsets, from each seed's own
+fit. comp_offset draws its mismatch on the core alone and the macro's deck
+on all five leaves, so the core's devices need not get the same draw, and
+seed 4's pair cancels -1.0 mV where comp_offset reads +1.5 mV. The model is
+therefore also run at each seed's equivalent offset, the one at which its
+half difference equals the pair's (1 mV at the comparator moves the model's
+half difference by 0.183 % FS).
 
 | Offsets | Count | Window residual σ | Worst window residual | Worst long-run residual |
 |---|---|---|---|---|
-| comparator offsets of seeds 1 to 20 | 20 | 0.0078 | 0.0205 | 0.0067 |
-| equivalent offsets of seeds 1 to 4 | 4 | 0.0097 | 0.0205 | 0.0033 |
+| comparator offsets of seeds 1 to 8 | 8 | 0.0088 | 0.0205 | 0.0067 |
+| equivalent offsets of seeds 1 to 8 | 8 | 0.0074 | 0.0205 | 0.0044 |
 
 All figures are % FS from the model. The long-run residual is the model's
-own gain and nonlinearity at 20 mV, and the window adds its pattern, 0.0071
-% FS σ over the 20 offsets. The transistors' chopped σ of 0.0038 % FS over
-four seeds is within the window's pattern σ of 0.0078 % FS, so on these
-seeds the pair leaves nothing that the window can resolve. A σ of four
-seeds is uncertain by a factor of two or more, and the full 20 seeds are
-needed before the spread can be compared more closely. The row's limit of
+own gain and nonlinearity at 20 mV, and the window adds its pattern. The
+transistors' chopped σ of 0.0049 % FS over eight seeds is within the
+window's pattern σ of 0.0074 to 0.0088 % FS, so on these seeds the pair
+leaves nothing that the window can resolve. With the earlier run's
+comparator offsets of all 20 seeds (build/signoff/chop.offsets) the
+pattern σ was 0.0078 % FS and its worst 0.0205 % FS. The row's limit of
 0.03 % FS is 1.5 times the worst pattern residual of the model, and the
-transistor pair reached 0.0265 % FS on the earlier filter netlist, so the
+transistor pair reached 0.0265 % FS on an earlier filter netlist, so the
 row can fail on the pattern alone.
 
 ## CPU
@@ -156,12 +164,15 @@ One transient of chop.sp took 816 to 1,009 s of ngspice CPU
 eight cores that other runs kept loaded to six to eight. It takes about
 167,000 time points. The fit's decks add about 75 s (comp_offset and
 comp_delay about 32 s each) and Verilator and the model 10 to 14 s
-(command_cpu_s), so one sample is about 31 min of CPU and 32 min of wall
-time. The row holds two samples, because signoff takes no single one, so
-chop_residual costs CI about 62 min of CPU against the 16 min planned for
-one seed. CPU differs by about 1.6 times
-between machines, so on a slower one a sample can take close to 50 min,
-and the bench's time-out is 90 min.
+(command_cpu_s), so one sample is about 31 min of CPU. The two phases now
+run side by side, one ngspice thread each, so a sample takes about half
+that in wall time. The row holds two samples, because signoff takes no
+single one (a row with samples = 1 is refused with "needs samples, 2 or
+more"), so chop_residual cost CI's run of cdcea68 72.2 min of CPU, its
+transients 16.9 to 17.4 min each with every core busy, against the 16 min
+planned for one seed. CPU differs by about 1.6 times between machines, so
+on a slower one a phase can take close to 30 min, and the bench's time-out
+is 90 min.
 
 ## Failures met
 
