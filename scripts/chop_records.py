@@ -98,21 +98,25 @@ def sigma(values):
     return float(np.std(values, ddof=1)) if len(values) > 1 else float("nan")
 
 
+def write_csv(path, comments, header, rows):
+    """A CSV file whose first lines are comments."""
+    with open(path, "w", newline="") as handle:
+        for line in comments:
+            handle.write(f"# {line}\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
 def write_seeds(path, rows, failed, source):
     columns = ["error_straight_pct", "error_crossed_pct", "residual_signed_pct", "d_straight", "d_crossed",
                "resolution_pct"]
-    with open(path, "w", newline="") as handle:
-        for line in source:
-            handle.write(f"# {line}\n")
-        for seed, reason in failed.items():
-            handle.write(f"# seed {seed}: no figures, {reason}\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["seed", *columns])
-        for seed, values in rows.items():
-            writer.writerow([seed, *(f"{values[name]:.6g}" for name in columns)])
-        for label, statistic in (("mean", np.mean), ("sigma", sigma)):
-            writer.writerow([label, *(f"{statistic([values[name] for values in rows.values()]):.4g}"
-                                      for name in columns[:3]), "", "", ""])
+    comments = [*source, *(f"seed {seed}: no figures, {reason}" for seed, reason in failed.items())]
+    table = [[seed, *(f"{values[name]:.6g}" for name in columns)] for seed, values in rows.items()]
+    for label, statistic in (("mean", np.mean), ("sigma", sigma)):
+        table.append([label, *(f"{statistic([values[name] for values in rows.values()]):.4g}"
+                               for name in columns[:3]), "", "", ""])
+    write_csv(path, comments, ["seed", *columns], table)
 
 
 # the window's own pattern, from the noiseless model
@@ -237,16 +241,11 @@ def pattern_summary(found):
 
 def write_pattern(path, found, slope, source):
     summary = pattern_summary(found)
-    with open(path, "w", newline="") as handle:
-        for line in source:
-            handle.write(f"# {line}\n")
-        handle.write(f"# the model's half difference moves {slope * 1e-3:.4g} % FS for 1 mV of comparator offset\n")
-        for name, value in summary.items():
-            handle.write(f"# {name} = {value:.4g}\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["seed", *PATTERN_COLUMNS])
-        for seed, row in found.items():
-            writer.writerow([seed, *(f"{row[name]:.6g}" if name in row else "" for name in PATTERN_COLUMNS)])
+    comments = [*source, f"the model's half difference moves {slope * 1e-3:.4g} % FS for 1 mV of comparator offset",
+                *(f"{name} = {value:.4g}" for name, value in summary.items())]
+    table = [[seed, *(f"{row[name]:.6g}" if name in row else "" for name in PATTERN_COLUMNS)]
+             for seed, row in found.items()]
+    write_csv(path, comments, ["seed", *PATTERN_COLUMNS], table)
     return summary
 
 

@@ -634,14 +634,19 @@ def chop_bench(folder):
     print(f"resolution_pct = {abs(levels[1] - levels[0]) * 100:.6g}")
 
 
+def unset_signoff_variable():
+    """The first of the variables that signoff sets for a command bench that is not set, or None."""
+    return next((name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)), None)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=["model", "density", "chop"])
     args = parser.parse_args()
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(name):
-            print(f"model_bench: {name} is not set; run it through signoff", file=sys.stderr)
-            return 2
+    name = unset_signoff_variable()
+    if name:
+        print(f"model_bench: {name} is not set; run it through signoff", file=sys.stderr)
+        return 2
     for tool in ("ngspice", "verilator", "iverilog", "vvp"):
         if not shutil.which(tool):
             print(f"model_bench: {tool} is not on PATH", file=sys.stderr)

@@ -175,10 +175,10 @@ def main():
     parser.add_argument("--method", default="deck",
                         help="the stress deck's method: deck for benches/density.sp's own, empty for the header's")
     args = parser.parse_args()
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(name):
-            print(f"cpu_levers: {name} is not set; run it through signoff", file=sys.stderr)
-            return 1
+    name = model_bench.unset_signoff_variable()
+    if name:
+        print(f"cpu_levers: {name} is not set; run it through signoff", file=sys.stderr)
+        return 1
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         if args.study == "values":
